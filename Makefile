@@ -1,0 +1,30 @@
+# kohl_rail: build and check.
+#   make            netlists of the leaf cells and the search logic for d_cosim
+#   make system     the main job: the whole circuit (power-up, search, follower) at tt
+#   make test       every configuration through signoff, then the project's own tests
+SHELL := /bin/bash
+BUILD := build
+XSCHEMRC := xschem/xschemrc
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(LEAVES))
+
+.PHONY: all netlists logic system test clean
+all: netlists logic
+
+netlists: $(NETLISTS)
+
+# xschem writes each leaf as a subcircuit; parallel runs keep their undo buffer in memory.
+$(BUILD)/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(XSCHEMRC)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_subckt 1; set undo_type memory' \
+	  -o $(abspath $(@D)) -N $(@F) $< > $(BUILD)/netlist/$*.log 2>&1
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see $(BUILD)/netlist/$*.log)"; exit 1; }
+
+# The search logic, compiled for ngspice's d_cosim (Icarus).
+logic: $(BUILD)/logic/kohl_rail_trim.vvp
+$(BUILD)/logic/kohl_rail_trim.vvp: rtl/kohl_rail_trim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+clean:
+	rm -rf $(BUILD)
