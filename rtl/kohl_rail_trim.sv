@@ -1,0 +1,89 @@
+// kohl_rail_trim: successive-approximation search of the 7-bit offset-trim code of kohl_rail.
+// The amplifier is its own comparator. CLK is the 100 kHz bench clock; the state changes on its
+// falling edges. CMP is the decision, sampled outside this module by a kit flip-flop on CLK
+// rising edges (end of compare): CMP = 1 means the code is too high.
+//
+// Sequence after RST_N rises (e0 is the first CLK fall with RST_N high):
+//   e0      TRIM = 1; entry: PRESET = 1 for the whole next period
+//   e1      first decision state, bit 6 on trial (code 64); in decision states
+//           PRESET = CLK (preset, high half) and COMPARE = ~CLK (compare, low half)
+//   e2..e8  read CMP: clear the bit on trial if CMP = 1, put the next lower bit on trial
+//   e8      bit 0 decided: TRIM = PRESET = COMPARE = 0, DONE = 1, SAT = 1 if the code is 0 or
+//           127; the code is held until RST_N falls
+// The search ends 8 periods after e0, at most 90 us after RST_N rises.
+`timescale 1ns / 1ns
+
+module kohl_rail_trim (
+    input  logic       CLK,      // 100 kHz bench clock
+    input  logic       RST_N,    // asynchronous reset, active low; its rise starts the search
+    input  logic       CMP,      // decision of the last compare: 1 = code too high
+    output logic [6:0] CODE,     // trim code, 64 in reset
+    output logic       TRIM,     // search running (entry and decisions)
+    output logic       PRESET,   // follower mode: amplifier and decision inverter settle
+    output logic       COMPARE,  // loop open: the amplifier integrates its residual offset
+    output logic       DONE,     // search over, code held
+    output logic       SAT       // the search ended at code 0 or 127
+);
+
+  // State register, Gray-coded: each step flips one bit, so no decoded output glitches on a
+  // state change, and TRIM is state[0].
+  localparam logic [1:0] IDLE = 2'b00, ENTRY = 2'b01, DECIDE = 2'b11, HOLD = 2'b10;
+
+  logic [1:0] state;
+  logic [2:0] ptr;       // bit under trial
+  logic       last_cmp;  // the compare of bit 0 is over (set on the CLK rise before e8)
+
+  // Reset as the registers see it. In silicon the asynchronous reset acts on its level; in a
+  // simulation a reset that is already low at time 0 makes no edge (ngspice's d_cosim sets the
+  // inputs before the processes start), so rst_n is held high until time 0 has begun.
+  logic rst_n;
+`ifdef SYNTHESIS
+  assign rst_n = RST_N;
+`else
+  logic sim_start = 1'b1;
+  initial #0 sim_start = 1'b0;
+  assign rst_n = RST_N | sim_start;
+`endif
+
+  logic [6:0] trial, kept;
+  assign trial = 7'd1 << ptr;
+  assign kept  = CMP ? (CODE & ~trial) : CODE;
+
+  always_ff @(negedge CLK or negedge rst_n) begin
+    if (!rst_n) begin
+      state <= IDLE;
+      ptr   <= 3'd6;
+      CODE  <= 7'd64;
+      SAT   <= 1'b0;
+    end else begin
+      case (state)
+        IDLE:  state <= ENTRY;   // e0
+        ENTRY: state <= DECIDE;  // e1: bit 6 on trial (code 64, ptr 6 since reset)
+        DECIDE: begin            // e2..e8
+          if (ptr == 3'd0) begin
+            CODE  <= kept;
+            SAT   <= (kept == 7'd0) || (kept == 7'd127);
+            state <= HOLD;
+          end else begin
+            CODE <= kept | (trial >> 1);
+            ptr  <= ptr - 3'd1;
+          end
+        end
+        default: ;               // HOLD: code held until RST_N falls
+      endcase
+    end
+  end
+
+  // COMPARE = ~CLK in decision states would open a compare for the clock-to-output time of the
+  // state register at e8; last_cmp, set half a period earlier, keeps it shut.
+  always_ff @(posedge CLK or negedge rst_n) begin
+    if (!rst_n) last_cmp <= 1'b0;
+    else        last_cmp <= (state == DECIDE) && (ptr == 3'd0);
+  end
+
+  assign TRIM    = state[0];
+  assign DONE    = (state == HOLD);
+  assign PRESET  = (state == ENTRY) || ((state == DECIDE) && CLK);
+  assign COMPARE = (state == DECIDE) && !CLK && !last_cmp;
+
+endmodule

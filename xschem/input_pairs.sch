@@ -1,0 +1,70 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {input_pairs: complementary NMOS and PMOS input pairs (lvt) with their tails.
+Gates GP (non-inverting) and GM (inverting). The GP devices drain to the right-hand folding
+nodes FB (NMOS) and GB (PMOS), which feed the output side of the summing stage.
+Both pairs run in weak inversion at VDD/2, so gm_n + gm_p is about 240 uS at tt.} -40 -300 0 0 0.3 0.3 {}
+T {MN1/MN2: lvt, W/L 10/0.5, 6 uA each.
+lvt: V_GS about 0.45 V leaves the tail
+0.3 V at a common mode of 0.85 V (ss, -40 C).
+L = 0.5 for matching and output resistance.} -40 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MN1 W=10 L=0.5 nf=2}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=FB}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=GP}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=TN}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=MN2 W=10 L=0.5 nf=2}
+C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=FA}
+C {lab_pin.sym} 180 0 0 0 {name=l6 lab=GM}
+C {lab_pin.sym} 220 30 0 0 {name=l7 lab=TN}
+C {lab_pin.sym} 220 0 0 0 {name=l8 lab=VSS}
+T {MNT: tail, 12 uA: six times the
+bias diode (nfet_01v8 W/L 2/2 at 2 uA);
+L = 2 for output resistance.} 380 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MNT W=12 L=2 nf=2}
+C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=TN}
+C {lab_pin.sym} 380 0 0 0 {name=l10 lab=VBN}
+C {lab_pin.sym} 420 30 0 0 {name=l11 lab=VSS}
+C {lab_pin.sym} 420 0 0 0 {name=l12 lab=VSS}
+T {MP1/MP2: lvt, W/L 40/0.5, 6 uA each:
+four times the NMOS width for a like gm
+in weak inversion; V_SG about 0.5 V keeps
+the pair on down to 0.15 V at the input.} -40 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=MP1 W=40 L=0.5 nf=4}
+C {lab_pin.sym} 20 270 0 0 {name=l13 lab=TP}
+C {lab_pin.sym} -20 300 0 0 {name=l14 lab=GP}
+C {lab_pin.sym} 20 330 0 0 {name=l15 lab=GB}
+C {lab_pin.sym} 20 300 0 0 {name=l16 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 300 0 0 {name=MP2 W=40 L=0.5 nf=4}
+C {lab_pin.sym} 220 270 0 0 {name=l17 lab=TP}
+C {lab_pin.sym} 180 300 0 0 {name=l18 lab=GM}
+C {lab_pin.sym} 220 330 0 0 {name=l19 lab=GA}
+C {lab_pin.sym} 220 300 0 0 {name=l20 lab=VDD}
+T {MPT: tail, 12 uA: six times the bias
+diode (pfet_01v8 W/L 12/2 at 2 uA).} 380 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=MPT W=72 L=2 nf=4}
+C {lab_pin.sym} 420 270 0 0 {name=l21 lab=VDD}
+C {lab_pin.sym} 380 300 0 0 {name=l22 lab=VBP}
+C {lab_pin.sym} 420 330 0 0 {name=l23 lab=TP}
+C {lab_pin.sym} 420 300 0 0 {name=l24 lab=VDD}
+T {Estimated wire loads until the layout lands.} 600 130 0 0 0.2 0.2 {}
+C {capa.sym} 600 300 0 0 {name=Cw_tn value=5f}
+C {lab_pin.sym} 600 270 0 0 {name=l25 lab=TN}
+C {lab_pin.sym} 600 330 0 0 {name=l26 lab=VSS}
+C {capa.sym} 700 300 0 0 {name=Cw_tp value=5f}
+C {lab_pin.sym} 700 270 0 0 {name=l27 lab=TP}
+C {lab_pin.sym} 700 330 0 0 {name=l28 lab=VSS}
+C {iopin.sym} 900 -100 0 0 {name=p1 lab=VDD}
+C {iopin.sym} 900 -70 0 0 {name=p2 lab=VSS}
+C {ipin.sym} 900 -40 0 0 {name=p3 lab=GP}
+C {ipin.sym} 900 -10 0 0 {name=p4 lab=GM}
+C {ipin.sym} 900 20 0 0 {name=p5 lab=VBN}
+C {ipin.sym} 900 50 0 0 {name=p6 lab=VBP}
+C {iopin.sym} 900 80 0 0 {name=p7 lab=FA}
+C {iopin.sym} 900 110 0 0 {name=p8 lab=FB}
+C {iopin.sym} 900 140 0 0 {name=p9 lab=GA}
+C {iopin.sym} 900 170 0 0 {name=p10 lab=GB}
