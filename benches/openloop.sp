@@ -1,8 +1,12 @@
 * openloop: loop gain of kohl_rail as a unity-gain follower, 10 kOhm || 10 pF to VDD/2, INP at VDD/2
-* Normal mode (RST_N low, code 64). The loop is broken at INM for AC only: DC feedback through
-* a large inductor, the AC test signal through a large capacitor; T = -v(out)/v(inm).
+* Normal mode at code 64, held by benches/normal_mode.spice (an AC analysis needs a DC operating
+* point). The loop is broken at INM for AC only: DC feedback through a large inductor, the AC test signal through a large capacitor; T = -v(out)/v(inm).
 .include ../spice/kohl_rail.spice
-Xdut vdd 0 inp inm out clk rst_n done sat c0 c1 c2 c3 c4 c5 c6 kohl_rail
+.include normal_mode.spice
+Xdut vdd 0 inp inm out d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6 trim trimb preset presetb compare compareb dec kohl_rail_core
+Xlog vdd 0 d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6 trim trimb preset presetb compare compareb normal_mode
+* the decision output drives the kit flip-flop, as in the IP
+Xff 0 dec 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
 Vdd vdd 0 {vdd}
 Vin inp_s 0 {vdd/2}
 Rin inp_s inp 1k
@@ -12,10 +16,6 @@ Vac inm inm_x dc 0 ac 1
 RL out vl 10k
 CL out vl 10p
 Vl vl 0 {vdd/2}
-Vclk clk_s 0 0
-Rclk clk_s clk 1k
-Vrst rst_s 0 0
-Rrst rst_s rst_n 1k
 .control
 ac dec 20 10 1g
 let t = -v(out)/v(inm)

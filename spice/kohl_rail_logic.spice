@@ -30,11 +30,16 @@
 .model kohl_rail_d2a dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-12
 + t_rise=2e-9 t_fall=1e-9
 
+* clock buffer: the bench clock's edges (5 ns) are slower than the flip-flop's characterised
+* clock transition; unbuffered, the flip-flop lost its state at the clock's fall while DEC sat at
+* its preset level (design-notes.md). The flip-flop and the RTL take the buffered clock.
+Xclkbuf CLK VSS VSS VDD VDD clk_b sky130_fd_sc_hd__clkbuf_2
+
 * decision flip-flop: DEC sampled at the end of compare
-Xdec CLK DEC VSS VSS VDD VDD cmp_q sky130_fd_sc_hd__dfxtp_1
+Xdec clk_b DEC VSS VSS VDD VDD cmp_q sky130_fd_sc_hd__dfxtp_1
 
 * into the RTL
-Aa2d [CLK RST_N cmp_q] [clk_d rst_n_d cmp_d] kohl_rail_a2d
+Aa2d [clk_b RST_N cmp_q] [clk_d rst_n_d cmp_d] kohl_rail_a2d
 
 * the search: ports in the module's order, vectors most significant bit first
 Atrim [clk_d rst_n_d cmp_d]

@@ -143,9 +143,9 @@ C {lab_pin.sym} 1020 770 0 0 {name=l89 lab=VPAB}
 C {lab_pin.sym} 980 800 0 0 {name=l90 lab=VBN}
 C {lab_pin.sym} 1020 830 0 0 {name=l91 lab=VSS}
 C {lab_pin.sym} 1020 800 0 0 {name=l92 lab=VSS}
-T {MDAC: 0.8 uA, 0.4 PMOS unit, into the DAC's IREF (16 units there):
-Iu = 50 nA, a step of 2 Iu/(gm_n + gm_p), about 0.4 mV at tt.} -40 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MDAC W=4.8 L=2 nf=1}
+T {MDAC: 0.67 uA, a third of a PMOS unit, into the DAC's IREF (16 units there):
+Iu near 42 nA at tt; the step, 2 Iu/(gm_n + gm_p), near 0.4 mV at tt and under 0.48 mV at ff, 85 C.} -40 900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MDAC W=4 L=2 nf=1}
 C {lab_pin.sym} 20 970 0 0 {name=l93 lab=VDD}
 C {lab_pin.sym} -20 1000 0 0 {name=l94 lab=VBP}
 C {lab_pin.sym} 20 1030 0 0 {name=l95 lab=IDAC}

@@ -1,0 +1,28 @@
+* follower: kohl_rail as a unity-gain follower (INM tied to OUT), 10 kOhm || 10 pF to VDD/2.
+* DC sweep of INP from 0.15 V to VDD-0.15 V in 200 steps (8 mV at 1.8 V); error_mv = the largest |OUT - INP|.
+* Normal mode at the mid-scale code 64 (no search), held by benches/normal_mode.spice since a DC
+* sweep needs a DC operating point; no mismatch.
+.include ../spice/kohl_rail.spice
+.include normal_mode.spice
+Xdut vdd 0 inp out out d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6 trim trimb preset presetb compare compareb dec kohl_rail_core
+Xlog vdd 0 d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6 trim trimb preset presetb compare compareb normal_mode
+* the decision output drives the kit flip-flop, as in the IP
+Xff 0 dec 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
+Vdd vdd 0 {vdd}
+* the input runs from 0.15 V to VDD-0.15 V as the sweep source vx goes from 0 to 1
+Vx x 0 0
+Bin inp_s 0 V=0.15 + v(x)*(v(vdd)-0.3)
+Rin inp_s inp 1k
+RL out vl 10k
+CL out vl 10p
+Vl vl 0 {vdd/2}
+.control
+save v(out) v(inp) v(vdd)
+dc vx 0 1 0.005
+let err = abs(v(out)-v(inp))*1000
+let error_mv = vecmax(err)
+let e_low_mv = err[0]
+let e_high_mv = err[length(err)-1]
+print error_mv e_low_mv e_high_mv
+.endc
+.end

@@ -1,0 +1,25 @@
+* idle: supply current of kohl_rail with no signal, from a transient (not an operating point).
+* Follower at VDD/2 (INM tied to OUT), 10 kOhm || 10 pF to VDD/2, normal mode (RST_N low, code 64),
+* the 100 kHz clock running. VDD ramps up in 5 us; idd_ua is the mean over 40 to 60 us (two
+* clock periods), the current of the VDD source alone (the load returns to its own VDD/2 source).
+.include ../spice/kohl_rail.spice
+Xdut vdd 0 inp out out clk rst_n done sat c0 c1 c2 c3 c4 c5 c6 kohl_rail
+Vdd vdd 0 pwl(0 0 5u {vdd})
+Vin inp_s 0 pwl(0 0 5u {vdd/2})
+Rin inp_s inp 1k
+RL out vl 10k
+CL out vl 10p
+Vl vl 0 pwl(0 0 5u {vdd/2})
+Vclk clk_s 0 pulse(0 {vdd} 0 5n 5n 4.995u 10u)
+Rclk clk_s clk 1k
+Vrst rst_s 0 0
+Rrst rst_s rst_n 1k
+.control
+save i(vdd) v(out) v(inp)
+tran 10n 60u 0 20n
+meas tran idd_avg avg i(vdd) from=40u to=60u
+meas tran out_err find v(out) at=60u
+let idd_ua = -idd_avg*1e6
+print idd_ua
+.endc
+.end

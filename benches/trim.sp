@@ -1,0 +1,44 @@
+* trim: the on-chip offset search of kohl_rail, one mismatch sample a run (the row draws the seeds).
+* Whole IP with its logic, follower (INM tied to OUT) at VDD/2, 10 kOhm || 10 pF to VDD/2.
+* VDD ramps up in 5 us; RST_N low (code 64) until 20 us after VDD reaches 95%; then the search
+* on the 100 kHz clock. offset_untrimmed_mv = |OUT - INP| at code 64 just before the release;
+* offset_mv = |OUT - INP| 10 us after DONE. Both include the follower's gain error at VDD/2, where
+* the load carries no current. One transient: the RTL takes part in one analysis only.
+.include ../spice/kohl_rail.spice
+.param trst = 24.75u
+Xdut vdd 0 inp out out clk rst_n done sat c0 c1 c2 c3 c4 c5 c6 kohl_rail
+Vdd vdd 0 pwl(0 0 5u {vdd})
+Vin inp_s 0 pwl(0 0 5u {vdd/2})
+Rin inp_s inp 1k
+RL out vl 10k
+CL out vl 10p
+Vl vl 0 pwl(0 0 5u {vdd/2})
+Vclk clk_s 0 pulse(0 {vdd} 0 5n 5n 4.995u 10u)
+Rclk clk_s clk 1k
+Vrst rst_s 0 pwl(0 0 {trst} 0 {trst+5n} {vdd})
+Rrst rst_s rst_n 1k
+* OUT - INP in mV, a measuring node of the bench only
+Berr err_mv 0 V=(v(out)-v(inp))*1000
+.control
+save v(err_mv) v(vdd) v(done) v(rst_n) v(sat) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6)
+tran 10n 120u 0 20n
+let vh = 0.5*v(vdd)[length(v(vdd))-1]
+meas tran os_pre find v(err_mv) at=24u
+meas tran t_done when v(done)=$&vh rise=1
+meas tran os_post find v(err_mv) at=119u
+meas tran sat_end find v(sat) at=119u
+meas tran b0 find v(c0) at=119u
+meas tran b1 find v(c1) at=119u
+meas tran b2 find v(c2) at=119u
+meas tran b3 find v(c3) at=119u
+meas tran b4 find v(c4) at=119u
+meas tran b5 find v(c5) at=119u
+meas tran b6 find v(c6) at=119u
+let offset_untrimmed_mv = abs(os_pre)
+let offset_mv = abs(os_post)
+let done_us = t_done*1e6
+let code = (b0 + 2*b1 + 4*b2 + 8*b3 + 16*b4 + 32*b5 + 64*b6)/(2*vh)
+let sat = sat_end/(2*vh)
+print offset_mv offset_untrimmed_mv code sat done_us
+.endc
+.end
