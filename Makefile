@@ -26,5 +26,17 @@ $(BUILD)/logic/kohl_rail_trim.vvp: rtl/kohl_rail_trim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
+# The main job: the whole circuit (power-up, trim search, follower) at the typical corner.
+system: all
+	signoff sim signoff/kohl_rail.toml system --corner tt
+
+# Every configuration in signoff/ (the limits files are included by them), then the open rows.
+# signoff exits 0 on SIGNOFF PASS and SIGNOFF OPEN (every failure listed in signoff/pending).
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+test: all
+	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; \
+	echo "---- signoff/pending: rows and parts not met or not built yet ----"; cat signoff/pending; \
+	exit $$status
+
 clean:
 	rm -rf $(BUILD)

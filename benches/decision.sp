@@ -34,16 +34,17 @@
 * and Q are echoed to the log for information.
 * What it does not do: no mismatch unless the run is given samples; no other code than 64 (the
 * residual stands in for the DAC's and the offset's share); no device noise (transient); the
-* balance is a DC one, so any charge the switches inject at the preset-to-compare edge counts as
-* part of the residual that the decision sees; the search logic is not run (the bench drives the
-* mode lines itself), and metastability of the flip-flop is not probed.
+* balance is a DC one: charge that the switches inject at the preset-to-compare edge is not in
+* it, and adds to the residual that the decision sees; the search logic is not run (the bench
+* drives the mode lines itself), and metastability of the flip-flop is not probed.
 * Note on the break-before-make gap (a one-case variant of this deck, run at ff_hot only, residual
 * +0.05 mV from the low rail): with the rising line 5 ns after the falling one (the cells' inputs
-* 5 ns apart), OUT stepped down about 25 mV in the first 100 ns of compare and moved +0.7 mV over
-* the 5 us; with 0.5 ns, about 2 mV down and +22.7 mV. A longer gap in the logic than the
-* bridges' costs decision margin; gaps between these two were not run.
+* 5 ns apart), OUT stepped down 21 mV in the first 100 ns of compare and moved +4.6 mV over the
+* 5 us; with 0.5 ns (this deck), 0.4 mV down and +24.3 mV (method=gear, default reltol). A
+* longer gap in the logic than the bridges' costs decision margin; gaps between these two were
+* not run.
 
-* the analog leaves, wired as in the top cell kohl_rail, with Vres0 + Vresid in the GP line
+* the analog leaves, wired as in kohl_rail_core, with Vres0 + Vresid in the GP line
 Xbias vdd 0 vbn vbp vcn vcp vnab vpab idac bias
 Xpairs vdd 0 gp gm vbn vbp fa fb ga gb input_pairs
 Xsum vdd 0 vbp vcp vcn fa fb ga gb na nb nc nd summing_stage

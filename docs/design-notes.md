@@ -1,0 +1,66 @@
+# kohl_rail design notes
+
+Each design failure met while building the first whole circuit, with its cause and its fix.
+Figures are from ngspice runs on the schematic (no layout exists yet); the run is named with each.
+
+## D1. First cut latched: the input pairs drove the wrong side of the summing stage
+- Seen: the first operating point (hand sizing deck, tt) put the output at a rail with the output
+  NMOS off; the follower loop was positive.
+- Cause: the GP devices of both pairs drained into the left branch (FA, GA). A rise of GP then
+  raised the output gates NC/ND and pulled OUT down: GP was the inverting input.
+- Fix: the GP devices drain into the right-hand (output-side) folding nodes FB and GB
+  (input_pairs.sch). Loop gain then 76 dB, 9 MHz, 80 deg at tt in the same deck.
+
+## D2. Floating current source with one half off
+- Seen: MP15 carried no current and NA sat at 0.6 V instead of about 1.25 V (tt); MN16 was in
+  triode and carried the whole left-branch current.
+- Cause: NB, the mirror gate, sat 0.1 V below ND because the mirror MN9/MN10 (W/L 10/1) ran at a
+  lower current density than the output NMOS; MN16's V_GS was then larger than MN18's.
+- Fix: MN9/MN10 at W/L 4/1, a higher density than the output NMOS, so NB sits at or above ND;
+  both halves conduct (3.7 and 4.3 uA at tt).
+
+## D3. Gain below 70 dB at ff, 85 C: summing-stage cascodes out of saturation
+- Seen: 67 dB at ff_hot against 84 dB at tt; the upper cascode MP7 had V_DS 0.12 V under a
+  V_DSAT of 0.18 V.
+- Cause: the headroom below VDD for the upper source and cascode is the output PMOS's V_SG, only
+  0.37 V at ff, 85 C.
+- Fix: cascodes MP7/MP8 twice as wide (W/L 40/1), summing and tail PMOS units 1.5 times as wide
+  (lower V_DSAT), output PMOS narrower (W 45, more V_SG), and the VCP diode sized (lvt W/L 2/3)
+  to leave the sources about 0.17 V. Result 74 to 80 dB over the three corners (sizing deck);
+  the gain at ff_hot is the thinnest margin of the open-loop rows.
+
+## D4. Benches with a DC operating point saw the trim code at 0, not 64
+- Seen: the follower's DC sweep through the whole IP gave 31 to 91 mV of error; CODE6 read 0.
+- Cause: ngspice's d_cosim takes part in one transient analysis only: in an operating point its
+  outputs stay at 0, and a second analysis in the same run reports mismatched port counts.
+- Fix: the top is split into kohl_rail_core (all analog blocks, switches, decision inverters) and
+  kohl_rail_logic. Benches that need an operating point (openloop, follower, psrr, dac,
+  decision's balance search) hold the core's logic inputs in normal mode with kit cells
+  (benches/normal_mode.spice, or the bench's own kit cells); every bench that runs the search
+  (system, trim, idle, startup) is one transient of the whole IP.
+
+## D5. The search left about half a step of offset
+- Seen: trimmed offsets of 0.41 to 0.58 mV on the samples that converged (trim bench, tt).
+- Cause: the half-step unit was steered onto the output side during compare, so each compare
+  tested code + 1/2 while a rising OUT clears the bit: the search settled at the code below
+  balance, a residual between -1.5 and -0.5 steps.
+- Fix: the half-step unit sinks from FB in normal mode and preset and is dumped in compare (the
+  DAC's H takes COMPAREB): each compare tests code - 1/2 and the search rounds to nearest. With
+  D6 the 16 samples at tt end within 0.013 to 0.18 mV.
+
+## D6. The decision flip-flop lost its state at clock edges in simulation
+- Seen: on 6 of 16 mismatch samples the search ran away (codes 0 to 127, offsets up to 35 mV);
+  the flip-flop's output followed its D input at the clock's fall.
+- Cause: the flip-flop's latch settled into the wrong state within one long time step
+  (1.7 ns, with ngspice's default trapezoidal rule, reltol 1e-3 and a 20 ns step limit) while
+  the clock was moving. The same deck with a 2 ns step limit or with reltol 1e-4 decided right.
+- Fix: sign-off simulation uses Gear integration and reltol 1e-4 ([spice] options in
+  signoff/kohl_rail.toml). The logic also buffers the bench clock with a kit clkbuf_2 before the
+  flip-flop, since the bench's 5 ns edges are slower than the cell's characterised clock
+  transitions; that buffer alone did not cure the runs.
+
+## D7. Trim step over its budget at ff, 85 C
+- Seen: 0.57 mV a step at ff_hot, 0.49 at tt (dac bench), against 0.48 mV.
+- Cause: the DAC unit current (from the bias's PMOS unit) rose faster than the pairs' gm toward
+  the fast, hot corner, and Iref was 0.8 uA.
+- Fix: MDAC narrowed from W 4.8 to 4 um (0.67 uA into 16 reference units).
