@@ -1,7 +1,7 @@
 * dac: trim step and range of kohl_rail referred to the input (operating points)
 *
-* What it does: wires the analog leaves as spice/kohl_rail.spice does (DAC IA on FB, IB on FA,
-* H = COMPARE, the same Cw_* wire loads), without the logic cell, in normal mode (TRIM = PRESET
+* What it does: the IP's analog core (kohl_rail_core of spice/kohl_rail.spice, the DAC's IA on FB,
+* the half-step unit on FB outside compare) without the logic cell, in normal mode (TRIM = PRESET
 * = COMPARE = 0) as a unity-gain follower (INM tied to OUT) with INP at VDD/2 through 1 kOhm and
 * the full load, 10 kOhm || 10 pF returned to VDD/2. Every gate drive of the switches and the DAC
 * comes from a kit cell at transistor level (true lines through sky130_fd_sc_hd__buf_2,
@@ -14,29 +14,22 @@
 * range_hi_mv = |os127 - os64| and range_mv, the smaller of the two.
 * Polarity: a higher code sinks more from FB and moves OUT up (os127 > os64 > os0 at tt, ss_cold
 * and ff_hot in the runs made with this deck).
-* What it does not do: no transient (the half-step unit is off, COMPARE = 0, so the compare-phase
-* half step is not measured here), no other codes (DNL and monotonicity over all 128 codes are not
-* checked), no mismatch unless the run is given samples; it does not run the search.
+* What it does not do: no transient (COMPARE = 0, so the half-step unit stays on FB and the
+* compare-phase half step is not measured here), no other codes (DNL and monotonicity over all
+* 128 codes are not checked), no mismatch unless the run is given samples; it does not run the
+* search.
 .param c0=0 c1=0 c2=0 c3=0 c4=0 c5=0 c6=0
 
-* the analog leaves, wired as in spice/kohl_rail.spice (kohl_rail_core)
-Xbias vdd 0 vbn vbp vcn vcp vnab vpab idac bias
-Xpairs vdd 0 gp gm vbn vbp fa fb ga gb input_pairs
-Xsum vdd 0 vbp vcp vcn fa fb ga gb na nb nc nd summing_stage
-Xfloat 0 na nb nc nd vpab vnab floating_sources
-Xout vdd 0 nc nd out output_stage
-Xdac vdd 0 fb fa idac d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6 compare compareb trim_dac
-Xsw vdd 0 inp out out gp gm trim trimb preset presetb compare compareb dec trim_switches
-* wire loads as in spice/kohl_rail.spice (between the blocks, and on the logic-level lines)
-Cw_gp gp 0 20f
-Cw_gm gm 0 20f
+.include ../spice/kohl_rail.spice
+* the whole analog core of the IP (spice/kohl_rail.spice), logic-level inputs from the kit cells below
+Xdut vdd 0 inp out out d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6 trim trimb preset presetb
++ compare compareb dec kohl_rail_core
+* the decision output drives the kit flip-flop, as in the IP; wire loads of the logic lines
+Xff 0 dec 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
 Cw_dec dec 0 5f
 Cw_trim trim 0 10f
 Cw_preset preset 0 10f
 Cw_compare compare 0 20f
-Cw_bias_n vbn 0 20f
-Cw_bias_p vbp 0 20f
-Cw_idac idac 0 10f
 
 * supply, input at VDD/2 through 1 kOhm, load to VDD/2
 Vdd vdd 0 {vdd}

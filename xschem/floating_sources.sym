@@ -27,9 +27,9 @@ T {NC} -95 54 0 0 0.2 0.2 {}
 B 5 -122.5 77.5 -117.5 82.5 {name=ND dir=inout pinnumber=5}
 L 4 -120 80 -100 80 {}
 T {ND} -95 74 0 0 0.2 0.2 {}
-B 5 -122.5 97.5 -117.5 102.5 {name=VPAB dir=inout pinnumber=6}
+B 5 -122.5 97.5 -117.5 102.5 {name=VPAB dir=in pinnumber=6}
 L 4 -120 100 -100 100 {}
 T {VPAB} -95 94 0 0 0.2 0.2 {}
-B 5 -122.5 117.5 -117.5 122.5 {name=VNAB dir=inout pinnumber=7}
+B 5 -122.5 117.5 -117.5 122.5 {name=VNAB dir=in pinnumber=7}
 L 4 -120 120 -100 120 {}
 T {VNAB} -95 114 0 0 0.2 0.2 {}

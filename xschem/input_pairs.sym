@@ -18,16 +18,16 @@ T {VDD} -95 -6 0 0 0.2 0.2 {}
 B 5 -122.5 17.5 -117.5 22.5 {name=VSS dir=inout pinnumber=2}
 L 4 -120 20 -100 20 {}
 T {VSS} -95 14 0 0 0.2 0.2 {}
-B 5 -122.5 37.5 -117.5 42.5 {name=GP dir=inout pinnumber=3}
+B 5 -122.5 37.5 -117.5 42.5 {name=GP dir=in pinnumber=3}
 L 4 -120 40 -100 40 {}
 T {GP} -95 34 0 0 0.2 0.2 {}
-B 5 -122.5 57.5 -117.5 62.5 {name=GM dir=inout pinnumber=4}
+B 5 -122.5 57.5 -117.5 62.5 {name=GM dir=in pinnumber=4}
 L 4 -120 60 -100 60 {}
 T {GM} -95 54 0 0 0.2 0.2 {}
-B 5 -122.5 77.5 -117.5 82.5 {name=VBN dir=inout pinnumber=5}
+B 5 -122.5 77.5 -117.5 82.5 {name=VBN dir=in pinnumber=5}
 L 4 -120 80 -100 80 {}
 T {VBN} -95 74 0 0 0.2 0.2 {}
-B 5 -122.5 97.5 -117.5 102.5 {name=VBP dir=inout pinnumber=6}
+B 5 -122.5 97.5 -117.5 102.5 {name=VBP dir=in pinnumber=6}
 L 4 -120 100 -100 100 {}
 T {VBP} -95 94 0 0 0.2 0.2 {}
 B 5 -122.5 117.5 -117.5 122.5 {name=FA dir=inout pinnumber=7}
