@@ -8,8 +8,8 @@ XSCHEMRC := xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(LEAVES))
 
-.PHONY: all netlists logic system test clean
-all: netlists logic
+.PHONY: all netlists logic generated system test clean
+all: netlists logic generated
 
 netlists: $(NETLISTS)
 
@@ -19,6 +19,13 @@ $(BUILD)/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(XSCHEMRC)
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_subckt 1; set undo_type memory' \
 	  -o $(abspath $(@D)) -N $(@F) $< > $(BUILD)/netlist/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see $(BUILD)/netlist/$*.log)"; exit 1; }
+
+# The trim DAC's schematic is typed out by a script; sign-off compares the committed copy with
+# a fresh one ([[rebuilt]] in signoff/kohl_rail.toml).
+generated: $(BUILD)/generated/trim_dac.sch
+$(BUILD)/generated/trim_dac.sch: scripts/gen_trim_dac.py
+	@mkdir -p $(@D)
+	python3 $< $@
 
 # The search logic, compiled for ngspice's d_cosim (Icarus).
 logic: $(BUILD)/logic/kohl_rail_trim.vvp

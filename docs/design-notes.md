@@ -64,3 +64,10 @@ Figures are from ngspice runs on the schematic (no layout exists yet); the run i
 - Cause: the DAC unit current (from the bias's PMOS unit) rose faster than the pairs' gm toward
   the fast, hot corner, and Iref was 0.8 uA.
 - Fix: MDAC narrowed from W 4.8 to 4 um (0.67 uA into 16 reference units).
+
+## D8. xschem exited 10 on five leaves, and make hid it at first
+- Seen: on a clean clone `make netlists` stopped at bias.spice with xschem's exit code 10 and an
+  empty log, although the netlist was written.
+- Cause: the leaves' symbols declared every pin inout while the schematics have ipin and opin
+  ports; xschem reports the mismatch only through its exit code.
+- Fix: the symbols carry the schematics' pin directions; all seven leaves netlist with exit 0.
