@@ -15,10 +15,9 @@ Rclk clk_s clk 1k
 Vrst rst_s 0 0
 Rrst rst_s rst_n 1k
 .control
-save i(vdd) v(out) v(inp)
+save i(vdd)
 tran 10n 60u 0 20n
 meas tran idd_avg avg i(vdd) from=40u to=60u
-meas tran out_err find v(out) at=60u
 let idd_ua = -idd_avg*1e6
 print idd_ua
 .endc

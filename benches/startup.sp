@@ -24,7 +24,6 @@ run
 let v95 = 0.95*v(vdd)[length(v(vdd))-1]
 meas tran t95 when v(vdd)=$&v95 rise=1
 meas tran tlast when v(err_mv)=5 cross=last
-meas tran err_end find v(err_mv) at=$&tlast
 let settle_us = (tlast - t95)*1e6
 if settle_us < 0
   let settle_us = 0

@@ -31,8 +31,9 @@
 + t_rise=2e-9 t_fall=1e-9
 
 * clock buffer: the bench clock's edges (5 ns) are slower than the flip-flop's characterised
-* clock transition; unbuffered, the flip-flop lost its state at the clock's fall while DEC sat at
-* its preset level (design-notes.md). The flip-flop and the RTL take the buffered clock.
+* clock transitions, so the flip-flop and the RTL take a buffered clock. (The flip-flop's lost
+* states seen in simulation were cured by the solver settings, not by this buffer:
+* design-notes.md, D6.)
 Xclkbuf CLK VSS VSS VDD VDD clk_b sky130_fd_sc_hd__clkbuf_2
 
 * decision flip-flop: DEC sampled at the end of compare

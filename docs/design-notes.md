@@ -2,6 +2,8 @@
 
 Each design failure met while building the first whole circuit, with its cause and its fix.
 Figures are from ngspice runs on the schematic (no layout exists yet); the run is named with each.
+D1 to D3 were met in a hand sizing deck of the amplifier (first with ideal bias currents, then with
+the bias cell), which is not kept in the project; the sign-off benches give the figures in README.md.
 
 ## D1. First cut latched: the input pairs drove the wrong side of the summing stage
 - Seen: the first operating point (hand sizing deck, tt) put the output at a rail with the output
