@@ -8,8 +8,8 @@ XSCHEMRC := xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(LEAVES))
 
-.PHONY: all netlists logic generated system test clean
-all: netlists logic generated
+.PHONY: all netlists logic generated layout system test clean
+all: netlists logic generated layout
 
 netlists: $(NETLISTS)
 
@@ -32,6 +32,15 @@ logic: $(BUILD)/logic/kohl_rail_trim.vvp
 $(BUILD)/logic/kohl_rail_trim.vvp: rtl/kohl_rail_trim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# The drawn blocks: each Magic script, run in build/layout/, writes CELL.gds there.
+DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: $(patsubst %,$(BUILD)/layout/%.gds,$(DRAWN))
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@ (see $(BUILD)/layout/$*.log)"; exit 1; }
 
 # The main job: the whole circuit (power-up, trim search, follower) at the typical corner.
 system: all

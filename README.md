@@ -81,8 +81,8 @@ SIGNOFF FAIL means that something not listed failed.
 | rtl/kohl_rail_trim.sv | the successive-approximation search, synthesisable SystemVerilog |
 | benches/*.sp | plain ngspice benches, one figure group each; benches/normal_mode.spice holds the logic's outputs for benches that need a DC operating point |
 | signoff/ | kohl_rail.toml (configuration), kohl_rail.limits.toml (equal copy of the locked limits), pending |
-| docs/review.md | the design review's findings R1 to R9 and what covers each |
-| docs/design-notes.md | design failures met, with cause and fix |
+| doc/review.md | the design review's findings R1 to R9 and what covers each |
+| doc/design-notes.md | design failures met, with cause and fix |
 
 ## Ports
 
