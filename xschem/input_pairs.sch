@@ -51,13 +51,6 @@ C {lab_pin.sym} 420 270 0 0 {name=l21 lab=VDD}
 C {lab_pin.sym} 380 300 0 0 {name=l22 lab=VBP}
 C {lab_pin.sym} 420 330 0 0 {name=l23 lab=TP}
 C {lab_pin.sym} 420 300 0 0 {name=l24 lab=VDD}
-T {Estimated wire loads until the layout lands.} 600 130 0 0 0.2 0.2 {}
-C {capa.sym} 600 300 0 0 {name=Cw_tn value=5f}
-C {lab_pin.sym} 600 270 0 0 {name=l25 lab=TN}
-C {lab_pin.sym} 600 330 0 0 {name=l26 lab=VSS}
-C {capa.sym} 700 300 0 0 {name=Cw_tp value=5f}
-C {lab_pin.sym} 700 270 0 0 {name=l27 lab=TP}
-C {lab_pin.sym} 700 330 0 0 {name=l28 lab=VSS}
 C {iopin.sym} 900 -100 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 900 -70 0 0 {name=p2 lab=VSS}
 C {ipin.sym} 900 -40 0 0 {name=p3 lab=GP}
