@@ -45,10 +45,10 @@
 * not run.
 
 * the analog leaves, wired as in kohl_rail_core, with Vres0 + Vresid in the GP line
-Xbias vdd 0 vbn vbp vcn vcp vnab vpab idac bias
+Xbias vdd 0 vbn vbp vcn vcp vnab vpab vpf vnf idac bias
 Xpairs vdd 0 gp gm vbn vbp fa fb ga gb input_pairs
-Xsum vdd 0 vbp vcp vcn fa fb ga gb na nb nc nd summing_stage
-Xfloat 0 na nb nc nd vpab vnab floating_sources
+Xsum vdd 0 vcp vcn fa fb ga gb na nb nc nd summing_stage
+Xfloat 0 na nb nc nd vpab vnab vpf vnf floating_sources
 Xout vdd 0 nc nd out output_stage
 Xdac vdd 0 fb fa idac d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6 compareb compare trim_dac
 Xsw vdd 0 inp out out gp_sw gm trim trimb preset presetb compare compareb dec trim_switches

@@ -51,10 +51,10 @@ Cw_dec DEC VSS 5f
 
 .subckt kohl_rail_core VDD VSS INP INM OUT D0 D1 D2 D3 D4 D5 D6 DB0 DB1 DB2 DB3 DB4 DB5 DB6
 + TRIM TRIMB PRESET PRESETB COMPARE COMPAREB DEC
-Xbias VDD VSS VBN VBP VCN VCP VNAB VPAB IDAC bias
+Xbias VDD VSS VBN VBP VCN VCP VNAB VPAB VPF VNF IDAC bias
 Xpairs VDD VSS GP GM VBN VBP FA FB GA GB input_pairs
-Xsum VDD VSS VBP VCP VCN FA FB GA GB NA NB NC ND summing_stage
-Xfloat VSS NA NB NC ND VPAB VNAB floating_sources
+Xsum VDD VSS VCP VCN FA FB GA GB NA NB NC ND summing_stage
+Xfloat VSS NA NB NC ND VPAB VNAB VPF VNF floating_sources
 Xout VDD VSS NC ND OUT output_stage
 Xdac VDD VSS FB FA IDAC D0 D1 D2 D3 D4 D5 D6 DB0 DB1 DB2 DB3 DB4 DB5 DB6 COMPAREB COMPARE trim_dac
 Xsw VDD VSS INP INM OUT GP GM TRIM TRIMB PRESET PRESETB COMPARE COMPAREB DEC trim_switches

@@ -12,7 +12,7 @@ L 4 -100 220 100 220 {}
 L 4 -100 -20 -100 220 {}
 L 4 100 -20 100 220 {}
 T {bias} -60 -45 0 0 0.3 0.3 {}
-B 5 -122.5 -3.5 -117.5 2.5 {name=VDD dir=inout pinnumber=1}
+B 5 -122.5 -2.5 -117.5 2.5 {name=VDD dir=inout pinnumber=1}
 L 4 -120 0 -100 0 {}
 T {VDD} -95 -6 0 0 0.2 0.2 {}
 B 5 -122.5 17.5 -117.5 22.5 {name=VSS dir=inout pinnumber=2}
@@ -36,6 +36,12 @@ T {VNAB} -95 114 0 0 0.2 0.2 {}
 B 5 -122.5 137.5 -117.5 142.5 {name=VPAB dir=out pinnumber=8}
 L 4 -120 140 -100 140 {}
 T {VPAB} -95 134 0 0 0.2 0.2 {}
-B 5 -122.5 157.5 -117.5 162.5 {name=IDAC dir=out pinnumber=9}
+B 5 -122.5 157.5 -117.5 162.5 {name=VPF dir=out pinnumber=9}
 L 4 -120 160 -100 160 {}
-T {IDAC} -95 154 0 0 0.2 0.2 {}
+T {VPF} -95 154 0 0 0.2 0.2 {}
+B 5 -122.5 177.5 -117.5 182.5 {name=VNF dir=out pinnumber=10}
+L 4 -120 180 -100 180 {}
+T {VNF} -95 174 0 0 0.2 0.2 {}
+B 5 -122.5 197.5 -117.5 202.5 {name=IDAC dir=out pinnumber=11}
+L 4 -120 200 -100 200 {}
+T {IDAC} -95 194 0 0 0.2 0.2 {}
