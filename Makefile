@@ -8,7 +8,7 @@ XSCHEMRC := xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(LEAVES))
 
-.PHONY: all netlists logic generated layout system test clean
+.PHONY: all netlists logic generated layout system test crossings clean
 all: netlists logic generated layout
 
 netlists: $(NETLISTS)
@@ -34,10 +34,10 @@ $(BUILD)/logic/kohl_rail_trim.vvp: rtl/kohl_rail_trim.sv
 	iverilog -g2012 -o $@ $<
 
 # The drawn blocks: each Magic script, run in build/layout/, writes CELL.gds there.
-DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
+DRAWN := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: $(patsubst %,$(BUILD)/layout/%.gds,$(DRAWN))
-$(BUILD)/layout/%.gds: layout/%.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@ (see $(BUILD)/layout/$*.log)"; exit 1; }
@@ -53,6 +53,22 @@ test: all
 	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; \
 	echo "---- signoff/pending: rows and parts not met or not built yet ----"; cat signoff/pending; \
 	exit $$status
+
+# The crossing corners, outside CI: the run's own table, failures too, goes to doc/crossings.md.
+# A missed row leaves signoff's status non-zero but still writes the table; a run that wrote
+# no table fails here.
+CROSSINGS := $(BUILD)/signoff/kohl_rail_crossings
+crossings: all
+	rm -f $(CROSSINGS)/spec/table.md
+	-signoff run signoff/crossings/kohl_rail_crossings.toml
+	test -s $(CROSSINGS)/spec/table.md
+	{ echo "# kohl_rail at the crossing corners"; echo; \
+	  echo "Run: \`make crossings\` (signoff run signoff/crossings/kohl_rail_crossings.toml) on $$(date -u +%Y-%m-%d),"; \
+	  echo "commit $$(git rev-parse --short HEAD), schematic netlists. Corners: sf and fs at 1.8 V, 27 C;"; \
+	  echo "ss at 85 C, 1.7 V; ff at -40 C, 1.9 V; ff at 85 C, 1.7 V; ss at -40 C, 1.7 V with res and cap low;"; \
+	  echo "ff at 85 C, 1.9 V with res and cap high. Each value by corner is in doc/crossings.csv."; echo; \
+	  cat $(CROSSINGS)/spec/table.md; } > doc/crossings.md
+	cp $(CROSSINGS)/spec/values.csv doc/crossings.csv
 
 clean:
 	rm -rf $(BUILD)

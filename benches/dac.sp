@@ -1,23 +1,4 @@
-* dac: trim step and range of kohl_rail referred to the input (operating points)
-*
-* What it does: the IP's analog core (kohl_rail_core of spice/kohl_rail.spice, the DAC's IA on FB,
-* the half-step unit on FB outside compare) without the logic cell, in normal mode (TRIM = PRESET
-* = COMPARE = 0) as a unity-gain follower (INM tied to OUT) with INP at VDD/2 through 1 kOhm and
-* the full load, 10 kOhm || 10 pF returned to VDD/2. Every gate drive of the switches and the DAC
-* comes from a kit cell at transistor level (true lines through sky130_fd_sc_hd__buf_2,
-* complements through sky130_fd_sc_hd__inv_2, fed from one node as in the logic wrapper), itself
-* fed from a bench source through 1 kOhm (DC levels: operating points only, so no edges). The
-* code bits are parameters c0..c6 (0 or 1); an operating point is taken at codes 0, 63, 64, 65
-* and 127 (alterparam and reset between them), and the offset at each code is v(OUT) - v(INP) in mV.
-* Prints: os0_mv, os63_mv, os64_mv, os65_mv, os127_mv (signed offsets); step_mv, the mean step
-* |os65 - os63|/2; step_mid_mv = |os64 - os63| (the MSB transition); range_lo_mv = |os0 - os64|,
-* range_hi_mv = |os127 - os64| and range_mv, the smaller of the two.
-* Polarity: a higher code sinks more from FB and moves OUT up (os127 > os64 > os0 at tt, ss_cold
-* and ff_hot in the runs made with this deck).
-* What it does not do: no transient (COMPARE = 0, so the half-step unit stays on FB and the
-* compare-phase half step is not measured here), no other codes (DNL and monotonicity over all
-* 128 codes are not checked), no mismatch unless the run is given samples; it does not run the
-* search.
+* dac: trim step and range of kohl_rail referred to the input
 .param c0=0 c1=0 c2=0 c3=0 c4=0 c5=0 c6=0
 
 .include ../spice/kohl_rail.spice

@@ -1,48 +1,4 @@
-* decision: the trim decision path of kohl_rail for small residuals, starting from either rail
-*
-* What it does: wires the analog leaves as spice/kohl_rail.spice does (DAC IA on FB, IB on FA,
-* H = COMPAREB and HB = COMPARE, the same Cw_* wire loads) with one bench source pair
-* (Vres0 + Vresid) in series between trim_switches' GP output (gp_sw) and the input pairs' GP gate
-* (gp), so that a residual can be set at the input during trim, when GP and GM both sit on VMID.
-* The decision path is the IP's own: the auto-zeroed kit inverter and the second kit inverter
-* inside trim_switches (DEC), then the kit flip-flop sky130_fd_sc_hd__dfxtp_1 sampling DEC on CLK
-* rising, clocked through the kit clock buffer sky130_fd_sc_hd__clkbuf_2, as in the logic wrapper.
-* The DAC holds code 64 (D6 = 1, others 0). Every gate drive of the switches and the DAC comes
-* from a kit cell at transistor level (true lines through sky130_fd_sc_hd__buf_2, complements
-* through sky130_fd_sc_hd__inv_2, each pair fed from one node), itself fed from a bench source
-* through 1 kOhm with 5 ns edges; CLK reaches the clock buffer through 1 kOhm. Load
-* 10 kOhm || 10 pF to VDD/2.
-* 1. Balance (dc): compare configuration held static (TRIM = COMPARE = 1, PRESET = 0: GP and GM
-*    on VMID, the half-step unit dumped as in compare, the loop open). Vres0 is swept with dc in
-*    4 stages of 21 points, +-30 mV in 3 mV steps, then each stage +-1 step of the one before
-*    about its crossing, down to 3 uV steps; vres0_mv is where OUT crosses GM, which the compare
-*    switch holds at VMID (no DC current flows into GM).
-* 2. Decisions (one transient, 8 cases of 26 us): 10 us normal mode as a follower (INM tied to
-*    OUT) with INP through 1 kOhm at 0.15 V or VDD-0.15 V, so that OUT sits near that rail; 10 us
-*    preset (the entry period); 5 us compare; then CLK rises (the flip-flop samples DEC) while
-*    COMPARE falls and PRESET rises, as the logic does at CLK rising; 1 us later the next case
-*    starts in normal mode. At each change between PRESET and COMPARE the rising line starts
-*    0.5 ns after the falling one: with 5 ns edges the kit cells' inputs cross mid-supply 0.5 ns
-*    apart, break before make, the gap that the logic wrapper's bridges give (1 ns fall, 2 ns
-*    rise). The decision depends on that gap, in which GM floats (see the note below). The
-*    residual Vresid is +0.1, -0.1, +0.05, -0.05 mV, each from the low rail then the high rail,
-*    applied 0.5 us into each case; Vres = Vres0 + Vresid. A positive residual must give Q = 1
-*    (OUT rose).
-* Prints: vres0_mv, the balance (the input-referred net imbalance in compare at code 64, sign
-* reversed); wrong, the number of wrong decisions of the 8; move_min_mv, the smallest |OUT move|
-* over the 5 us compare (OUT at CLK rising minus OUT at the start of compare). Each case's move
-* and Q are echoed to the log for information.
-* What it does not do: no mismatch unless the run is given samples; no other code than 64 (the
-* residual stands in for the DAC's and the offset's share); no device noise (transient); the
-* balance is a DC one: charge that the switches inject at the preset-to-compare edge is not in
-* it, and adds to the residual that the decision sees; the search logic is not run (the bench
-* drives the mode lines itself), and metastability of the flip-flop is not probed.
-* Note on the break-before-make gap (a one-case variant of this deck, run at ff_hot only, residual
-* +0.05 mV from the low rail): with the rising line 5 ns after the falling one (the cells' inputs
-* 5 ns apart), OUT stepped down 21 mV in the first 100 ns of compare and moved +4.6 mV over the
-* 5 us; with 0.5 ns (this deck), 0.4 mV down and +24.3 mV (method=gear, default reltol). A
-* longer gap in the logic than the bridges' costs decision margin; gaps between these two were
-* not run.
+* decision: the trim decision path for small residuals at four phase skews
 
 * the analog leaves, wired as in kohl_rail_core, with Vres0 + Vresid in the GP line
 Xbias vdd 0 vbn vbp vcn vcp vnab vpab vpf vnf idac bias
@@ -88,14 +44,14 @@ Vtrimdc trim_s trim_p dc {vdd}
 Rtrim trim_s trim_a 1k
 Xbuf_trim trim_a 0 0 vdd vdd trim sky130_fd_sc_hd__buf_2
 Xinv_trim trim_a 0 0 vdd vdd trimb sky130_fd_sc_hd__inv_2
-* PRESET: 10 us to 20 us (entry period), and from CLK rising (25 us, 0.5 ns later) to the case end
+* PRESET: 10 us to 20 us (entry period), and from CLK rising (25 us) to the case end
 Vpreset preset_p preset_m pulse(0 {vdd} 10u 5n 5n 9.995u 26u)
-Vpresetclk preset_m 0 pulse(0 {vdd} 25.0005u 5n 5n 0.9895u 26u)
+Vpresetclk preset_m 0 pulse(0 {vdd} 25u 5n 5n 0.99u 26u)
 Rpreset preset_p preset_a 1k
 Xbuf_preset preset_a 0 0 vdd vdd preset sky130_fd_sc_hd__buf_2
 Xinv_preset preset_a 0 0 vdd vdd presetb sky130_fd_sc_hd__inv_2
-* COMPARE: from 0.5 ns after PRESET starts to fall (20 us) to CLK rising (25 us)
-Vcompare compare_p 0 pulse(0 {vdd} 20.0005u 5n 5n 4.9945u 26u)
+* COMPARE: from PRESET falling (20 us) to CLK rising (25 us)
+Vcompare compare_p 0 pulse(0 {vdd} 20u 5n 5n 4.995u 26u)
 Vcomparedc compare_s compare_p dc {vdd}
 Rcompare compare_s compare_a 1k
 Xbuf_compare compare_a 0 0 vdd vdd compare sky130_fd_sc_hd__buf_2
@@ -159,36 +115,66 @@ repeat 4
   let sp = $span/10
   set span = $&sp
 end
-* 2. decisions: normal mode at t = 0, Vres0 at the balance
+* 2. decisions: normal mode at t = 0, Vres0 at the balance; the 8 cases at each skew between
+*    the falling and the rising mode line (gap 10 and 2 ns, overlap 2 and 10 ns)
 alter vres0 dc = $xc
 alter vtrimdc dc = 0
 alter vcomparedc dc = 0
-tran 10n 208u
-* read OUT and Q on the 10 ns grid (index = time/10 ns)
-linearize v(out) v(q) v(vdd)
-let vh = 0.5*v(vdd)[length(v(vdd))-1]
-let vout = v(out)
-let vq = v(q)
-let vres0_mv = $xc*1000
-let wrong = 0
-let move_min_mv = 1e3
-let k = 0
-repeat 8
-  let o0 = vout[k*2600 + 2000]
-  let o1 = vout[k*2600 + 2500]
-  let qh = vq[k*2600 + 2590] gt vh
-  let mv = (o1 - o0)*1000
-  let qexp = (k - 4*floor(k/4)) lt 2
-  if qh ne qexp
-    let wrong = wrong + 1
+* plots change with each analysis, so the totals are kept in variables
+let vd = v(vdd)[0]
+let res0 = $xc*1000
+set vdd_v = $&vd
+set res0_mv = $&res0
+set wrong_total = 0
+set move_least = 1000
+foreach skew 10e-9 2e-9 -2e-9 -10e-9
+  * a gap delays the rising line, an overlap the falling one; neither moves ahead of CLK
+  let gap = ($skew gt 0)*$skew
+  let overlap = ($skew lt 0)*abs($skew)
+  let wp0 = 9.995e-6 + overlap
+  let dc1 = 20e-6 + gap
+  let wc1 = 4.995e-6 + overlap - gap
+  let dp1 = 25e-6 + gap
+  let wp1 = 0.99e-6 - gap
+  alter @vpreset[pulse] = [ 0 $vdd_v 10e-6 5e-9 5e-9 $&wp0 26e-6 ]
+  alter @vcompare[pulse] = [ 0 $vdd_v $&dc1 5e-9 5e-9 $&wc1 26e-6 ]
+  alter @vpresetclk[pulse] = [ 0 $vdd_v $&dp1 5e-9 5e-9 $&wp1 26e-6 ]
+  tran 10n 208u
+  * read OUT and Q on the 10 ns grid (index = time/10 ns)
+  linearize v(out) v(q) v(vdd)
+  let vh = 0.5*v(vdd)[length(v(vdd))-1]
+  let vout = v(out)
+  let vq = v(q)
+  let wrong_skew = 0
+  let move_min = $move_least
+  let k = 0
+  repeat 8
+    let o0 = vout[k*2600 + 2000]
+    let o1 = vout[k*2600 + 2500]
+    let qh = vq[k*2600 + 2590] gt vh
+    let mv = (o1 - o0)*1000
+    let qexp = (k - 4*floor(k/4)) lt 2
+    if qh ne qexp
+      let wrong_skew = wrong_skew + 1
+    end
+    if abs(mv) lt move_min
+      let move_min = abs(mv)
+    end
+    let kk = k + 1
+    echo "skew $skew s, case $&kk: residual positive $&qexp, OUT from $&o0 V, move $&mv mV, Q $&qh"
+    let k = k + 1
   end
-  if abs(mv) lt move_min_mv
-    let move_min_mv = abs(mv)
-  end
-  let kk = k + 1
-  echo "case $&kk: residual positive $&qexp, OUT from $&o0 V, move $&mv mV, Q $&qh"
-  let k = k + 1
+  echo "skew $skew s: $&wrong_skew wrong of 8"
+  let total = $wrong_total + wrong_skew
+  set wrong_total = $&total
+  set move_least = $&move_min
 end
+
+* report in a plot of its own
+setplot new
+let vres0_mv = $res0_mv
+let wrong = $wrong_total
+let move_min_mv = $move_least
 if $bad eq 0
   print vres0_mv wrong move_min_mv
 else

@@ -1,7 +1,4 @@
-* follower: kohl_rail as a unity-gain follower (INM tied to OUT), 10 kOhm || 10 pF to VDD/2.
-* DC sweep of INP from 0.15 V to VDD-0.15 V in 200 steps (8 mV at 1.8 V); error_mv = the largest |OUT - INP|.
-* Normal mode at the mid-scale code 64 (no search), held by benches/normal_mode.spice since a DC
-* sweep needs a DC operating point; no mismatch.
+* follower: kohl_rail as a unity-gain follower over the input range
 .include ../spice/kohl_rail.spice
 .include normal_mode.spice
 Xdut vdd 0 inp out out d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6 trim trimb preset presetb compare compareb dec kohl_rail_core

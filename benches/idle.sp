@@ -1,7 +1,4 @@
-* idle: supply current of kohl_rail with no signal, from a transient (not an operating point).
-* Follower at VDD/2 (INM tied to OUT), 10 kOhm || 10 pF to VDD/2, normal mode (RST_N low, code 64),
-* the 100 kHz clock running. VDD ramps up in 5 us; idd_ua is the mean over 40 to 60 us (two
-* clock periods), the current of the VDD source alone (the load returns to its own VDD/2 source).
+* idle: supply current of kohl_rail with no signal
 .include ../spice/kohl_rail.spice
 Xdut vdd 0 inp out out clk rst_n done sat c0 c1 c2 c3 c4 c5 c6 kohl_rail
 Vdd vdd 0 pwl(0 0 5u {vdd})

@@ -1,6 +1,4 @@
-* openloop: loop gain of kohl_rail as a unity-gain follower, 10 kOhm || 10 pF to VDD/2, INP at VDD/2
-* Normal mode at code 64, held by benches/normal_mode.spice (an AC analysis needs a DC operating
-* point). The loop is broken at INM for AC only: DC feedback through a large inductor, the AC test signal through a large capacitor; T = -v(out)/v(inm).
+* openloop: loop gain of kohl_rail as a unity-gain follower at VDD/2
 .include ../spice/kohl_rail.spice
 .include normal_mode.spice
 Xdut vdd 0 inp inm out d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6 trim trimb preset presetb compare compareb dec kohl_rail_core

@@ -1,6 +1,4 @@
-* psrr: DC power-supply rejection of kohl_rail as a unity-gain follower at VDD/2.
-* AC of 1 V on VDD alone (INP and the load's VDD/2 return are separate sources); normal mode,
-* code 64 held by benches/normal_mode.spice (AC needs a DC operating point). psrr_db = -20 log10 |v(out)/v(vdd)| at 10 Hz.
+* psrr: DC power-supply rejection of kohl_rail as a follower at VDD/2
 .include ../spice/kohl_rail.spice
 .include normal_mode.spice
 Xdut vdd 0 inp out out d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6 trim trimb preset presetb compare compareb dec kohl_rail_core

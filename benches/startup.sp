@@ -1,7 +1,4 @@
-* startup: kohl_rail's self-biased blocks from a dead supply. VDD ramps from 0 to vdd in tramp;
-* RST_N held low (normal mode, code 64, no search); follower (INM tied to OUT) with INP at VDD/3,
-* away from VDD/2, 10 kOhm || 10 pF to VDD/2. settle_us = the time from VDD reaching 95% to the
-* last time |OUT - INP| crosses 5 mV (0 where the follower already holds by then).
+* startup: kohl_rail from a dead supply
 .include ../spice/kohl_rail.spice
 .param tramp = 1u
 Xdut vdd 0 inp out out clk rst_n done sat c0 c1 c2 c3 c4 c5 c6 kohl_rail

@@ -1,7 +1,4 @@
-* system: the whole kohl_rail with its logic. Power-up (VDD ramp 0 to vdd in 5 us), RST_N released
-* 20 us after VDD reaches 95%, the trim search on the 100 kHz clock, then the unity-gain follower
-* (INM tied to OUT) at VDD/2, 0.15 V and VDD-0.15 V, and a 0.5 V step about VDD/2.
-* Full load: 10 kOhm || 10 pF returned to VDD/2. Sources drive through 1 kOhm with 5 ns edges.
+* system: the whole kohl_rail with its logic, power-up to follower
 .include ../spice/kohl_rail.spice
 .param tr95 = 4.75u
 .param trst = {tr95 + 20u}

@@ -1,9 +1,4 @@
-* trim: the on-chip offset search of kohl_rail, one mismatch sample a run (the row draws the seeds).
-* Whole IP with its logic, follower (INM tied to OUT) at VDD/2, 10 kOhm || 10 pF to VDD/2.
-* VDD ramps up in 5 us; RST_N low (code 64) until 20 us after VDD reaches 95%; then the search
-* on the 100 kHz clock. offset_untrimmed_mv = |OUT - INP| at code 64 just before the release;
-* offset_mv = |OUT - INP| 10 us after DONE. Both include the follower's gain error at VDD/2, where
-* the load carries no current. One transient: the RTL takes part in one analysis only.
+* trim: the on-chip offset search of kohl_rail, one mismatch sample a run
 .include ../spice/kohl_rail.spice
 .param trst = 24.75u
 Xdut vdd 0 inp out out clk rst_n done sat c0 c1 c2 c3 c4 c5 c6 kohl_rail
@@ -35,10 +30,11 @@ meas tran b4 find v(c4) at=119u
 meas tran b5 find v(c5) at=119u
 meas tran b6 find v(c6) at=119u
 let offset_untrimmed_mv = abs(os_pre)
+let offset_before_mv = os_pre
 let offset_mv = abs(os_post)
 let done_us = t_done*1e6
 let code = (b0 + 2*b1 + 4*b2 + 8*b3 + 16*b4 + 32*b5 + 64*b6)/(2*vh)
 let sat = sat_end/(2*vh)
-print offset_mv offset_untrimmed_mv code sat done_us
+print offset_mv offset_untrimmed_mv offset_before_mv code sat done_us
 .endc
 .end

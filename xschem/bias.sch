@@ -79,7 +79,7 @@ C {lab_pin.sym} 380 250 0 0 {name=l38 lab=SU}
 C {lab_pin.sym} 420 280 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 420 250 0 0 {name=l40 lab=VSS}
 T {VCN: 1 uA into lvt W/L 0.5/8 (MC1): the mirror keeps about 0.2 V.
-VCP: 1 uA from lvt W/L 1/3 (MC2): the sources keep about 0.2 V.} -40 360 0 0 0.2 0.2 {}
+VCP: 1 uA from lvt W/L 1.4/3 (MC2): MP5/MP6 keep 0.15 to 0.28 V.} -40 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=MC1S W=6 L=2 nf=1}
 C {lab_pin.sym} 20 470 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} -20 500 0 0 {name=l42 lab=VBP}
@@ -90,7 +90,7 @@ C {lab_pin.sym} 220 470 0 0 {name=l45 lab=VCN}
 C {lab_pin.sym} 180 500 0 0 {name=l46 lab=VCN}
 C {lab_pin.sym} 220 530 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 220 500 0 0 {name=l48 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 500 0 0 {name=MC2 W=2 L=3 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 500 0 0 {name=MC2 W=1.4 L=3 nf=1}
 C {lab_pin.sym} 420 470 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 380 500 0 0 {name=l50 lab=VCP}
 C {lab_pin.sym} 420 530 0 0 {name=l51 lab=VCP}
@@ -112,12 +112,12 @@ C {lab_pin.sym} 220 770 0 0 {name=l61 lab=VNAB}
 C {lab_pin.sym} 180 800 0 0 {name=l62 lab=VNAB}
 C {lab_pin.sym} 220 830 0 0 {name=l63 lab=SN}
 C {lab_pin.sym} 220 800 0 0 {name=l64 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 800 0 0 {name=MSN1 W=2.56 L=0.8 nf=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 800 0 0 {name=MSN1 W=3.84 L=1.2 nf=1}
 C {lab_pin.sym} 420 770 0 0 {name=l65 lab=SN}
 C {lab_pin.sym} 380 800 0 0 {name=l66 lab=SN}
 C {lab_pin.sym} 420 830 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 420 800 0 0 {name=l68 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 800 0 0 {name=MSP1 W=4.8 L=0.8 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 800 0 0 {name=MSP1 W=5.6 L=1.2 nf=1}
 C {lab_pin.sym} 620 770 0 0 {name=l69 lab=VDD}
 C {lab_pin.sym} 580 800 0 0 {name=l70 lab=SP}
 C {lab_pin.sym} 620 830 0 0 {name=l71 lab=SP}
@@ -134,7 +134,7 @@ C {lab_pin.sym} 1020 830 0 0 {name=l79 lab=VSS}
 C {lab_pin.sym} 1020 800 0 0 {name=l80 lab=VSS}
 T {Floating-source stacks, 4 uA each (2 units): VPF under MFP2 (= MP15)
 on MFP1 (a quarter of MP5); VNF over MFN2 (= MN16) on MFN1 (a quarter of MN9).} -40 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1100 0 0 {name=MFP1 W=20 L=1 nf=2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1100 0 0 {name=MFP1 W=20 L=2 nf=2}
 C {lab_pin.sym} 20 1070 0 0 {name=l81 lab=VDD}
 C {lab_pin.sym} -20 1100 0 0 {name=l82 lab=SF}
 C {lab_pin.sym} 20 1130 0 0 {name=l83 lab=SF}
@@ -164,8 +164,8 @@ C {lab_pin.sym} 1020 1070 0 0 {name=l101 lab=TF}
 C {lab_pin.sym} 980 1100 0 0 {name=l102 lab=TF}
 C {lab_pin.sym} 1020 1130 0 0 {name=l103 lab=VSS}
 C {lab_pin.sym} 1020 1100 0 0 {name=l104 lab=VSS}
-T {MDAC: 0.67 uA (a third of a unit) into the DAC's IREF.} -40 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=MDAC W=4 L=2 nf=1}
+T {MDAC: W/L 3.6/2, 0.6 uA into the DAC's IREF: step 0.34 to 0.46 mV over the corners.} -40 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=MDAC W=3.6 L=2 nf=1}
 C {lab_pin.sym} 20 1370 0 0 {name=l105 lab=VDD}
 C {lab_pin.sym} -20 1400 0 0 {name=l106 lab=VBP}
 C {lab_pin.sym} 20 1430 0 0 {name=l107 lab=IDAC}

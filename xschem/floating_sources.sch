@@ -30,19 +30,6 @@ C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=NC}
 C {lab_pin.sym} 580 0 0 0 {name=l14 lab=VNAB}
 C {lab_pin.sym} 620 30 0 0 {name=l15 lab=ND}
 C {lab_pin.sym} 620 0 0 0 {name=l16 lab=VSS}
-T {Wire loads until the layout lands.} 800 -160 0 0 0.2 0.2 {}
-C {capa.sym} 800 0 0 0 {name=Cw_na value=5f}
-C {lab_pin.sym} 800 -30 0 0 {name=lw1 lab=NA}
-C {lab_pin.sym} 800 30 0 0 {name=lw2 lab=VSS}
-C {capa.sym} 900 0 0 0 {name=Cw_nb value=5f}
-C {lab_pin.sym} 900 -30 0 0 {name=lw3 lab=NB}
-C {lab_pin.sym} 900 30 0 0 {name=lw4 lab=VSS}
-C {capa.sym} 1000 0 0 0 {name=Cw_nc value=10f}
-C {lab_pin.sym} 1000 -30 0 0 {name=lw5 lab=NC}
-C {lab_pin.sym} 1000 30 0 0 {name=lw6 lab=VSS}
-C {capa.sym} 1100 0 0 0 {name=Cw_nd value=10f}
-C {lab_pin.sym} 1100 -30 0 0 {name=lw7 lab=ND}
-C {lab_pin.sym} 1100 30 0 0 {name=lw8 lab=VSS}
 C {iopin.sym} 1300 -100 0 0 {name=p1 lab=VSS}
 C {iopin.sym} 1300 -70 0 0 {name=p2 lab=NA}
 C {iopin.sym} 1300 -40 0 0 {name=p3 lab=NB}

@@ -5,34 +5,36 @@ V {}
 S {}
 E {}
 T {output_stage: class-AB output devices and Miller compensation} -40 -260 0 0 0.3 0.3 {}
-T {MPO: lvt W/L 96/0.8, 20 fingers of 4.8 um (20 x MSP1):
-about 70 uA quiescent; L = 0.8 holds the quiescent
-current against the drain voltage.} -40 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPO W=96 L=0.8 nf=20}
+T {MPO: lvt W/L 112/1.2, 20 fingers of 5.6 um (20 x MSP1):
+about 70 uA quiescent; L = 1.2 holds it against the
+drain voltage (I_q max/min 1.22 at ff_hot), W keeps V_SD
+low at VDD - 0.15 V.} -40 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPO W=112 L=1.2 nf=20}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=NC}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=OUT}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {MNO: lvt W/L 51.2/0.8, 20 fingers of 2.56 um (20 x MSN1).} -40 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MNO W=51.2 L=0.8 nf=20}
+T {MNO: lvt W/L 76.8/1.2, 20 fingers of 3.84 um (20 x MSN1).} -40 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MNO W=76.8 L=1.2 nf=20}
 C {lab_pin.sym} 20 270 0 0 {name=l5 lab=OUT}
 C {lab_pin.sym} -20 300 0 0 {name=l6 lab=ND}
 C {lab_pin.sym} 20 330 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 300 0 0 {name=l8 lab=VSS}
 T {CC1/CC2: MIM 25.5 x 25.5 um, about 1.3 pF each.
-RZ1/RZ2: res_high_po 1 x 8 um, about 3.5 kOhm:
-a left-half-plane zero near the output pole.} 300 -160 0 0 0.2 0.2 {}
+RZ1/RZ2: res_high_po 1 x 24 um, about 10 kOhm:
+a left-half-plane zero near the output pole
+(phase margin 64 deg at ff_hot, 8 deg more than 1 x 8).} 300 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=CC1 W=25.5 L=25.5 MF=1}
 C {lab_pin.sym} 400 -30 0 0 {name=lc1 lab=NC}
 C {lab_pin.sym} 400 30 0 0 {name=lc2 lab=M1}
-C {sky130_fd_pr/res_high_po.sym} 500 0 0 0 {name=RZ1 W=1 L=8}
+C {sky130_fd_pr/res_high_po.sym} 500 0 0 0 {name=RZ1 W=1 L=24}
 C {lab_pin.sym} 500 -30 0 0 {name=lc3 lab=M1}
 C {lab_pin.sym} 500 30 0 0 {name=lc4 lab=OUT}
 C {lab_pin.sym} 480 0 0 0 {name=lc5 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 300 0 0 {name=CC2 W=25.5 L=25.5 MF=1}
 C {lab_pin.sym} 400 270 0 0 {name=lc6 lab=ND}
 C {lab_pin.sym} 400 330 0 0 {name=lc7 lab=M2}
-C {sky130_fd_pr/res_high_po.sym} 500 300 0 0 {name=RZ2 W=1 L=8}
+C {sky130_fd_pr/res_high_po.sym} 500 300 0 0 {name=RZ2 W=1 L=24}
 C {lab_pin.sym} 500 270 0 0 {name=lc8 lab=M2}
 C {lab_pin.sym} 500 330 0 0 {name=lc9 lab=OUT}
 C {lab_pin.sym} 480 300 0 0 {name=lc10 lab=VSS}

@@ -5,16 +5,16 @@ V {}
 S {}
 E {}
 T {summing_stage: folded cascode summing stage with cascoded mirrors} -40 -260 0 0 0.3 0.3 {}
-T {MP5/MP6: lvt W/L 80/1, 8 fingers, gate at NA:
+T {MP5/MP6: lvt W/L 80/2, 8 fingers, gate at NA:
 the upper mirror, fed by the left branch
 (floating source plus NMOS pair half, 14 uA);
-wide for matching and a low V_SG.} -40 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP5 W=80 L=1 nf=8}
+area 160 um2 for matching, L = 2 for r_o.} -40 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP5 W=80 L=2 nf=8}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=NA}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=FA}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=MP6 W=80 L=1 nf=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=MP6 W=80 L=2 nf=8}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=VDD}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=NA}
 C {lab_pin.sym} 220 30 0 0 {name=l7 lab=FB}
@@ -54,19 +54,6 @@ C {lab_pin.sym} 620 270 0 0 {name=l29 lab=ND}
 C {lab_pin.sym} 580 300 0 0 {name=l30 lab=VCN}
 C {lab_pin.sym} 620 330 0 0 {name=l31 lab=GB}
 C {lab_pin.sym} 620 300 0 0 {name=l32 lab=VSS}
-T {Wire loads until the layout lands.} 800 160 0 0 0.2 0.2 {}
-C {capa.sym} 800 300 0 0 {name=Cw_fa value=10f}
-C {lab_pin.sym} 800 270 0 0 {name=lw1 lab=FA}
-C {lab_pin.sym} 800 330 0 0 {name=lw2 lab=VSS}
-C {capa.sym} 900 300 0 0 {name=Cw_fb value=10f}
-C {lab_pin.sym} 900 270 0 0 {name=lw3 lab=FB}
-C {lab_pin.sym} 900 330 0 0 {name=lw4 lab=VSS}
-C {capa.sym} 1000 300 0 0 {name=Cw_ga value=10f}
-C {lab_pin.sym} 1000 270 0 0 {name=lw5 lab=GA}
-C {lab_pin.sym} 1000 330 0 0 {name=lw6 lab=VSS}
-C {capa.sym} 1100 300 0 0 {name=Cw_gb value=10f}
-C {lab_pin.sym} 1100 270 0 0 {name=lw7 lab=GB}
-C {lab_pin.sym} 1100 330 0 0 {name=lw8 lab=VSS}
 C {iopin.sym} 1300 -100 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 1300 -70 0 0 {name=p2 lab=VSS}
 C {ipin.sym} 1300 -40 0 0 {name=p3 lab=VCP}

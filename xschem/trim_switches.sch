@@ -63,28 +63,28 @@ C {lab_pin.sym} 320 400 0 1 {name=l24 lab=VDD}
 T {M5/M6 INM-GM, on in normal mode: same as M1/M2 so both gates see the same pole.} 40 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 400 0 0 {name=M7 W=6 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 370 0 1 {name=l25 lab=GM}
-C {lab_pin.sym} 580 400 0 0 {name=l26 lab=PRESET}
+C {lab_pin.sym} 580 400 0 0 {name=l26 lab=LOOP}
 C {lab_pin.sym} 620 430 0 1 {name=l27 lab=OUT}
 C {lab_pin.sym} 620 400 0 1 {name=l28 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 400 0 0 {name=M8 W=16 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 370 0 1 {name=l29 lab=GM}
-C {lab_pin.sym} 780 400 0 0 {name=l30 lab=PRESETB}
+C {lab_pin.sym} 780 400 0 0 {name=l30 lab=LOOPB}
 C {lab_pin.sym} 820 430 0 1 {name=l31 lab=OUT}
 C {lab_pin.sym} 820 400 0 1 {name=l32 lab=VDD}
-T {M7/M8 OUT-GM loop switch, on in PRESET: inside the follower loop, so the mux size and pole.} 540 460 0 0 0.2 0.2 {}
+T {M7/M8 OUT-GM loop switch, on in PRESET (LOOP): inside the follower loop, so the mux size and pole.} 540 460 0 0 0.2 0.2 {}
 T {Off in normal mode with OUT and GM apart (gain configurations): PMOS L=1 keeps that leakage} 540 480 0 0 0.2 0.2 {}
 T {to nA. Its gate charge lands on OUT at the end of PRESET (see M13/M14).} 540 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 400 0 0 {name=M9 W=6 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 370 0 1 {name=l33 lab=GM}
-C {lab_pin.sym} 1080 400 0 0 {name=l34 lab=COMPARE}
+C {lab_pin.sym} 1080 400 0 0 {name=l34 lab=MIDON}
 C {lab_pin.sym} 1120 430 0 1 {name=l35 lab=VMID}
 C {lab_pin.sym} 1120 400 0 1 {name=l36 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 400 0 0 {name=M10 W=16 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 370 0 1 {name=l37 lab=GM}
-C {lab_pin.sym} 1280 400 0 0 {name=l38 lab=COMPAREB}
+C {lab_pin.sym} 1280 400 0 0 {name=l38 lab=MIDB}
 C {lab_pin.sym} 1320 430 0 1 {name=l39 lab=VMID}
 C {lab_pin.sym} 1320 400 0 1 {name=l40 lab=VDD}
-T {M9/M10 VMID-GM, on in COMPARE: the same as M3/M4, so in compare both gates} 1040 460 0 0 0.2 0.2 {}
+T {M9/M10 VMID-GM, on in COMPARE (MIDON): the same as M3/M4, so in compare both gates} 1040 460 0 0 0.2 0.2 {}
 T {reach VMID through equal switches.} 1040 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 800 0 0 {name=M11 W=3 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 770 0 1 {name=l41 lab=DIV_T}
@@ -177,3 +177,21 @@ T {Estimated wire loads until layout: GP, GM run to the pair's cross-quad (30f);
 T {VMID runs to both muxes (20f).} 40 1700 0 0 0.2 0.2 {}
 T {Normal mode supply of the leaf, ran: 0.02 nA (ss), 0.02 nA (tt), 2.4 nA (ff, 85 C): leakage only.} 40 1730 0 0 0.2 0.2 {}
 T {Not run: mismatch, extracted layout, the whole amplifier around these switches.} 40 1750 0 0 0.2 0.2 {}
+T {x3..x6 make before break: each switch of GM stays on until the other's gate has turned on,} 40 1900 0 0 0.2 0.2 {}
+T {so GM never floats between PRESET and COMPARE whichever edge comes first; TRIM low opens both.} 40 1920 0 0 0.2 0.2 {}
+C {sky130_stdcells/o21ai_1.sym} 200 2040 0 0 {name=x3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 120 2000 0 0 {name=l200 lab=PRESET}
+C {lab_pin.sym} 120 2040 0 0 {name=l201 lab=MIDB}
+C {lab_pin.sym} 120 2080 0 0 {name=l202 lab=TRIM}
+C {lab_pin.sym} 280 2040 0 1 {name=l203 lab=LOOPB}
+C {sky130_stdcells/inv_1.sym} 400 2040 0 0 {name=x4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 360 2040 0 0 {name=l204 lab=LOOPB}
+C {lab_pin.sym} 440 2040 0 1 {name=l205 lab=LOOP}
+C {sky130_stdcells/o21ai_1.sym} 700 2040 0 0 {name=x5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 620 2000 0 0 {name=l206 lab=COMPARE}
+C {lab_pin.sym} 620 2040 0 0 {name=l207 lab=LOOPB}
+C {lab_pin.sym} 620 2080 0 0 {name=l208 lab=TRIM}
+C {lab_pin.sym} 780 2040 0 1 {name=l209 lab=MIDB}
+C {sky130_stdcells/inv_1.sym} 900 2040 0 0 {name=x6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 860 2040 0 0 {name=l210 lab=MIDB}
+C {lab_pin.sym} 940 2040 0 1 {name=l211 lab=MIDON}

@@ -1,0 +1,109 @@
+kohl_rail benches
+=================
+
+Every bench is a plain ngspice deck in ``benches/``. Unless a bench says otherwise, it drives
+kohl_rail as a unity-gain follower (INM tied to OUT) with INP through 1 kOhm and the full load,
+10 kOhm || 10 pF returned to VDD/2. Benches that need a DC operating point (DC, AC, ``op``) hold
+the logic's outputs in normal mode at the mid-scale code 64 with kit cells at transistor level
+(``benches/normal_mode.spice``), because ngspice's d_cosim takes part in one transient only.
+The configuration ``signoff/kohl_rail.toml`` runs them at tt, ss_cold and ff_hot, with every
+drawn block extracted.
+
+Whole-amplifier benches
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 48 40
+
+   * - bench
+     - what it runs
+     - what it prints, and what it leaves out
+   * - openloop
+     - Loop gain of the follower at VDD/2, broken at INM for AC only (DC feedback through a
+       large inductor, the test signal through a large capacitor); T = -v(OUT)/v(INM).
+     - ``gain_db`` at 10 Hz, ``ugf_mhz``, ``pm_deg``. One common mode (VDD/2).
+   * - follower
+     - DC sweep of INP from 0.15 V to VDD - 0.15 V in 200 steps.
+     - ``error_mv``, the largest \|OUT - INP\|, and the errors at both ends. No mismatch.
+   * - float
+     - The follower with its load returned to the input, so that the output devices carry only
+       their quiescent current; DC sweep of INP from 0.15 V to VDD - 0.15 V, then an operating
+       point at VDD/2. Reads M15, M16, M17, M18 and MNO by device probes, so it runs on the
+       schematic netlists only (``signoff/kohl_rail_float.toml``).
+     - ``iq_cm_ratio`` (largest over smallest quiescent current), ``float_share`` (the smaller of
+       M15 and M16 over their sum), the class-AB and floating-source currents over the sweep.
+   * - idle
+     - Supply current from a transient with the 100 kHz clock running, RST_N low.
+     - ``idd_ua``, the mean over 40 to 60 us of the VDD source's current.
+   * - psrr
+     - 1 V of AC on VDD alone.
+     - ``psrr_db`` at 10 Hz.
+   * - startup
+     - VDD ramped from 0 in ``tramp`` (1 us and 100 us), RST_N held low, INP at VDD/3.
+     - ``settle_us``, from VDD reaching 95% to the last time \|OUT - INP\| crosses 5 mV.
+   * - system
+     - The whole IP with its logic: VDD ramp of 5 us, RST_N released 20 us after VDD reaches
+       95%, the search, then the follower at VDD/2, 0.15 V, VDD - 0.15 V and a 0.5 V step.
+     - ``error_mv`` (worst of the four levels), ``search_us``, ``code``, ``sat``.
+   * - trim
+     - The whole IP with its logic, one mismatch sample a run (the row draws the seeds): the
+       search at VDD/2.
+     - ``offset_before_mv`` (signed, at code 64 just before the release), its magnitude
+       ``offset_untrimmed_mv``, and ``offset_mv`` 10 us after DONE. Both include the follower's
+       gain error at VDD/2, where the load carries no current.
+   * - gain2
+     - The whole IP with its logic at a non-inverting gain of 2 (10 kOhm from OUT to INM,
+       10 kOhm from INM to VDD/2) and the full load. After DONE, INP steps 0.2 V above VDD/2;
+       then RST_N falls and rises again, and the second search is cut by RST_N falling during
+       its entry preset.
+     - ``error_mv``, the larger of \|OUT - VDD/2 - 2 (INP - VDD/2)\| at 140 us (after DONE) and
+       at 184 us (after the reset); ``in_preset`` confirms that PRESET was high when RST_N fell.
+       No mismatch.
+
+Trim path benches
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 48 40
+
+   * - bench
+     - what it runs
+     - what it prints, and what it leaves out
+   * - dac
+     - The analog core without the logic cell, in normal mode, code bits as parameters;
+       operating points at codes 0, 63, 64, 65 and 127.
+     - Offsets at each code, ``step_mv`` = \|os65 - os63\|/2, ``step_mid_mv``, ``range_mv`` (the
+       smaller end of the range from code 64). The compare-phase half step, DNL over all codes
+       and the search itself are not run here.
+   * - decision
+     - The analog leaves wired as in the core, with a residual source in the GP line. First the
+       balance: the compare configuration held static and the residual swept by ``dc`` in four
+       stages down to 3 uV steps. Then, at each skew of the phase lines (the rising line 10 ns
+       and 2 ns after the falling one, and 2 ns and 10 ns before it), one transient of 8 cases:
+       10 us of follower with OUT near a rail, 10 us preset, 5 us compare, then CLK rises and
+       the kit flip-flop samples DEC. Residuals are +0.1, -0.1, +0.05 and -0.05 mV, each from
+       the low rail and then the high rail.
+     - ``vres0_mv`` (the balance), ``wrong`` (wrong decisions of the 32), ``move_min_mv`` (the
+       smallest OUT move over a compare). Each case is echoed to the log. No mismatch, no
+       device noise; the logic is not run (the bench drives the mode lines itself).
+
+Block benches (configurations of kind analog)
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - bench
+     - what it runs and prints
+   * - input_pairs_gm
+     - Both pairs at VDD/2, tails from ideal 2 uA into diodes of the bias cell's sizes, folding
+       nodes held by sources. ``gm_sum_us``, the NMOS plus the PMOS pair's gm.
+   * - summing_stage_rout
+     - The summing stage with ideal bias and folding currents. Its output resistance at NC
+       and ND together.
+   * - floating_sources_ifloat
+     - The floating source and class-AB control with VPF, VNF, VPAB and VNAB from the bias
+       cell's stacks on ideal currents. ``ifloat_ua``, the current into NA.

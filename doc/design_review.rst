@@ -1,0 +1,153 @@
+kohl_rail design review
+=======================
+
+This table follows each finding of the design review to its fix and to the row, bench case or run
+that covers it. R1 to R9 come from the review of the plan, F1 to F8 from the review of the first
+whole circuit. Severity is the review's: *serious* findings needed a case that fails on the first
+circuit (or on the naive repair) and holds on the repair. Unless a figure names another run, it
+comes from ``signoff run signoff/kohl_rail.toml`` of 2026-12-25 with input_pairs, summing_stage
+and floating_sources extracted from their layouts (C only) and the other blocks from their
+schematics. Figures named *first circuit* come from the same benches run on the circuit as it
+stood before these repairs (commit 542ed48), on the schematic, and were recorded while the
+repairs were made.
+
+The figures in the table are listed in the order tt / ss_cold / ff_hot.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 35 40
+
+   * - #
+     - finding
+     - fix
+     - covered by, and status
+   * - R1
+     - Miller plates left on a dead VMID in normal mode
+     - The compensation is never switched: CC1/RZ1 and CC2/RZ2 tie NC and ND to OUT in every
+       mode.
+     - openloop and system after the search with TRIM low. Met: system error 0.20 / 0.20 /
+       0.34 mV.
+   * - R2
+     - A sign comparator makes the search truncate
+     - The half-step unit is dumped in compare, so each compare tests code - 1/2 and the search
+       rounds to nearest (design-notes D5).
+     - trim, 16 samples a corner: row offset_trimmed. The logic bench over sub-step offsets is
+       not built yet (signoff/pending).
+   * - R3
+     - The flip-flop's trip point biases every decision
+     - Auto-zeroed kit inverter and a second kit inverter ahead of the flip-flop
+       (trim_switches).
+     - decision, 8 residual cases at each of four phase skews: project row decision.
+   * - R4
+     - The phase-margin budget counted one pole
+     - See F2.
+     - openloop at every corner: rows ugf, phase_margin, pm_margin.
+   * - R5
+     - Translinear stacks and the PMOS pair lack headroom at ss_cold
+     - lvt PMOS pair, output device and P stack with bodies on their sources.
+     - openloop and follower at ss_cold; crossings run (doc/crossings.md).
+   * - R6
+     - Switches near VDD/2 barely conduct at ss_cold
+     - lvt transmission gates sized for a pole above 10 times the crossover.
+     - openloop through the whole core at ss_cold: ugf row.
+   * - R7
+     - Trim step and range built on the wrong gm
+     - DAC reference from the bias cell's PMOS unit, which tracks the tails; see F3.
+     - dac at every corner: project rows dac_step and dac_range; SAT in trim and system.
+   * - R8
+     - Nothing orders power-up, bias and search
+     - RST_N rises at least 20 us after VDD reaches 95% (a condition of use for the datasheet);
+       the search's entry is one full preset period.
+     - system releases RST_N at the earliest allowed time; startup at 1 us and 100 us ramps.
+   * - R9
+     - CI time of the mismatch searches
+     - Unit sources repeated, one steering pair a bit, only the needed nodes saved.
+     - The CI log gives each run's time; the whole of ``.ci/run`` must stay under 30 minutes.
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 26 26 26
+
+   * - #
+     - finding, severity
+     - failing case on the first circuit
+     - fix
+     - covered by, and figures after the fix
+   * - F1
+     - The floating source does not set the summing stage's bias. Serious.
+     - float bench, first circuit: the output's quiescent current over the input range
+       varies by a factor of 1.648 / 1.704 / 1.653 (71.1 to 117.2 uA at tt), and M15 carries
+       0.024% / 0.072% / 28.1% of the floating source's current at VDD/2.
+     - The upper sources MP5/MP6 are a cascoded mirror fed from the left branch, which carries
+       the floating source's current, as the lower mirror already was. Each half of the
+       floating source closes its own translinear loop with a stack in the bias cell (MFP1/MFP2
+       for MP15, MFN1/MFN2 for MN16).
+     - Rows iq_cm_ratio (at most 1.25) and float_share (at least 0.25) in
+       signoff/kohl_rail_float.toml, on the schematic because they read device probes:
+       ratio 1.175 / 1.122 / 1.217, share 0.483 / 0.438 / 0.489 (``signoff run signoff/kohl_rail_float.toml``, schematic).
+   * - F2
+     - Phase margin at or under the limit before any layout. Serious.
+     - openloop, first circuit: 57.1 / 65.8 / 57.2 deg, and 54.5 deg at ff, -40 C, 1.9 V.
+       After F1 and the mirror sizes of F6, with Rz still 1 x 8 um: 62.7 / 66.6 / 57.2 deg.
+     - RZ1/RZ2 raised from 1 x 8 um to 1 x 24 um of res_high_po (about 10 kOhm), which moves
+       the left-half-plane zero next to the output pole; output devices lengthened to
+       L = 1.2 um (W 112 and 76.8 um) for F1's quiescent-current row.
+     - Project row pm_margin (at least 58 deg, drawn blocks extracted) and the locked rows:
+       71.0 / 77.6 / 62.8 deg, ugf 13.1 / 9.91 / 16.7 MHz. The crossings are in doc/crossings.md.
+   * - F3
+     - Trim step over its budget at ff_hot. Moderate.
+     - dac, first circuit: 0.434 / 0.366 / 0.508 mV a step against 0.48.
+     - The step's spread over the corners (gm/Id falls as 1/T) is kept, and the unit is placed
+       in the window between the range bound (20 mV from code 64 needs at least 0.317 mV) and
+       0.48 mV: MDAC from W 4 to 3.6 um. The gm-replica unit was not built, because the fixed
+       voltage it needs would come from VDD (9% over the supply range) or from the bias cell
+       (proportional to temperature), and either brings the spread back.
+     - Project rows dac_step and dac_range: step 0.401 / 0.342 / 0.461 mV, range 25.7 / 21.9 / 29.6 mV.
+   * - F4
+     - The decision depends on the order of the phase edges. Serious.
+     - decision with the phase lines skewed, first circuit at ff_hot: 2 wrong of 32, both with the rising line 10 ns late; the smallest OUT move over a compare was 5.5 mV (the same deck on the repaired circuit with trim_switches as of commit 542ed48).
+     - Make before break inside trim_switches, in kit cells: the loop switch's enable is
+       TRIM and (PRESET or not MIDON), the VMID switch's enable TRIM and (COMPARE or not LOOP),
+       so each switch of GM stays on until the other has turned on (x3 to x6, o21ai_1 and
+       inv_1). The decision bench and every bench that drives the core's phases include them.
+     - decision bench at gaps of 10 and 2 ns and overlaps of 2 and 10 ns, 8 cases each, every
+       corner: project row decision, 0 wrong of 32 at each corner; the smallest move at ff_hot is 24.3 mV.
+   * - F5
+     - An interlock for F4 can leave the loop closed in normal mode. Serious.
+     - gain2 on the naive interlock (the loop switch waits for the VMID switch, TRIM left out):
+       179.4 mV after DONE and 178.9 mV after the reset at tt (OUT follows INP). Driving the loop switch
+       from PRESET alone, as trim_switches of commit 542ed48 does, gives 0.18 and 0.62 mV at tt,
+       but that circuit fails F4.
+     - TRIM gates both enables, so leaving trim opens the loop switch whatever the other
+       switch does.
+     - Project row gain2_error (at most 2 mV) on the gain2 bench, every corner: 0.618 / 0.518 / 0.493 mV.
+       The naive interlock is the planted fault tests/faults/loop_interlock.patch, which the
+       row catches.
+   * - F6
+     - Mirrors sized for equal density with the output devices would double the untrimmed
+       offset. Serious.
+     - Hand estimate in the review; the first circuit measured 4.1 to 4.3 mV sigma over 64
+       samples.
+     - Mirrors sized for matching: MP5/MP6 80/2 um, MN9/MN10 12/2 um; each half of the floating
+       source has its own stack.
+     - Project row untrimmed_spread: 3 sigma of the signed untrimmed offset over the 16
+       samples at most 15 mV at every corner: mean - 3 sigma -6.27 / -6.68 / -6.05 mV, mean + 3 sigma 6.14 / 6.30 / 5.90 mV (sigma about 2.1 mV). Gain at least 75 dB (README target):
+       81.6 / 77.8 / 77.6 dB.
+   * - F7
+     - The trim holds only at VDD/2. Moderate.
+     - The review's run: -11.4 to 9.3 mV at 0.15 V after the search, against 0.18 mV at VDD/2.
+     - None inside the specification: one code trims the sum of both pairs' offsets.
+     - The datasheet's offset-over-common-mode curve (not written yet: signoff/pending,
+       datasheet).
+   * - F8
+     - Out of the datasheet's order, the search ends on a wrong code silently. Moderate.
+     - The review's run: a 1 ms supply ramp with RST_N tied to VDD ends at code 96, 14.5 mV,
+       SAT low.
+     - None inside the specification: the order of RST_N and VDD is a condition of use.
+     - The datasheet's operating conditions (not written yet: signoff/pending, datasheet).

@@ -15,7 +15,7 @@ current-steering trim DAC.
 
 ```
             trim_switches                  input_pairs             summing_stage          output_stage
- INP ──S──┐  normal:  INP->GP, INM->GM     NMOS pair (lvt) ─FA/FB─► PMOS cascoded sources  MPO (pfet lvt)
+ INP ──S──┐  normal:  INP->GP, INM->GM     NMOS pair (lvt) ─FA/FB─► PMOS cascoded mirror   MPO (pfet lvt)
  INM ──S──┤  preset:  VMID->GP, OUT->GM    PMOS pair (lvt) ─GA/GB─► NMOS wide-swing mirror MNO ───────► OUT
  OUT ─────┤  compare: VMID->GP, VMID->GM        tails              │ floating source NA-NB   │ Cc─Rz to OUT, x2
  VMID <── divider (res_high_po, on in trim only)                   │ class-AB control NC-ND  (never switched)
@@ -25,35 +25,68 @@ current-steering trim DAC.
  kohl_rail_trim (SystemVerilog SAR, through ngspice d_cosim): CLK, RST_N, CMP ─► CODE, TRIM, PRESET, COMPARE, DONE, SAT
 ```
 
+The upper and lower sources of the summing stage are both cascoded mirrors fed from the left
+branch, which carries the floating source's current, so each half of the floating source closes
+a translinear loop with its own stack in the bias cell and the class-AB branch carries the same
+current whichever input pair conducts ("Design of a low-voltage rail-to-rail CMOS operational
+amplifier", sections 3.4 to 3.6). During the trim search, GM's switch to VMID and the loop switch
+make before they break (kit cells inside trim_switches), and leaving trim opens both.
+
 ## Results
 
-From `signoff run signoff/kohl_rail.toml` on 2026-12-24, every figure on the **schematic**
-(leaf netlists from xschem with junction areas and estimated wire loads Cw_*; no layout is drawn
-yet, so no figure is from an extracted layout, although the ugf and phase-margin rows ask for one).
-Corners: tt 1.8 V 27 C; ss_cold ss 1.7 V -40 C, res and cap high; ff_hot ff 1.9 V 85 C, res and
-cap low. Mismatch: 16 fixed-seed samples a corner.
+Every figure below comes from one run, `signoff run signoff/kohl_rail.toml` on 2026-12-25, with
+**input_pairs, summing_stage and floating_sources extracted** from their Magic layouts (wiring
+capacitance only) and output_stage, bias, trim_dac and trim_switches from their schematics.
+The float rows come from `signoff run signoff/kohl_rail_float.toml` of the same day, on the
+**schematic** of every block, because they read device probes. Corners: tt 1.8 V 27 C; ss_cold
+ss 1.7 V -40 C, res and cap high; ff_hot ff 1.9 V 85 C, res and cap low. Mismatch: 16 fixed-seed
+samples a corner. Project targets are printed beside the limits where the project keeps a tighter
+figure of its own.
 
-| row | limit | tt | ss_cold | ff_hot | status |
+| row | limit (project target) | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| DC gain (openloop) | >= 70 dB | 84.1 | 82.4 | 81.7 | met |
-| unity-gain frequency (openloop) | >= 8 MHz | 10.2 | 9.07 | 15.5 | met (schematic only) |
-| phase margin (openloop) | >= 55 deg | 57.1 | 65.8 | 57.2 | met (schematic only) |
-| follower error, 0.15 V to VDD-0.15 V, code 64 (follower) | <= 5 mV | 1.34 | 1.20 | 1.54 | met |
-| trimmed offset, worst of 16 samples (trim) | <= 0.6 mV | 0.183 | 0.184 | 0.270 | met |
-| untrimmed offset, worst of 16 samples (trim, stretch) | <= 25 mV | 6.92 | 6.92 | 6.79 | met |
-| supply current, no signal (idle) | <= 250 uA | 173 | | | met |
-| whole circuit: power-up, search, follower (system) | <= 5 mV | 0.261 | 0.326 | 0.250 | met |
+| DC gain (openloop) | >= 70 dB (75) | 81.6 | 77.8 | 77.6 | met |
+| unity-gain frequency (openloop) | >= 8 MHz (9 at ss_cold) | 13.1 | 9.91 | 16.7 | met |
+| phase margin (openloop; pm_margin at 58) | >= 55 deg (58) | 71.0 | 77.6 | 62.8 | met |
+| follower error, 0.15 V to VDD-0.15 V, code 64 (follower) | <= 5 mV (3) | 0.96 | 0.89 | 0.87 | met |
+| trimmed offset, worst of 16 samples (trim) | <= 0.6 mV (0.45) | 0.200 | 0.142 | 0.230 | met |
+| untrimmed offset, worst of 16 samples (trim, stretch) | <= 25 mV | 3.68 | 3.79 | 3.51 | met |
+| untrimmed offset, mean +/- 3 sigma of 16 samples (trim, F6) | <= 15 mV | 6.27 | 6.68 | 6.05 | met |
+| supply current, no signal (idle) | <= 250 uA (210) | 141.7 | | | met |
+| whole circuit: power-up, search, follower (system) | <= 5 mV | 0.203 | 0.198 | 0.344 | met |
 | search time (system) | <= 100 us | 80.3 | 80.3 | 80.3 | met |
-| start-up, ramps of 1 us and 100 us (startup) | <= 20 us | 0, 0 | 0.07, 0 | 0, 0 | met |
-| PSRR at DC (psrr, stretch) | >= 60 dB | 70.1 | 66.6 | 88.7 | met |
-| decision: wrong of 8 cases (decision, R3) | 0 | 0 | 0 | 0 | met |
-| trim step at the input (dac, R7) | <= 0.48 mV | 0.434 | 0.366 | 0.508 | **missed at ff_hot** |
-| trim range, smaller end (dac, R7) | >= 20 mV | 27.9 | 23.4 | 32.7 | met |
+| start-up, ramps of 1 us and 100 us (startup) | <= 20 us | 0.002, 0 | 0.175, 0 | 0, 0 | met |
+| PSRR at DC (psrr, stretch) | >= 60 dB | 98.3 | 99.4 | 93.2 | met |
+| decision: wrong of 32 cases at four phase skews (decision, R3, F4) | 0 | 0 | 0 | 0 | met |
+| gain of 2 after DONE and after a reset in a preset (gain2, F5) | <= 2 mV | 0.618 | 0.518 | 0.493 | met |
+| trim step at the input (dac, R7, F3) | <= 0.48 mV | 0.401 | 0.342 | 0.461 | met |
+| trim range, smaller end (dac, R7) | >= 20 mV | 25.7 | 21.9 | 29.6 | met |
+| quiescent current over the input range, largest over smallest (float, F1, schematic) | <= 1.25 | 1.175 | 1.122 | 1.217 | met |
+| smaller of M15 and M16 over their sum at VDD/2 (float, F1, schematic) | >= 0.25 | 0.483 | 0.438 | 0.489 | met |
 | model settling, model UGF agreement | | | | | not built |
 | logic bench, reset test, flow slack and violations | | | | | not built |
 | trimmed offset drift (stretch) | | | | | not built |
 
-What is not met or not built is listed, with its reason, in `signoff/pending`.
+What is not met or not built is listed, with its reason, in `signoff/pending`. The crossing
+corners (sf, fs, the supply and temperature crossings, and the passives opposed) are run by
+`make crossings`, outside CI; their table is doc/crossings.md.
+
+## Layout
+
+The three core blocks are drawn by short Magic Tcl scripts (`layout/*.tcl`, sharing the drawing
+procedures of `layout/draw.tcl`) and built by `make layout`. Each has its own sign-off
+configuration of kind analog: zero DRC errors in Magic and the kit's KLayout deck, an LVS match
+in netgen, capacitance extraction and one row on the block alone.
+
+| block | size | matching | row (extracted, tt / ss_cold / ff_hot) |
+|---|---|---|---|
+| input_pairs | 25.8 x 61.8 um | both pairs as cross-quads with dummies | gm of both pairs at VDD/2: 240 / 279 / 213 uS (at least 200) |
+| summing_stage | 41.8 x 50.2 um | MP5/MP6 cross-quad over two rows, cascodes and lower mirror interleaved (ABBA) with dummies | output resistance at NC and ND: 5.29 / 4.61 / 2.72 MOhm (at least 2.4) |
+| floating_sources | 28.6 x 22.3 um | MP15/MN16 at the centre between the halves of MP17/MN18, three n-wells (NC, NA, NC) | floating-source current at VDD/2: 8.01 / 7.40 / 8.35 uA (6.6 to 9.2) |
+
+![input pairs](doc/layout_input_pairs.png)
+![summing stage](doc/layout_summing_stage.png)
+![floating sources](doc/layout_floating_sources.png)
 
 ## Use
 
@@ -62,14 +95,37 @@ Two commands do everything, set-up included:
     make system    # the main job: the whole circuit (power-up, trim search, follower) at tt
     make test      # every configuration in signoff/ through signoff run, then signoff/pending
 
-`make` alone builds the leaf netlists (xschem) and the search logic for ngspice's d_cosim
-(Icarus). CI runs `bash .ci/run`, which installs what the build calls and runs `make test`.
+`make` alone builds the leaf netlists (xschem), the search logic for ngspice's d_cosim (Icarus)
+and the drawn blocks (Magic). CI runs `bash .ci/run`, which installs what the build calls and
+runs `make test`. `make crossings` runs the crossing corners and writes doc/crossings.md.
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with
-d_cosim and Icarus's vpi, xschem, Icarus Verilog, GNU make, python3 and the sky130A kit under
-$PDK_ROOT. **signoff** is the project's sign-off: its last line is its verdict, and only
-**SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every failure is on the pending list;
-SIGNOFF FAIL means that something not listed failed.
+d_cosim and Icarus's vpi, xschem, Icarus Verilog, Magic, netgen, KLayout, GNU make, python3 and
+the sky130A kit under $PDK_ROOT. **signoff** is the project's sign-off: its last line is its
+verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every failure is on the
+pending list; SIGNOFF FAIL means that something not listed failed.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.7 to 1.9 V |
+| INP, INM | input | non-inverting and inverting inputs |
+| OUT | output | drives 10 kOhm \|\| 10 pF returned to VDD/2 |
+| CLK | input | 100 kHz clock for the trim search |
+| RST_N | input | low: normal mode at the mid-scale code 64; its rise, at least 20 us after VDD reaches 95%, starts the search, which ends within 100 us |
+| DONE | output | the search has ended and the code is held |
+| SAT | output | the search ended at code 0 or 127: the offset was outside the trim range |
+| CODE0..CODE6 | output | the trim code, for test |
+
+## Trim polarity
+
+The DAC's IA side is FB, the output side of the summing stage. A higher code sinks more from FB,
+which moves OUT up, and the decision (DEC = 1 when OUT rose in compare) tells the search that the
+code is too high. The half-step unit sinks from FB in normal mode and in preset and is dumped in
+compare, so the held code c carries (2c - 126) units of imbalance and each compare tests c - 1/2.
+A search that clears the bit on trial when OUT rises ends at the code nearest to balance, with
+the held residual within half a step.
 
 ## Files
 
@@ -79,13 +135,10 @@ SIGNOFF FAIL means that something not listed failed.
 | spice/kohl_rail.spice | the top cell and kohl_rail_core, hand-written SPICE |
 | spice/kohl_rail_logic.spice | the search logic's wrapper: d_cosim, bridges, kit flip-flop, clock buffer, kit buffers |
 | rtl/kohl_rail_trim.sv | the successive-approximation search, synthesisable SystemVerilog |
-| benches/*.sp | plain ngspice benches, one figure group each; benches/normal_mode.spice holds the logic's outputs for benches that need a DC operating point |
-| signoff/ | kohl_rail.toml (configuration), kohl_rail.limits.toml (equal copy of the locked limits), pending |
-| doc/review.md | the design review's findings R1 to R9 and what covers each |
+| layout/*.tcl | Magic scripts of the drawn blocks; scripts/layout_png.py draws their pictures |
+| benches/*.sp | plain ngspice benches (doc/benches.rst says what each runs and prints) |
+| signoff/ | kohl_rail.toml (the whole circuit), kohl_rail_float.toml (the float rows), one analog configuration a drawn block, crossings/ (make crossings), kohl_rail.limits.toml (equal copy of the locked limits), pending |
+| tests/faults/ | planted faults, applied by signoff to a copy of the project |
+| doc/design_review.rst | the review table: R1 to R9 and F1 to F8, their fixes and what covers them |
 | doc/design-notes.md | design failures met, with cause and fix |
-
-## Ports
-
-VDD, VSS; INP, INM, OUT; CLK (100 kHz); RST_N (low: normal mode at code 64; its rise starts the
-search, at least 20 us after VDD reaches 95%); DONE (the code is held); SAT (the search ended at
-code 0 or 127: the offset was outside the range); CODE0..CODE6 (the code, for test).
+| doc/crossings.md, .csv | the last crossing run's table |

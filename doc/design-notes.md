@@ -73,3 +73,49 @@ the bias cell), which is not kept in the project; the sign-off benches give the 
 - Cause: the leaves' symbols declared every pin inout while the schematics have ipin and opin
   ports; xschem reports the mismatch only through its exit code.
 - Fix: the symbols carry the schematics' pin directions; all seven leaves netlist with exit 0.
+
+## D9. The floating source did not set the summing stage's bias
+- Seen: float bench on the first circuit: the output's quiescent current ran from 71 to 117 uA
+  over the input range at tt, and at VDD/2 M15 carried 0.02% of the floating source's current
+  (M16 the rest).
+- Cause: the upper sources MP5/MP6 had a fixed gate bias, so the left branch's current was
+  whatever the NMOS pair left over; the floating source's PMOS half had no loop of its own.
+- Fix: MP5/MP6 became a cascoded mirror fed from the left branch (gate at NA), and each half of
+  the floating source got its own stack in the bias cell (MFP1/MFP2, MFN1/MFN2). Ratio 1.18 /
+  1.12 / 1.22 and share 0.48 / 0.44 / 0.49 at tt / ss_cold / ff_hot (float bench, schematic).
+
+## D10. The upper mirror and its cascode shared too little headroom
+- Seen: with MP5/MP6 at L = 2 um, the gain fell to 73.7 dB at ss_cold and 73.8 dB at ff_hot
+  (openloop, schematic). At ss_cold MP5 sat at V_SD 0.125 V against V_DSAT 0.100 V; at ff_hot
+  MP8 sat at 0.12 V against 0.108 V.
+- Cause: the stack MP6 + MP8 must fit in the output PMOS's V_SG, 0.45 V at ff_hot; the VCP diode
+  (lvt W/L 2/3) left MP5 0.125 V at ss_cold and 0.23 V at ff_hot, too little at one end and too
+  much at the other, while MPO (W/L 96/0.8) left little V_SG.
+- Fix: the VCP diode at W/L 1.4/3 (MP5 keeps 0.15 to 0.28 V), and the output PMOS at a lower
+  W/L with a longer channel (112/1.2, see D11), which raises its V_SG to 0.49 V at ff_hot.
+  Gain 81.5 / 77.8 / 77.6 dB.
+
+## D11. The quiescent current fell at the top of the input range
+- Seen: at ff_hot the quiescent current ran 84 to 108 uA over the input range (ratio 1.28), the
+  drop in the last 0.2 V below VDD - 0.15 V, while the class-AB branch current held within 8%.
+- Cause: the split between MP17 and MN18 followed the output voltage, because the output
+  devices at L = 0.8 um lose current with their V_DS (channel-length modulation), and MPO enters
+  triode near VDD. Scaling the stack replicas (less Iq) did not change the ratio.
+- Fix: output devices at L = 1.2 um (MPO 112/1.2, MNO 76.8/1.2, replicas MSP1, MSN1 at the same
+  length): ratio 1.22 at ff_hot, and 3.8 dB more gain from the longer channels.
+
+## D12. The phase margin fell under 60 degrees after the repairs
+- Seen: 57.2 deg at ff_hot with the F1 circuit and Rz of 1 x 8 um (openloop, schematic).
+- Cause: Rz (about 3.5 kOhm) put the zero far above the output pole, and the longer output
+  devices added gate capacitance at NC and ND.
+- Fix: Rz of 1 x 24 um (about 10 kOhm) brings the left-half-plane zero near the output pole:
+  72.5 / 79.3 / 63.9 deg, and the zero lifts the ss_cold unity-gain frequency to 10.1 MHz.
+
+## D13. The skewed decision bench reported nothing after its first transient
+- Seen: the decision bench, rewritten to run one transient for each phase skew, printed "RHS
+  invalid" and read OUT as constant in every case after the first skew.
+- Cause: ngspice starts a new plot with each analysis, so vectors made after the DC sweep (the
+  supply value, the running totals) were not visible after the next transient, and the altered
+  pulse sources got no amplitude.
+- Fix: values that cross analyses are kept in control variables (set) and the figures are
+  printed from a plot of their own.
