@@ -1,16 +1,4 @@
-// kohl_rail_trim: successive-approximation search of the 7-bit offset-trim code of kohl_rail.
-// The amplifier is its own comparator. CLK is the 100 kHz bench clock; the state changes on its
-// falling edges. CMP is the decision, sampled outside this module by a kit flip-flop on CLK
-// rising edges (end of compare): CMP = 1 means the code is too high.
-//
-// Sequence after RST_N rises (e0 is the first CLK fall with RST_N high):
-//   e0      TRIM = 1; entry: PRESET = 1 for the whole next period
-//   e1      first decision state, bit 6 on trial (code 64); in decision states
-//           PRESET = CLK (preset, high half) and COMPARE = ~CLK (compare, low half)
-//   e2..e8  read CMP: clear the bit on trial if CMP = 1, put the next lower bit on trial
-//   e8      bit 0 decided: TRIM = PRESET = COMPARE = 0, DONE = 1, SAT = 1 if the code is 0 or
-//           127; the code is held until RST_N falls
-// The search ends 8 periods after e0, at most 90 us after RST_N rises.
+// kohl_rail_trim: successive-approximation search of the 7-bit offset-trim code
 `timescale 1ns / 1ns
 
 module kohl_rail_trim (

@@ -118,6 +118,23 @@ pending list; SIGNOFF FAIL means that something not listed failed.
 | SAT | output | the search ended at code 0 or 127: the offset was outside the trim range |
 | CODE0..CODE6 | output | the trim code, for test |
 
+## Trim sequence
+
+The search logic (rtl/kohl_rail_trim.sv) changes state on CLK's falling edges. The decision CMP
+is sampled by a kit flip-flop on CLK's rising edges, at the end of each compare, and CMP = 1
+means that the code is too high. e0 is the first CLK fall with RST_N high.
+
+| edge | what happens |
+|---|---|
+| e0 | TRIM = 1; entry: PRESET = 1 for the whole next period |
+| e1 | first decision state, bit 6 on trial (code 64); in decision states PRESET = CLK (preset, high half) and COMPARE = not CLK (compare, low half) |
+| e2 to e8 | read CMP: clear the bit on trial if CMP = 1, and put the next lower bit on trial |
+| e8 | bit 0 decided: TRIM = PRESET = COMPARE = 0, DONE = 1, SAT = 1 if the code is 0 or 127; the code is held until RST_N falls |
+
+The search ends 8 periods after e0, at most 90 us after RST_N rises. In trim_switches, GM's
+switch to VMID and the loop switch make before they break at every change between PRESET and
+COMPARE, and TRIM falling opens both.
+
 ## Trim polarity
 
 The DAC's IA side is FB, the output side of the summing stage. A higher code sinks more from FB,

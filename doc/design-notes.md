@@ -119,3 +119,15 @@ the bias cell), which is not kept in the project; the sign-off benches give the 
   pulse sources got no amplitude.
 - Fix: values that cross analyses are kept in control variables (set) and the figures are
   printed from a plot of their own.
+
+## Margins read from the operating points
+Each block's operating point was read at tt, ss_cold and ff_hot with a device-by-device dump of
+the follower at VDD/2 (a scratch deck, not kept). Every device of the signal path and the bias
+carries microamps; the start-up devices MS1 (off, 0.1 fA to 4 pA) and MS2 (in triode, holding SU
+low) are as designed. Two margins are thin:
+- At ss_cold, VPF sits about 0.10 V above VSS, so the stack's sink MFPS has 0.10 V across it
+  against a V_DSAT of 0.09 V, and the stack carries about 5% less than its two units. The float
+  rows hold (share 0.44).
+- At ff_hot, NC sits about 0.2 V below FB, so the cascode MP8 has little more than its V_DSAT
+  (0.11 V). This is why the summing stage's output resistance is lowest at ff_hot (2.7 MOhm
+  against 5.3 at tt).
