@@ -48,7 +48,8 @@ Review of the plan
    * - R5
      - Translinear stacks and the PMOS pair lack headroom at ss_cold
      - lvt PMOS pair, output device and P stack with bodies on their sources.
-     - openloop and follower at ss_cold; crossings run (doc/crossings.md).
+     - openloop and follower at ss_cold; the crossings run (doc/crossings.md): gain at least
+       76.4 dB, follower error at most 0.98 mV at the seven crossing corners.
    * - R6
      - Switches near VDD/2 barely conduct at ss_cold
      - lvt transmission gates sized for a pole above 10 times the crossover.
@@ -99,7 +100,9 @@ Review of the first circuit
        the left-half-plane zero next to the output pole; output devices lengthened to
        L = 1.2 um (W 112 and 76.8 um) for F1's quiescent-current row.
      - Project row pm_margin (at least 58 deg, drawn blocks extracted) and the locked rows:
-       71.0 / 77.6 / 62.8 deg, ugf 13.1 / 9.91 / 16.7 MHz. The crossings are in doc/crossings.md.
+       71.0 / 77.6 / 62.8 deg, ugf 13.1 / 9.91 / 16.7 MHz. At the seven crossing corners (``make
+       crossings``, schematic, doc/crossings.md) the margin is at least 65.3 deg (ss, -40 C,
+       1.7 V, passives low), and every other crossing row holds.
    * - F3
      - Trim step over its budget at ff_hot. Moderate.
      - dac, first circuit: 0.434 / 0.366 / 0.508 mV a step against 0.48.
