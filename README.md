@@ -37,6 +37,7 @@ make before they break (kit cells inside trim_switches), and leaving trim opens 
 Every figure below comes from one run, `signoff run signoff/kohl_rail.toml` on 2026-12-25, with
 **input_pairs, summing_stage and floating_sources extracted** from their Magic layouts (wiring
 capacitance only) and output_stage, bias, trim_dac and trim_switches from their schematics.
+signoff prints these rows as "met on the schematic" because four blocks have no layout yet.
 The float rows come from `signoff run signoff/kohl_rail_float.toml` of the same day, on the
 **schematic** of every block, because they read device probes. Corners: tt 1.8 V 27 C; ss_cold
 ss 1.7 V -40 C, res and cap high; ff_hot ff 1.9 V 85 C, res and cap low. Mismatch: 16 fixed-seed
@@ -51,7 +52,7 @@ figure of its own.
 | follower error, 0.15 V to VDD-0.15 V, code 64 (follower) | <= 5 mV (3) | 0.96 | 0.89 | 0.87 | met |
 | trimmed offset, worst of 16 samples (trim) | <= 0.6 mV (0.45) | 0.200 | 0.142 | 0.230 | met |
 | untrimmed offset, worst of 16 samples (trim, stretch) | <= 25 mV | 3.68 | 3.79 | 3.51 | met |
-| untrimmed offset, mean +/- 3 sigma of 16 samples (trim, F6) | <= 15 mV | 6.27 | 6.68 | 6.05 | met |
+| untrimmed offset, larger of mean +/- 3 sigma over 16 samples (trim, F6) | <= 15 mV | 6.27 | 6.68 | 6.05 | met |
 | supply current, no signal (idle) | <= 250 uA (210) | 141.7 | | | met |
 | whole circuit: power-up, search, follower (system) | <= 5 mV | 0.203 | 0.198 | 0.344 | met |
 | search time (system) | <= 100 us | 80.3 | 80.3 | 80.3 | met |
