@@ -27,6 +27,7 @@ Rrst rst_s rst_n 1k
 
 .control
 save v(err_mv) v(out) v(inp) v(vdd) v(done) v(xdut.preset) v(xdut.trim)
++ v(xdut.xcore.xsw.loop) v(xdut.xcore.xsw.midon)
 tran 10n 185u 0 20n
 let vh = 0.5*v(vdd)[length(v(vdd))-1]
 
@@ -36,10 +37,15 @@ meas tran e_reset find v(err_mv) at=184u
 meas tran t_done when v(done)=$&vh rise=1
 meas tran preset_cut find v(xdut.preset) at=161.9u
 meas tran trim_after find v(xdut.trim) at=184u
+* make before break at the first change from preset to compare
+meas tran t_midon when v(xdut.xcore.xsw.midon)=$&vh rise=1
+meas tran t_loop_off when v(xdut.xcore.xsw.loop)=$&vh fall=1
+let overlap_ns = (t_loop_off - t_midon)*1e9
+
 let error_mv = max(e_done, e_reset)
 let done_us = t_done*1e6
 let in_preset = preset_cut gt vh
 let trim_left = trim_after gt vh
-print error_mv e_done e_reset done_us in_preset trim_left
+print error_mv e_done e_reset done_us in_preset trim_left overlap_ns
 .endc
 .end

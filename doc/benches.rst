@@ -58,7 +58,9 @@ Whole-amplifier benches
        then RST_N falls and rises again, and the second search is cut by RST_N falling during
        its entry preset.
      - ``error_mv``, the larger of \|OUT - VDD/2 - 2 (INP - VDD/2)\| at 140 us (after DONE) and
-       at 184 us (after the reset); ``in_preset`` confirms that PRESET was high when RST_N fell.
+       at 184 us (after the reset); ``in_preset`` confirms that PRESET was high when RST_N fell;
+       ``overlap_ns`` is the time from MIDON rising to LOOP falling at the first change from
+       preset to compare (make before break).
        No mismatch.
 
 Trim path benches

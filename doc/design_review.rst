@@ -95,7 +95,8 @@ Review of the first circuit
    * - F2
      - Phase margin at or under the limit before any layout. Serious.
      - openloop, first circuit: 57.1 / 65.8 / 57.2 deg, and 54.5 deg at ff, -40 C, 1.9 V.
-       After F1 and the mirror sizes of F6, with Rz still 1 x 8 um: 62.7 / 66.6 / 57.2 deg.
+       After F1 and the mirror sizes of F6, with Rz still 1 x 8 um: 62.7 / 66.6 / 57.2 deg
+       (openloop by signoff sim, schematic with input_pairs extracted).
      - RZ1/RZ2 raised from 1 x 8 um to 1 x 24 um of res_high_po (about 10 kOhm), which moves
        the left-half-plane zero next to the output pole; output devices lengthened to
        L = 1.2 um (W 112 and 76.8 um) for F1's quiescent-current row.
@@ -120,10 +121,14 @@ Review of the first circuit
        so each switch of GM stays on until the other has turned on (x3 to x6, o21ai_1 and
        inv_1). The decision bench and every bench that drives the core's phases include them.
      - decision bench at gaps of 10 and 2 ns and overlaps of 2 and 10 ns, 8 cases each, every
-       corner: project row decision, 0 wrong of 32 at each corner; the smallest move at ff_hot is 24.3 mV.
+       corner: project row decision, 0 wrong of 32 at each corner; the smallest move at ff_hot
+       is 24.3 mV. The gain2 bench prints the overlap at the first change from preset to
+       compare, MIDON rising to LOOP falling: 0.78 / 0.95 / 0.84 ns (signoff sim, schematic
+       with the three core blocks extracted).
    * - F5
      - An interlock for F4 can leave the loop closed in normal mode. Serious.
-     - gain2 on the naive interlock (the loop switch waits for the VMID switch, TRIM left out):
+     - gain2 on the naive interlock (the loop switch waits for the VMID switch, TRIM left out;
+       signoff sim, schematic):
        179.4 mV after DONE and 178.9 mV after the reset at tt (OUT follows INP). Driving the loop switch
        from PRESET alone, as trim_switches of commit 542ed48 does, gives 0.18 and 0.62 mV at tt,
        but that circuit fails F4.

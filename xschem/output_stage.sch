@@ -23,7 +23,7 @@ C {lab_pin.sym} 20 300 0 0 {name=l8 lab=VSS}
 T {CC1/CC2: MIM 25.5 x 25.5 um, about 1.3 pF each.
 RZ1/RZ2: res_high_po 1 x 24 um, about 10 kOhm:
 a left-half-plane zero near the output pole
-(phase margin 64 deg at ff_hot, 8 deg more than 1 x 8).} 300 -160 0 0 0.2 0.2 {}
+(phase margin 62.8 deg at ff_hot, core extracted).} 300 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=CC1 W=25.5 L=25.5 MF=1}
 C {lab_pin.sym} 400 -30 0 0 {name=lc1 lab=NC}
 C {lab_pin.sym} 400 30 0 0 {name=lc2 lab=M1}

@@ -6,8 +6,8 @@ S {}
 E {}
 T {summing_stage: folded cascode summing stage with cascoded mirrors} -40 -260 0 0 0.3 0.3 {}
 T {MP5/MP6: lvt W/L 80/2, 8 fingers, gate at NA:
-the upper mirror, fed by the left branch
-(floating source plus NMOS pair half, 14 uA);
+the upper mirror, fed by the left branch; 17.6 uA
+at tt (branch, NMOS pair half and the DAC's share);
 area 160 um2 for matching, L = 2 for r_o.} -40 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP5 W=80 L=2 nf=8}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
@@ -43,7 +43,8 @@ C {lab_pin.sym} 220 270 0 0 {name=l21 lab=GB}
 C {lab_pin.sym} 180 300 0 0 {name=l22 lab=NB}
 C {lab_pin.sym} 220 330 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 220 300 0 0 {name=l24 lab=VSS}
-T {MN11/MN12: lvt W/L 10/1 cascodes, gate VCN.} 380 160 0 0 0.2 0.2 {}
+T {MN11/MN12: lvt W/L 10/1 cascodes, gate VCN:
+V_DSAT 0.12 V at 11 uA (ff_hot) under V_DS 0.19 V.} 380 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=MN11 W=10 L=1 nf=2}
 C {lab_pin.sym} 420 270 0 0 {name=l25 lab=NB}
 C {lab_pin.sym} 380 300 0 0 {name=l26 lab=VCN}

@@ -97,7 +97,8 @@ the bias cell), which is not kept in the project; the sign-off benches give the 
 
 ## D11. The quiescent current fell at the top of the input range
 - Seen: at ff_hot the quiescent current ran 84 to 108 uA over the input range (ratio 1.28), the
-  drop in the last 0.2 V below VDD - 0.15 V, while the class-AB branch current held within 8%.
+  drop in the last 0.2 V below VDD - 0.15 V, while the class-AB branch current held within 8%
+  (float bench by signoff sim, schematic, with MPO at 64/0.8).
 - Cause: the split between MP17 and MN18 followed the output voltage, because the output
   devices at L = 0.8 um lose current with their V_DS (channel-length modulation), and MPO enters
   triode near VDD. Scaling the stack replicas (less Iq) did not change the ratio.
@@ -109,7 +110,9 @@ the bias cell), which is not kept in the project; the sign-off benches give the 
 - Cause: Rz (about 3.5 kOhm) put the zero far above the output pole, and the longer output
   devices added gate capacitance at NC and ND.
 - Fix: Rz of 1 x 24 um (about 10 kOhm) brings the left-half-plane zero near the output pole:
-  72.5 / 79.3 / 63.9 deg, and the zero lifts the ss_cold unity-gain frequency to 10.1 MHz.
+  72.5 / 79.3 / 63.9 deg, and the zero lifts the ss_cold unity-gain frequency to 10.1 MHz
+  (signoff run with input_pairs extracted and the other blocks on the schematic). With all
+  three core blocks extracted the figures are 71.0 / 77.6 / 62.8 deg and 9.91 MHz.
 
 ## D13. The skewed decision bench reported nothing after its first transient
 - Seen: the decision bench, rewritten to run one transient for each phase skew, printed "RHS
