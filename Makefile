@@ -1,7 +1,4 @@
-# kohl_rail: build and check.
-#   make            netlists of the leaf cells and the search logic for d_cosim
-#   make system     the main job: the whole circuit (power-up, search, follower) at tt
-#   make test       every configuration through signoff, then the project's own tests
+# kohl_rail build and check
 SHELL := /bin/bash
 BUILD := build
 XSCHEMRC := xschem/xschemrc
