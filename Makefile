@@ -5,7 +5,7 @@ XSCHEMRC := xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(LEAVES))
 
-.PHONY: all netlists logic generated layout system test crossings clean
+.PHONY: all netlists logic generated layout system unit test flow crossings datasheet clean
 all: netlists logic generated layout
 
 netlists: $(NETLISTS)
@@ -24,11 +24,11 @@ $(BUILD)/generated/trim_dac.sch: scripts/gen_trim_dac.py
 	@mkdir -p $(@D)
 	python3 $< $@
 
-# The search logic, compiled for ngspice's d_cosim (Icarus).
+# The search logic, compiled for ngspice's d_cosim (Icarus) inside its simulation wrapper.
 logic: $(BUILD)/logic/kohl_rail_trim.vvp
-$(BUILD)/logic/kohl_rail_trim.vvp: rtl/kohl_rail_trim.sv
+$(BUILD)/logic/kohl_rail_trim.vvp: sim/kohl_rail_trim_cosim.sv rtl/kohl_rail_trim.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -s kohl_rail_trim_cosim -o $@ $^
 
 # The drawn blocks: each Magic script, run in build/layout/, writes CELL.gds there.
 DRAWN := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
@@ -43,13 +43,21 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 system: all
 	signoff sim signoff/kohl_rail.toml system --corner tt
 
+# The project's own measurement code: the model fit, the flow's report reader, the plot readers.
+unit:
+	python3 -m unittest discover -s tests -v
+
 # Every configuration in signoff/ (the limits files are included by them), then the open rows.
 # signoff exits 0 on SIGNOFF PASS and SIGNOFF OPEN (every failure listed in signoff/pending).
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-test: all
+test: all unit
 	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; \
 	echo "---- signoff/pending: rows and parts not met or not built yet ----"; cat signoff/pending; \
 	exit $$status
+
+# The search logic through the kit's stock OpenROAD flow to a routed block, outside sign-off.
+flow:
+	flow/run_flow.sh route $(BUILD)/flow
 
 # The crossing corners, outside CI: the run's own table, failures too, goes to doc/crossings.md.
 # A missed row leaves signoff's status non-zero but still writes the table; a run that wrote
@@ -66,6 +74,37 @@ crossings: all
 	  echo "ff at 85 C, 1.9 V with res and cap high. Each value by corner is in doc/crossings.csv."; echo; \
 	  cat $(CROSSINGS)/spec/table.md; } > doc/crossings.md
 	cp $(CROSSINGS)/spec/values.csv doc/crossings.csv
+
+# The datasheet's curves, outside CI: fresh runs of the plotting decks (benches/datasheet/), the
+# drift bench and the trim bench's mismatch samples, collected in build/datasheet/ and drawn as
+# doc/datasheet_*.png; the noise estimate of the error budget goes to build/datasheet/noise_values.csv. The plots need matplotlib (python3 -m pip install matplotlib).
+DATASHEET := signoff/datasheet/kohl_rail_datasheet.toml
+DS := $(BUILD)/datasheet
+DS_RUNS := $(BUILD)/signoff/kohl_rail_datasheet
+DS_CURVES := gain_phase follower_error step supply_cm
+DS_CORNERS := tt ss_cold ff_hot
+# the cell headings of a run's cells.spice, which name the extracted blocks
+DS_CELLS := grep -E '^\* (The cells of bench \w+|\w+(, extracted by Magic)?)$$'
+
+datasheet: all
+	rm -rf $(DS) && mkdir -p $(DS)/trim $(DS)/drift
+	signoff sim $(DATASHEET) $(DS_CURVES) --corner tt,ss_cold,ff_hot -j 2 --out $(DS_RUNS).curves
+	signoff sim $(DATASHEET) search --corner tt -j 2 --out $(DS_RUNS).search
+	signoff sim $(DATASHEET) noise --corner tt,ss_cold,ff_hot -j 2 --out $(DS_RUNS).noise
+	cp $(DS_RUNS).noise/spec/values.csv $(DS)/noise_values.csv
+	signoff sim signoff/kohl_rail.toml drift --corner tt -j 2 --out $(DS_RUNS).drift
+	signoff sim signoff/kohl_rail.toml trim --corner tt,ss_cold,ff_hot -j 2 --out $(DS_RUNS).trim
+	set -e; for b in $(DS_CURVES); do for c in $(DS_CORNERS); do \
+	  cp $(DS_RUNS).curves/spec/$$b/$$c/$$b.dat $(DS)/$${b}_$$c.dat; \
+	  $(DS_CELLS) $(DS_RUNS).curves/spec/$$b/$$c/cells.spice > $(DS)/$${b}_$$c.cells; done; done
+	cp $(DS_RUNS).search/spec/search/tt/search.dat $(DS)/search_tt.dat
+	$(DS_CELLS) $(DS_RUNS).search/spec/search/tt/cells.spice > $(DS)/search_tt.cells
+	set -e; for d in $(DS_RUNS).drift/spec/drift/*/; do n=$$(basename $$d); \
+	  cp $$d/offset_cm.txt $(DS)/drift/$$n.txt; $(DS_CELLS) $$d/cells.spice > $(DS)/drift/$$n.cells; done
+	cp $(DS_RUNS).trim/spec/values.csv $(DS)/trim/values.csv
+	set -e; for d in $(DS_RUNS).trim/spec/trim/*/; do n=$$(basename $$d); \
+	  cp $$d/run.log $(DS)/trim/$$n.log; $(DS_CELLS) $$d/cells.spice > $(DS)/trim/$$n.cells; done
+	python3 scripts/plot_datasheet.py $(DS) doc
 
 clean:
 	rm -rf $(BUILD)

@@ -50,7 +50,7 @@ Whole-amplifier benches
      - The whole IP with its logic, one mismatch sample a run (the row draws the seeds): the
        search at VDD/2.
      - ``offset_before_mv`` (signed, at code 64 just before the release), its magnitude
-       ``offset_untrimmed_mv``, and ``offset_mv`` 10 us after DONE. Both include the follower's
+       ``offset_untrimmed_mv``, and ``offset_mv`` at 119 us, about 14 us after DONE. Both include the follower's
        gain error at VDD/2, where the load carries no current.
    * - gain2
      - The whole IP with its logic at a non-inverting gain of 2 (10 kOhm from OUT to INM,
@@ -90,6 +90,53 @@ Trim path benches
      - ``vres0_mv`` (the balance), ``wrong`` (wrong decisions of the 32), ``move_min_mv`` (the
        smallest OUT move over a compare). Each case is echoed to the log. No mismatch, no
        device noise; the logic is not run (the bench drives the mode lines itself).
+
+Model, drift and logic benches
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 48 40
+
+   * - bench
+     - what it runs
+     - what it prints, and what it leaves out
+   * - drift
+     - The whole core as a follower with its load returned to the input. The search runs in the
+       control block by the RTL's rule: for each bit on trial, one transient of 5 us preset and
+       5 us compare with the compare's half step, and the bit is cleared when OUT rose. The
+       final code is then held in normal mode, the temperature stepped from -40 to 85 C
+       (operating points), and the common mode swept from 0.15 V to VDD - 0.15 V at 27 C.
+     - ``code``, ``offset_trimmed_mv`` at 27 C, ``offset_drift_mv`` (the largest change from
+       it), ``offset_cm_worst_mv``; the common-mode curve goes to ``offset_cm.txt`` in the run
+       folder. Runs at tt with 16 samples; the RTL itself is not run.
+   * - model
+     - A command bench (``benches/model.py``): the whole core's operating point as a follower at
+       VDD/2, then block benches at it (``benches/model/``: input_pairs, summing_stage with the
+       floating sources, output_stage, trim_dac), the fit (``scripts/kohl_rail_fit.py``), the
+       model's 0.5 V follower step and its open-loop gain in Icarus, and the openloop deck on
+       the transistors.
+     - ``settle_ns``, ``ugf_error_pct``, ``model_ugf_mhz``, ``transistor_ugf_mhz`` and every
+       fitted parameter (``fit_*``). The transistors' unity-gain frequency never feeds the fit.
+   * - logic
+     - A command bench (``benches/logic.sh``): the self-checking testbench of the RTL around the
+       model (285 searches and their checks), then the reset test on the RTL and on the netlist
+       that ``flow/run_flow.sh synth`` makes, with the kit's cell models.
+     - ``failures``, ``unknown_outputs``. One run, no corner.
+   * - flow
+     - A command bench (``benches/flow.sh``): ``flow/run_flow.sh route``, the stock flow to a
+       routed block, then one timing session at the slow and fast Liberty corners.
+     - ``setup_slack_ns``, ``hold_slack_ns``, ``violations``. One run, no corner.
+   * - datasheet decks
+     - ``benches/datasheet/``: gain_phase, follower_error, step, supply_cm and search write their
+       curves with ``wrdata`` for ``make datasheet`` (signoff/datasheet/kohl_rail_datasheet.toml,
+       outside CI, extracted blocks); scripts/plot_datasheet.py draws them.
+     - Figures for comparison only (loop gain, margins, settling); they gate nothing.
+   * - noise
+     - ``benches/datasheet/noise.sp``: the follower at VDD/2, ``.noise`` from 100 Hz to 100 MHz,
+       weighted as one 5 us compare integrates the input (same configuration, outside CI).
+     - ``en_1k_nv``, ``en_100k_nv``, ``decision_noise_uv`` (an estimate: transients have no
+       device noise).
 
 Block benches (configurations of kind analog)
 ---------------------------------------------

@@ -21,24 +21,12 @@ module kohl_rail_trim (
   logic [2:0] ptr;       // bit under trial
   logic       last_cmp;  // the compare of bit 0 is over (set on the CLK rise before e8)
 
-  // Reset as the registers see it. In silicon the asynchronous reset acts on its level; in a
-  // simulation a reset that is already low at time 0 makes no edge (ngspice's d_cosim sets the
-  // inputs before the processes start), so rst_n is held high until time 0 has begun.
-  logic rst_n;
-`ifdef SYNTHESIS
-  assign rst_n = RST_N;
-`else
-  logic sim_start = 1'b1;
-  initial #0 sim_start = 1'b0;
-  assign rst_n = RST_N | sim_start;
-`endif
-
   logic [6:0] trial, kept;
   assign trial = 7'd1 << ptr;
   assign kept  = CMP ? (CODE & ~trial) : CODE;
 
-  always_ff @(negedge CLK or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(negedge CLK or negedge RST_N) begin
+    if (!RST_N) begin
       state <= IDLE;
       ptr   <= 3'd6;
       CODE  <= 7'd64;
@@ -64,8 +52,8 @@ module kohl_rail_trim (
 
   // COMPARE = ~CLK in decision states would open a compare for the clock-to-output time of the
   // state register at e8; last_cmp, set half a period earlier, keeps it shut.
-  always_ff @(posedge CLK or negedge rst_n) begin
-    if (!rst_n) last_cmp <= 1'b0;
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) last_cmp <= 1'b0;
     else        last_cmp <= (state == DECIDE) && (ptr == 3'd0);
   end
 

@@ -1,5 +1,5 @@
 * kohl_rail_logic: the trim search logic of kohl_rail with its interface to the analog blocks.
-* Hand-written. The search itself is the RTL (rtl/kohl_rail_trim.sv) run by Icarus inside
+* Hand-written. The search itself is the RTL (rtl/kohl_rail_trim.sv, in sim/kohl_rail_trim_cosim.sv) run by Icarus inside
 * ngspice through d_cosim; build it first with `make logic`. $ROOT stands for the project's root.
 *
 * DEC    analog decision from the auto-zeroed inverter chain, sampled by a kit flip-flop

@@ -1,0 +1,35 @@
+* follower_error: OUT - IN of the kohl_rail follower over the input range
+.include ../../spice/kohl_rail.spice
+.include ../normal_mode.spice
+Xdut vdd 0 inp out out d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6 trim trimb preset presetb compare compareb dec kohl_rail_core
+Xlog vdd 0 d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6 trim trimb preset presetb compare compareb normal_mode
+* the decision output drives the kit flip-flop, as in the IP
+Xff 0 dec 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
+Vdd vdd 0 {vdd}
+
+* sweep the input from 0.15 V to VDD-0.15 V as vx runs from 0 to 1
+Vx x 0 0
+Bin inp_s 0 V=0.15 + v(x)*(v(vdd)-0.3)
+Rin inp_s inp 1k
+
+* full load returned to VDD/2
+RL out vl 10k
+CL out vl 10p
+Vl vl 0 {vdd/2}
+
+.control
+save v(out) v(inp)
+dc vx 0 1 0.005
+let in_v = v(inp)
+let error_mv = (v(out) - v(inp))*1000
+
+* write the curve
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata follower_error.dat in_v error_mv
+
+let error_max_mv = vecmax(abs(error_mv))
+print error_max_mv
+.endc
+.end

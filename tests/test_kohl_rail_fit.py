@@ -1,0 +1,248 @@
+"""kohl_rail model fit tests"""
+import cmath
+import math
+import sys
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import kohl_rail_fit as fit  # noqa: E402
+
+CASES = ROOT / "tests/cases"
+
+
+def miller_admittance(cc, rz, cf, frequency):
+    s = 2j * math.pi * frequency
+    return s * cc / (1 + s * rz * cc) + s * cf
+
+
+class ReadFigures(unittest.TestCase):
+    def test_reads_ngspice_print(self):
+        text = (CASES / "model_output_stage.log").read_text()
+        found = fit.read_figures(text, ["out_voh", "out_isink"])
+        self.assertAlmostEqual(found["out_voh"], 1.779404)
+        self.assertAlmostEqual(found["out_isink"], 3.591967e-3)
+
+    def test_missing_figure_fails(self):
+        with self.assertRaises(fit.FitError):
+            fit.read_figures("a = 1\n", ["a", "b"])
+
+    def test_garbled_value_fails(self):
+        with self.assertRaises(fit.FitError):
+            fit.read_figures("a = 1.2.3\n", ["a"])
+        with self.assertRaises(fit.FitError):
+            fit.read_figures("a = nan\n", ["a"])
+
+    def test_simulation_error_fails(self):
+        text = "Error: Can't evaluate \"imag(y[0])\"\na = 1\n"
+        with self.assertRaises(fit.FitError):
+            fit.read_figures(text, ["a"])
+
+    def test_figure_printed_twice_fails(self):
+        with self.assertRaises(fit.FitError):
+            fit.read_figures("a = 1\na = 2\n", ["a"])
+
+
+class Miller(unittest.TestCase):
+    def test_known_branch(self):
+        cc, rz, cf = 2.6e-12, 4.1e3, 0.02e-12
+        low = miller_admittance(cc, rz, cf, fit.F_LOW)
+        high = miller_admittance(cc, rz, cf, fit.F_HIGH)
+        got = fit.fit_miller(low.imag, high.real, high.imag)
+        self.assertAlmostEqual(got[0] / cc, 1, delta=2e-3)
+        self.assertAlmostEqual(got[1] / rz, 1, delta=2e-3)
+        self.assertAlmostEqual(got[2] / cf, 1, delta=0.1)
+
+    def test_unequal_branches_are_told_apart(self):
+        a = fit.fit_miller(*self._parts(2e-12, 8e3))
+        b = fit.fit_miller(*self._parts(4e-12, 4e3))
+        self.assertAlmostEqual(a[0] / 2e-12, 1, delta=2e-3)
+        self.assertAlmostEqual(b[0] / 4e-12, 1, delta=2e-3)
+        self.assertAlmostEqual(a[1] / 8e3, 1, delta=2e-3)
+        self.assertAlmostEqual(b[1] / 4e3, 1, delta=2e-3)
+
+    def test_no_series_resistance_fails(self):
+        with self.assertRaises(fit.FitError):
+            fit.fit_miller(*self._parts(2e-12, 0.0))
+
+    def test_wrong_sign_fails(self):
+        low, high_re, high_im = self._parts(2e-12, 4e3)
+        with self.assertRaises(fit.FitError):
+            fit.fit_miller(-low, -high_re, -high_im)
+
+    @staticmethod
+    def _parts(cc, rz):
+        low = miller_admittance(cc, rz, 0.0, fit.F_LOW)
+        high = miller_admittance(cc, rz, 0.0, fit.F_HIGH)
+        return low.imag, high.real, high.imag
+
+
+class Pole(unittest.TestCase):
+    def test_known_pole(self):
+        value = 225e-6 / (1 + 1j * fit.F_HIGH / 50e6)
+        g0, fp = fit.fit_pole(225e-6, value.real, value.imag)
+        self.assertAlmostEqual(g0, 225e-6)
+        self.assertAlmostEqual(fp / 50e6, 1, delta=1e-9)
+
+    def test_leading_phase_fails(self):
+        value = 225e-6 * (1 + 1j * fit.F_HIGH / 50e6)
+        with self.assertRaises(fit.FitError):
+            fit.fit_pole(225e-6, value.real, value.imag)
+
+
+class Dac(unittest.TestCase):
+    def test_known_dac(self):
+        unit, gm = 95e-9, 235e-6
+        step, zero, half = fit.fit_dac(0.0, unit, 0.5 * unit, 2 * unit, gm)
+        self.assertAlmostEqual(step / (unit / gm), 1)
+        self.assertAlmostEqual(zero, 63.0)
+        self.assertAlmostEqual(half, 0.5)
+
+    def test_offset_zero_code(self):
+        unit = 100e-9
+        _, zero, _ = fit.fit_dac(-2 * unit, -unit, -1.5 * unit, 0.0, 1e-4)
+        self.assertAlmostEqual(zero, 65.0)
+
+    def test_falling_dac_fails(self):
+        with self.assertRaises(fit.FitError):
+            fit.fit_dac(0.0, -1e-7, -0.5e-7, -2e-7, 1e-4)
+
+
+class Worst(unittest.TestCase):
+    def test_weaker_either_order(self):
+        self.assertEqual(fit.weaker(3e-6, -2e-6), 2e-6)
+        self.assertEqual(fit.weaker(-2e-6, 3e-6), 2e-6)
+
+
+class Settle(unittest.TestCase):
+    @staticmethod
+    def exponential(t_step, tau, start, end, length=5000.0):
+        times = [i * 1.0 for i in range(int(t_step - 10), int(t_step + length))]
+        values = [start if t < t_step else end + (start - end) * math.exp(-(t - t_step) / tau)
+                  for t in times]
+        return times, values
+
+    def test_known_settling(self):
+        times, values = self.exponential(100.0, 50.0, 0.65, 1.15)
+        expected = 50.0 * math.log(0.5 / 0.5e-3)
+        self.assertAlmostEqual(fit.settle_time(times, values, 100.0, 0.5e-3, 1000.0), expected, delta=1.0)
+
+    def test_worst_of_two_steps_either_order(self):
+        up = self.exponential(5000.0, 20.0, 0.65, 1.15)
+        down = self.exponential(10000.0, 60.0, 1.15, 0.65)
+        times, values = up[0] + down[0], up[1] + down[1]
+        slow = 60.0 * math.log(1000)
+        self.assertAlmostEqual(fit.worst_settle(times, values, (5000.0, 10000.0), 0.5e-3, 4990.0),
+                               slow, delta=1.0)
+        up = self.exponential(5000.0, 60.0, 0.65, 1.15)
+        down = self.exponential(10000.0, 20.0, 1.15, 0.65)
+        times, values = up[0] + down[0], up[1] + down[1]
+        self.assertAlmostEqual(fit.worst_settle(times, values, (5000.0, 10000.0), 0.5e-3, 4990.0),
+                               slow, delta=1.0)
+
+    def test_never_settles_fails(self):
+        times = [float(i) for i in range(100)]
+        values = [0.001 * (i % 2) for i in range(100)]
+        with self.assertRaises(fit.FitError):
+            fit.settle_time(times, values, 10.0, 1e-4, 10.0)
+
+    def test_garbled_trace_fails(self):
+        with self.assertRaises(fit.FitError):
+            fit.read_trace("0.000 0.65 0.65\n1.000 0.65\n")
+        with self.assertRaises(fit.FitError):
+            fit.read_trace("0.000 0.65 x\n1.000 0.65 0.65\n")
+        with self.assertRaises(fit.FitError):
+            fit.read_trace("")
+
+
+class Crossing(unittest.TestCase):
+    def test_known_crossing(self):
+        ugf = fit.unity_crossing(lambda f: 13e6 / f, 1e6, 100e6)
+        self.assertAlmostEqual(ugf / 13e6, 1, delta=1e-3)
+
+    def test_unbracketed_fails(self):
+        with self.assertRaises(fit.FitError):
+            fit.unity_crossing(lambda f: 200e6 / f, 1e6, 100e6)
+        with self.assertRaises(fit.FitError):
+            fit.unity_crossing(lambda f: f / 13e6, 1e6, 100e6)
+
+
+class Model(unittest.TestCase):
+    def params(self):
+        return {"GM1": 225e-6, "FP1": 50e6, "R1": 5e6, "C1": 1.2e-12, "CC": 2.6e-12, "RZ": 4.1e3, "CF": 0.02e-12,
+                "GM2": 1.9e-3, "GO2": 20e-6, "C2": 0.08e-12}
+
+    def test_input_pole_is_a_pole(self):
+        poles = fit.poles(self.params())
+        self.assertTrue(any(abs(p + 2 * math.pi * 50e6) < 1 for p in poles))
+        self.assertTrue(all(p.real < 0 for p in poles))
+
+    def test_dominant_pole(self):
+        p = self.params()
+        slowest = min(abs(pole) for pole in fit.poles(p))
+        gain2 = p["GM2"] / (p["GO2"] + 1e-4)
+        expected = 1 / (p["R1"] * p["CC"] * gain2)
+        self.assertAlmostEqual(slowest / expected, 1, delta=0.1)
+
+    def test_fastest_time_constant(self):
+        p = self.params()
+        self.assertLessEqual(fit.fastest_time_constant(p), 1 / (2 * math.pi * 50e6) * 1.0001)
+
+    def test_follower_closes_on_the_unity_gain_frequency(self):
+        p = self.params()
+        open_loop = min(abs(pole) for pole in fit.poles(p))
+        follower = min(abs(pole) for pole in fit.poles(p, follower=True))
+        self.assertLess(open_loop, 2 * math.pi * 10e3)
+        self.assertGreater(follower, 2 * math.pi * 3e6)
+        self.assertLess(follower, 2 * math.pi * 30e6)
+        self.assertLessEqual(fit.fastest_time_constant(p), 1 / max(abs(q) for q in fit.poles(p)))
+
+
+class WholeFit(unittest.TestCase):
+    def figures(self):
+        w_low = 2 * math.pi * fit.F_LOW
+        low = miller_admittance(2.6e-12, 4.1e3, 0.02e-12, fit.F_LOW)
+        high = miller_admittance(2.6e-12, 4.1e3, 0.02e-12, fit.F_HIGH)
+        gm_high = 225e-6 / (1 + 1j * fit.F_HIGH / 50e6)
+        op = {"op_nc": 1.17, "op_nd": 0.54}
+        pairs = {"pairs_gmn": 140e-6, "pairs_gmp": 95e-6, "pairs_isteer_pos": 25e-6,
+                 "pairs_isteer_neg": -24e-6}
+        summing = {"sum_gm_lo_re": 225e-6, "sum_gm_hi_re": gm_high.real, "sum_gm_hi_im": gm_high.imag,
+                   "sum_g1": 2e-7, "sum_c1": 0.18e-12}
+        output = {"out_y12_lo_im": low.imag, "out_y12_hi_re": high.real, "out_y12_hi_im": high.imag,
+                  "out_y11_lo_im": low.imag + w_low * 1.0e-12, "out_y21_lo_re": -1.9e-3,
+                  "out_y22_lo_re": 20e-6, "out_y22_lo_im": low.imag + w_low * 0.08e-12,
+                  "out_isource": 1.4e-3, "out_isink": 3.5e-3, "out_voh": 1.78, "out_vol": 0.008}
+        dac = {"dac_i63": 0.0, "dac_i64": 94e-9, "dac_i64_compare": 47e-9, "dac_i65": 188e-9}
+        return op, pairs, summing, output, dac
+
+    def test_known_parameters(self):
+        p = fit.fit(*self.figures(), 1.8)
+        self.assertAlmostEqual(p["GM1"], 225e-6)
+        self.assertAlmostEqual(p["FP1"] / 50e6, 1, delta=1e-6)
+        self.assertAlmostEqual(p["R1"], 5e6)
+        self.assertAlmostEqual(p["C1"] / 1.18e-12, 1, delta=1e-2)
+        self.assertAlmostEqual(p["CC"] / 2.6e-12, 1, delta=2e-3)
+        self.assertAlmostEqual(p["GM2"], 1.9e-3)
+        self.assertAlmostEqual(p["ISLEW"] / (24e-6 * 225 / 235), 1, delta=1e-9)
+        self.assertAlmostEqual(p["STEP"] / (94e-9 / 235e-6), 1, delta=1e-9)
+        self.assertAlmostEqual(p["CODE_ZERO"], 63.0)
+        self.assertAlmostEqual(p["V1_LOW"], -0.54)
+        self.assertAlmostEqual(p["V1_HIGH"], 1.8 - 1.17)
+
+    def test_negative_resistance_fails(self):
+        op, pairs, summing, output, dac = self.figures()
+        summing["sum_g1"] = -2e-7
+        with self.assertRaises(fit.FitError):
+            fit.fit(op, pairs, summing, output, dac, 1.8)
+
+    def test_swing_missing_mid_supply_fails(self):
+        op, pairs, summing, output, dac = self.figures()
+        output["out_voh"] = 0.8
+        with self.assertRaises(fit.FitError):
+            fit.fit(op, pairs, summing, output, dac, 1.8)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -64,11 +64,20 @@ figure of its own.
 | trim range, smaller end (dac, R7) | >= 20 mV | 25.7 | 21.9 | 29.6 | met |
 | quiescent current over the input range, largest over smallest (float, F1, schematic) | <= 1.25 | 1.175 | 1.122 | 1.217 | met |
 | smaller of M15 and M16 over their sum at VDD/2 (float, F1, schematic) | >= 0.25 | 0.483 | 0.438 | 0.489 | met |
-| model settling, model UGF agreement | | | | | not built |
-| logic bench, reset test, flow slack and violations | | | | | not built |
-| trimmed offset drift (stretch) | | | | | not built |
+| trimmed offset drift, -40 to 85 C, code held, 16 samples (drift, stretch) | <= 1 mV | 0.595 | | | met |
+| model: 0.5 V follower step to 0.1% (model) | <= 600 ns | 129 | 185 | 80 | met |
+| model: unity-gain frequency against the transistors' (model) | <= 15% | 10.5 | 8.5 | 12.1 | met |
+| logic: failed checks of the self-checking testbench (logic) | 0 | 0 | | | met |
+| logic: outputs unknown after reset, RTL and netlist (logic) | 0 | 0 | | | met |
+| logic: worst setup / hold slack, slow and fast corners, 5% derate (flow) | >= 0 ns | 196.3 / 0.196 | | | met |
+| logic: routing violations and unrouted nets (flow) | 0 | 0 | | | met |
 
-What is not met or not built is listed, with its reason, in `signoff/pending`. The crossing
+The model rows come from the real-number model fitted at each corner (doc/datasheet.rst); the
+logic and flow rows have no corner. Planted faults, each caught in the same run: the loop
+interlock (gain2_error), a Miller capacitor ten times too large (settling_model), SAT taken from
+the code on trial (logic_bench), and a missing well strap in floating_sources (its LVS). The
+datasheet, doc/datasheet.rst, gives these figures with the error budget of the trimmed offset and
+the main curves. What is not met or not built is listed, with its reason, in `signoff/pending`. The crossing
 corners (sf, fs, the supply and temperature crossings, and the passives opposed) are run by
 `make crossings`, outside CI; their table is doc/crossings.md.
 
@@ -94,15 +103,18 @@ in netgen, capacitance extraction and one row on the block alone.
 Two commands do everything, set-up included:
 
     make system    # the main job: the whole circuit (power-up, trim search, follower) at tt
-    make test      # every configuration in signoff/ through signoff run, then signoff/pending
+    make test      # the unit tests, every configuration in signoff/ through signoff run, then signoff/pending
 
 `make` alone builds the leaf netlists (xschem), the search logic for ngspice's d_cosim (Icarus)
 and the drawn blocks (Magic). CI runs `bash .ci/run`, which installs what the build calls and
-runs `make test`. `make crossings` runs the crossing corners and writes doc/crossings.md.
+runs `make test`. Outside CI, `make crossings` runs the crossing corners and writes
+doc/crossings.md, `make flow` takes the search logic through the stock OpenROAD flow into
+build/flow, and `make datasheet` rebuilds the datasheet's curves (doc/datasheet_*.png).
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with
-d_cosim and Icarus's vpi, xschem, Icarus Verilog, Magic, netgen, KLayout, GNU make, python3 and
-the sky130A kit under $PDK_ROOT. **signoff** is the project's sign-off: its last line is its
+d_cosim and Icarus's vpi, xschem, Icarus Verilog, Magic, netgen, KLayout, Yosys, OpenROAD with
+OpenROAD-flow-scripts under $FLOW_HOME (platform sky130hd), GNU make, python3 with NumPy, and the
+sky130A kit under $PDK_ROOT. `make datasheet` also needs matplotlib. **signoff** is the project's sign-off: its last line is its
 verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every failure is on the
 pending list; SIGNOFF FAIL means that something not listed failed.
 
@@ -152,11 +164,21 @@ the held residual within half a step.
 | xschem/*.sch, *.sym | the seven leaf cells: input_pairs, summing_stage, floating_sources, output_stage, bias, trim_dac (typed out by scripts/gen_trim_dac.py), trim_switches |
 | spice/kohl_rail.spice | the top cell and kohl_rail_core, hand-written SPICE |
 | spice/kohl_rail_logic.spice | the search logic's wrapper: d_cosim, bridges, kit flip-flop, clock buffer, kit buffers |
-| rtl/kohl_rail_trim.sv | the successive-approximation search, synthesisable SystemVerilog |
+| rtl/kohl_rail_trim.sv | the successive-approximation search, synthesisable SystemVerilog, the same code in simulation and synthesis |
+| sim/kohl_rail_trim_cosim.sv | the search logic as ngspice's d_cosim runs it (a reset edge at time 0) |
+| model/kohl_rail_model.sv | the real-number model for the SoC's digital simulation (doc/datasheet.rst) |
+| flow/ | the search logic's OpenROAD flow: config.mk, constraint.sdc, run_flow.sh |
 | layout/*.tcl | Magic scripts of the drawn blocks; scripts/layout_png.py draws their pictures |
 | benches/*.sp | plain ngspice benches (doc/benches.rst says what each runs and prints) |
-| signoff/ | kohl_rail.toml (the whole circuit), kohl_rail_float.toml (the float rows), one analog configuration a drawn block, crossings/ (make crossings), kohl_rail.limits.toml (equal copy of the locked limits), pending |
+| benches/model.py, benches/model/ | the model bench: block decks at the operating point, the fit, the model's own bench |
+| benches/logic.sh, benches/logic/ | the logic bench: the self-checking testbench and the reset test |
+| benches/flow.sh | the flow bench: slack and violations of the routed search logic |
+| benches/datasheet/, scripts/plot_datasheet.py | the datasheet's plotting decks and the script that draws them |
+| scripts/kohl_rail_fit.py | the model fit; tests/test_*.py test it, the flow's report reader and the plot readers |
+| signoff/ | kohl_rail.toml (the whole circuit), kohl_rail_float.toml (the float rows), one analog configuration a drawn block, crossings/ (make crossings), datasheet/ (make datasheet), kohl_rail.limits.toml (equal copy of the locked limits), pending |
 | tests/faults/ | planted faults, applied by signoff to a copy of the project |
+| tests/cases/ | inputs of the unit tests |
+| doc/datasheet.rst | the datasheet: ports, operating conditions, characteristics, error budget, model, curves |
 | doc/design_review.rst | the review table: R1 to R9 and F1 to F8, their fixes and what covers them |
 | doc/design-notes.md | design failures met, with cause and fix |
 | doc/crossings.md, .csv | the last crossing run's table |

@@ -123,6 +123,39 @@ the bias cell), which is not kept in the project; the sign-off benches give the 
 - Fix: values that cross analyses are kept in control variables (set) and the figures are
   printed from a plot of their own.
 
+## D14. The first model ran 25% fast
+- Seen: the first fit took GM1 as the pairs' gm and gave the first stage no pole of its own: the
+  model's unity-gain frequency was 16.4 MHz at tt against the transistors' 13.2 MHz (a linear
+  solution of the fitted equations, while the model bench was being written).
+- Cause: the summing stage passes 0.96 of the pairs' signal current to NC and ND at 10 kHz and
+  lags it by 11 deg at 10 MHz (its folding nodes and mirrors), which the pairs' own gm does not
+  see.
+- Fix: the summing stage's bench feeds the pairs' signal currents into the folding nodes and reads
+  the current into NC and ND at 10 kHz and 10 MHz, which gives GM1 and FP1. The model bench then
+  gives 10.5 / 8.5 / 12.1% (model run of the sign-off, extracted). The rest comes from NC and ND
+  not moving together at the crossover (0.73 and 0.45 of OUT's swing at 13 MHz, tt, in a
+  variant of the openloop deck that reads NC and ND, extracted, not kept), which a model with
+  one node at the summing stage's output cannot show.
+
+## D15. The drift bench measured the last code on trial
+- Seen: the first drift bench reported trimmed offsets up to 0.58 mV at 27 C, where the trim
+  bench gave at most 0.20 mV for the same samples and the same codes.
+- Cause: the control block set the code lines at the start of each decision, so after the last
+  decision the lines still held the code on trial; when bit 0 was cleared, the held code was one
+  step high.
+- Fix: an eighth pass puts the final code on the lines before the code is held. The offsets then
+  equal the trim bench's (0.180 mV in both for sample 12).
+
+## D16. The model at its own time step was too slow for the logic bench
+- Seen: at 0.1 ns the model costs about 8.7 us of Icarus time a step, so one search of 100 us
+  took 9 s and the logic bench's 285 searches over 40 minutes.
+- Cause: Icarus interprets every real operation of the model's step; inlining the model's
+  functions did not make it faster.
+- Fix: the logic bench runs the model at a 2 ns step, below the explicit step's stability limit
+  (the follower's fastest time constant is 2.4 ns), and runs two boundary cases at the model's
+  own 0.1 ns beside it, comparing OUT at every clock edge within 1 mV (0.23 mV worst). The model
+  keeps 0.1 ns for its own figures.
+
 ## Margins read from the operating points
 Each block's operating point was read at tt, ss_cold and ff_hot with a device-by-device dump of
 the follower at VDD/2 (a scratch deck, not kept). Every device of the signal path and the bias
