@@ -11,9 +11,9 @@ search logic as synthesisable SystemVerilog.
 The amplifier is a low-voltage complementary folded-cascode stage with a floating class-AB output
 control (Hogervorst, Tero, Eschauzier and Huijsing, IEEE JSSC 1994), as worked through in "Design
 of a low-voltage rail-to-rail CMOS operational amplifier" (UNICAMP master's dissertation, 2001,
-chapter 3). Both input pairs feed one summing stage, so the transconductance stays within a narrow
-band over the input range, and the output devices' quiescent current is set by a floating current
-source that closes a translinear loop with a stack of its own.
+chapter 3). Both input pairs feed one summing stage, so the input range reaches both rails (near
+each rail only one pair conducts), and the output devices' quiescent current is set by a floating
+current source that closes a translinear loop with a stack of its own.
 
 Block diagram
 -------------
@@ -54,7 +54,7 @@ Ports
      - drives 10 kOhm || 10 pF returned to VDD/2
    * - CLK
      - input
-     - 100 kHz clock for the trim search; it may run or stop after DONE
+     - 100 kHz clock for the trim search; it may keep running after DONE
    * - RST_N
      - input
      - low: normal mode at the mid-scale code 64; its rise starts the search
@@ -89,7 +89,7 @@ Operating conditions
      - 100 kHz, 50% duty cycle (each phase lasts half a period)
    * - RST_N
      - held low while VDD ramps; its rise must come at least 20 us after VDD reaches 95% of its
-       final value, and the amplifier must be in its application circuit with its input settled
+       final value
 
 RST_N's delay lets the bias settle before the first decision. If RST_N rises with the supply
 (tied to VDD, for example), the search runs on an unsettled bias and can end on a wrong code with
@@ -102,7 +102,7 @@ Normal operation and the trim sequence
 
 With RST_N low the amplifier runs in normal mode at code 64. When RST_N rises, the search logic
 takes the amplifier's inputs away from INP and INM for eight clock periods and decides one bit in
-each of the last seven. The search logic changes state on CLK's falling edges, and a kit flip-flop
+each of the last seven. OUT stays connected to its load throughout. The search logic changes state on CLK's falling edges, and a kit flip-flop
 samples the decision on CLK's rising edges.
 
 .. list-table::
@@ -137,7 +137,7 @@ Characteristics
 ---------------
 
 Unless a row says otherwise, every figure comes from ``signoff run signoff/kohl_rail.toml`` on
-2026-12-25 (run with ``make test``), with input_pairs, summing_stage and floating_sources
+2026-12-25, with input_pairs, summing_stage and floating_sources
 **extracted** from their Magic layouts (wiring capacitance only) and the other four blocks from
 their **schematics**. Corners: tt at 1.8 V and 27 C, ss_cold at 1.7 V and -40 C with resistors and
 capacitors high, ff_hot at 1.9 V and 85 C with both low. Mismatch rows use 16 fixed-seed samples
@@ -294,8 +294,10 @@ schematics.
 Error budget of the trimmed offset
 ----------------------------------
 
-The trimmed offset at VDD/2 and 27 C is the sum of the terms below. Each is a worst case over the
-three corners unless it says otherwise, and each names its source.
+The trimmed offset at VDD/2, with the search run at the temperature of use, is at most the sum of
+the first four terms below. The last two are what it gains when the temperature or the common
+mode moves after the search. Each term is a worst case over the three corners unless it says
+otherwise, and each names its source.
 
 .. list-table::
    :header-rows: 1
@@ -325,13 +327,13 @@ three corners unless it says otherwise, and each names its source.
      - the decision bench decides residuals of +/-0.05 mV rightly with the phase edges 2 and
        10 ns apart and overlapping by 2 and 10 ns, at every corner (0 wrong of 32), so the
        switches' charge moves a decision by less than that
-   * - sum at VDD/2, 27 C
+   * - sum at VDD/2, searched at the temperature of use
      - 0.38 mV
      - against the limit of 0.6 mV; the worst sample of the trim bench is 0.230 mV at ff_hot
    * - drift over temperature, code held
      - 0.60 mV
      - largest change from its 27 C value between -40 and 85 C, trimmed at 27 C, tt, 16 samples
-       (drift bench in the characteristics run); trim at the operating temperature to avoid it
+       (drift bench in the characteristics run); a new search at the temperature of use removes it
    * - change with common mode away from VDD/2
      - 8.4 mV at 0.15 V
      - worst over 16 samples at tt of the offset with the code held, from 0.15 V to VDD -
