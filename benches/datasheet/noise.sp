@@ -6,7 +6,9 @@ Xlog vdd 0 d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6 trim trimb preset pr
 * the decision output drives the kit flip-flop, as in the IP
 Xff 0 dec 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
 Vdd vdd 0 {vdd}
-Vin inp 0 dc {vdd/2} ac 1
+* the input through 1 kOhm, whose own noise (4 nV/rtHz) is included
+Vin inp_s 0 dc {vdd/2} ac 1
+Rin inp_s inp 1k
 RL out vl 10k
 CL out vl 10p
 Vl vl 0 {vdd/2}
