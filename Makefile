@@ -77,7 +77,8 @@ crossings: all
 
 # The datasheet's curves, outside CI: fresh runs of the plotting decks (benches/datasheet/), the
 # drift bench and the trim bench's mismatch samples, collected in build/datasheet/ and drawn as
-# doc/datasheet_*.png; the noise estimate of the error budget goes to build/datasheet/noise_values.csv. The plots need matplotlib (python3 -m pip install matplotlib).
+# doc/datasheet_*.png; the error budget's noise estimate goes to build/datasheet/noise_CORNER.txt.
+# The plots need matplotlib (python3 -m pip install matplotlib).
 DATASHEET := signoff/datasheet/kohl_rail_datasheet.toml
 DS := $(BUILD)/datasheet
 DS_RUNS := $(BUILD)/signoff/kohl_rail_datasheet
@@ -91,7 +92,9 @@ datasheet: all
 	signoff sim $(DATASHEET) $(DS_CURVES) --corner tt,ss_cold,ff_hot -j 2 --out $(DS_RUNS).curves
 	signoff sim $(DATASHEET) search --corner tt -j 2 --out $(DS_RUNS).search
 	signoff sim $(DATASHEET) noise --corner tt,ss_cold,ff_hot -j 2 --out $(DS_RUNS).noise
-	cp $(DS_RUNS).noise/spec/values.csv $(DS)/noise_values.csv
+	set -e; for c in $(DS_CORNERS); do \
+	  grep -E '^(en_1k_nv|en_100k_nv|decision_noise_uv) = ' $(DS_RUNS).noise/spec/noise/$$c/run.log \
+	    > $(DS)/noise_$$c.txt; test $$(wc -l < $(DS)/noise_$$c.txt) -eq 3; done
 	signoff sim signoff/kohl_rail.toml drift --corner tt -j 2 --out $(DS_RUNS).drift
 	signoff sim signoff/kohl_rail.toml trim --corner tt,ss_cold,ff_hot -j 2 --out $(DS_RUNS).trim
 	set -e; for b in $(DS_CURVES); do for c in $(DS_CORNERS); do \

@@ -319,8 +319,9 @@ otherwise, and each names its source.
    * - decision noise
      - 0.04 mV
      - an estimate from ``.noise``, not a simulated figure: 3 sigma of the input-referred noise
-       weighted as one 5 us compare integrates it, 12.6 uV rms at ff_hot (10.4 at ss_cold, 11.6
-       at tt; benches/datasheet/noise.sp, run by make datasheet). Transient
+       weighted as one 5 us compare integrates it, 12.7 uV rms at ff_hot (10.4 at ss_cold, 11.7
+       at tt, with the 1 kOhm source resistance; benches/datasheet/noise.sp, run by make
+       datasheet on 2026-12-25, extracted). Transient
        simulation has no device noise, so no run shows this term.
    * - charge injection of the phase switches
      - below 0.05 mV
