@@ -120,8 +120,9 @@ Model, drift and logic benches
        fitted parameter (``fit_*``). The transistors' unity-gain frequency never feeds the fit.
    * - logic
      - A command bench (``benches/logic.sh``): the self-checking testbench of the RTL around the
-       model (285 searches and their checks), then the reset test on the RTL and on the netlist
-       that ``flow/run_flow.sh synth`` makes, with the kit's cell models.
+       model (285 searches and their checks, the model at a 2 ns step with two cases also at its
+       own 0.1 ns, design-notes D16), then the reset test on the RTL and on the netlist that
+       ``flow/run_flow.sh synth`` makes, with the kit's cell models.
      - ``failures``, ``unknown_outputs``. One run, no corner.
    * - flow
      - A command bench (``benches/flow.sh``): ``flow/run_flow.sh route``, the stock flow to a
