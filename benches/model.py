@@ -9,11 +9,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import kohl_rail_fit as fit  # noqa: E402
+import numpy as np  # noqa: E402
+import step_response  # noqa: E402
 
 KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__dfxtp_1")
-BAND = 0.5e-3        # V, 0.1% of the 0.5 V step
-STEP_EDGES = (5000.0, 10000.0)  # ns, the model bench's two steps
-WINDOW = 5000.0      # ns after each step
+STEPS = 2            # the model bench's steps, up at 5 us and down at 10 us
 
 
 def environment(name):
@@ -108,8 +108,8 @@ def main():
     trace = work / "step.txt"
     subprocess.run(["vvp", "-n", str(binary), "+mode=step", f"+out={trace}"], check=True,
                    capture_output=True, text=True)
-    times, _, outputs = fit.read_trace(trace.read_text())
-    settle = fit.worst_settle(times, outputs, STEP_EDGES, BAND, WINDOW)
+    times, inputs, outputs = (np.array(column) for column in fit.read_trace(trace.read_text()))
+    settle = fit.slowest_settle_ns(step_response.settling(times * 1e-9, inputs, outputs), STEPS)
 
     # model's unity-gain frequency
     def gain_at(frequency):
@@ -141,5 +141,5 @@ def model_time_step():
 if __name__ == "__main__":
     try:
         main()
-    except (fit.FitError, subprocess.CalledProcessError) as error:
+    except (fit.FitError, step_response.StepError, subprocess.CalledProcessError) as error:
         sys.exit(f"model: {error}")

@@ -239,9 +239,9 @@ at each corner. The bench that made each figure is named in the first column (do
      - extracted
    * - 0.5 V follower step, settling to 0.1%, full load (model)
      - <= 600 ns
-     - 129
-     - 185
-     - 80
+     - 130
+     - 186
+     - 81
      - model
    * - model unity-gain frequency against the transistors' (model)
      - <= 15%
@@ -424,8 +424,9 @@ benches run at the whole amplifier's operating point, with the drawn blocks extr
        fit
 
 The bench then runs the model in Icarus: a 0.5 V follower step up and down, whose slower settling
-to 0.1% is ``settle_ns``, and the open-loop gain at one frequency at a time (a correlation over 40
-periods), searched for unity. ``ugf_error_pct`` compares that frequency with the transistors'.
+to 0.1% is ``settle_ns`` (measured by scripts/step_response.py, as the transistors' step curve
+is), and the open-loop gain at one frequency at a time (a correlation over 40 periods), searched
+for unity. ``ugf_error_pct`` compares that frequency with the transistors'.
 
 .. list-table::
    :header-rows: 1
@@ -472,9 +473,9 @@ the folding nodes fed by ideal currents. Neither matters for a digital simulatio
 of a slow loop. Use the transistor benches for stability and settling near the crossover.
 
 A Miller capacitor drawn ten times too large (the planted fault tests/faults/miller_decimal.patch)
-is read by the fit as CC = 26.2 pF and makes the model settle in 1548 ns at tt, which the
-settling_model row catches. The transistors slow down with it (1.79 MHz), so the model still agrees
-with them within 8.4%.
+is read by the fit as CC = 26.2 pF and makes the model settle in 1549 ns at tt (the model bench
+on a copy with the fault applied, extracted), which the settling_model row catches. The
+transistors slow down with it (1.79 MHz), so the model still agrees with them within 8.4%.
 
 Search logic
 ------------

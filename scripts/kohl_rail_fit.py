@@ -141,23 +141,6 @@ def fastest_time_constant(p):
     return 1 / max(abs(pole) for mode in (False, True) for pole in poles(p, follower=mode))
 
 
-def settle_time(times, values, t_step, band, hold):
-    """Time from t_step until the trace stays within band of its last value, which it
-    must do for at least hold before the trace ends."""
-    if len(times) != len(values) or len(times) < 2:
-        raise FitError("step trace is empty or ragged")
-    final = values[-1]
-    last_out = None
-    for t, v in zip(times, values):
-        if t >= t_step and abs(v - final) > band:
-            last_out = t
-    if last_out is None:
-        return 0.0
-    if times[-1] - last_out < hold:
-        raise FitError(f"the step has not settled {hold:g} before the trace ends")
-    return last_out - t_step
-
-
 def read_trace(text):
     """Columns time (ns), input and output (V) as the model bench writes them."""
     times, inputs, outputs = [], [], []
@@ -177,16 +160,12 @@ def read_trace(text):
     return times, inputs, outputs
 
 
-def worst_settle(times, outputs, edges, band, window):
-    """Longest settling over the steps that start at each time in edges, each read
-    within its own window and settled for its last fifth."""
-    worst = 0.0
-    for edge in edges:
-        part = [(t, v) for t, v in zip(times, outputs) if edge - 1 <= t < edge + window]
-        if not part:
-            raise FitError(f"no trace around the step at {edge} ns")
-        worst = max(worst, settle_time([t for t, _ in part], [v for _, v in part], edge, band, window / 5))
-    return worst
+def slowest_settle_ns(edges, expected):
+    """The longest settling of the steps that step_response.settling found, which must be
+    exactly the expected number."""
+    if len(edges) != expected:
+        raise FitError(f"{len(edges)} steps in the trace, expected {expected}")
+    return max(edge["settle_ns"] for edge in edges)
 
 
 def unity_crossing(gain_at, f_low, f_high, iterations=14):

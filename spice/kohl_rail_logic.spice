@@ -1,6 +1,7 @@
 * kohl_rail_logic: the trim search logic of kohl_rail with its interface to the analog blocks.
-* Hand-written. The search itself is the RTL (rtl/kohl_rail_trim.sv, in sim/kohl_rail_trim_cosim.sv) run by Icarus inside
-* ngspice through d_cosim; build it first with `make logic`. $ROOT stands for the project's root.
+* Hand-written. The search itself is the RTL (rtl/kohl_rail_trim.sv, inside
+* sim/kohl_rail_trim_cosim.sv) run by Icarus in ngspice through d_cosim; build it first with
+* `make logic`. $ROOT stands for the project's root.
 *
 * DEC    analog decision from the auto-zeroed inverter chain, sampled by a kit flip-flop
 *        (sky130_fd_sc_hd__dfxtp_1, transistor level) on CLK rising, the end of compare

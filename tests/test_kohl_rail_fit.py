@@ -8,6 +8,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import kohl_rail_fit as fit  # noqa: E402
+import numpy as np  # noqa: E402
+import step_response  # noqa: E402
 
 CASES = ROOT / "tests/cases"
 
@@ -117,35 +119,43 @@ class Worst(unittest.TestCase):
 
 class Settle(unittest.TestCase):
     @staticmethod
-    def exponential(t_step, tau, start, end, length=5000.0):
-        times = [i * 1.0 for i in range(int(t_step - 10), int(t_step + length))]
-        values = [start if t < t_step else end + (start - end) * math.exp(-(t - t_step) / tau)
-                  for t in times]
-        return times, values
+    def trace(tau_up, tau_down):
+        """The model bench's trace: up at 5 us and down at 10 us, in ns and volts."""
+        times, inputs, outputs = [], [], []
+        for i in range(15000):
+            t = float(i)
+            if t < 5000:
+                vin, vout = 0.65, 0.65
+            elif t < 10000:
+                vin, vout = 1.15, 1.15 - 0.5 * math.exp(-(t - 5000) / tau_up)
+            else:
+                vin, vout = 0.65, 0.65 + 0.5 * math.exp(-(t - 10000) / tau_down)
+            times.append(t)
+            inputs.append(vin)
+            outputs.append(vout)
+        return np.array(times) * 1e-9, np.array(inputs), np.array(outputs)
 
     def test_known_settling(self):
-        times, values = self.exponential(100.0, 50.0, 0.65, 1.15)
+        edges = step_response.settling(*self.trace(50.0, 50.0))
         expected = 50.0 * math.log(0.5 / 0.5e-3)
-        self.assertAlmostEqual(fit.settle_time(times, values, 100.0, 0.5e-3, 1000.0), expected, delta=1.0)
+        self.assertAlmostEqual(fit.slowest_settle_ns(edges, 2), expected, delta=1.0)
 
-    def test_worst_of_two_steps_either_order(self):
-        up = self.exponential(5000.0, 20.0, 0.65, 1.15)
-        down = self.exponential(10000.0, 60.0, 1.15, 0.65)
-        times, values = up[0] + down[0], up[1] + down[1]
+    def test_slowest_of_two_steps_either_order(self):
         slow = 60.0 * math.log(1000)
-        self.assertAlmostEqual(fit.worst_settle(times, values, (5000.0, 10000.0), 0.5e-3, 4990.0),
+        self.assertAlmostEqual(fit.slowest_settle_ns(step_response.settling(*self.trace(20.0, 60.0)), 2),
                                slow, delta=1.0)
-        up = self.exponential(5000.0, 60.0, 0.65, 1.15)
-        down = self.exponential(10000.0, 20.0, 1.15, 0.65)
-        times, values = up[0] + down[0], up[1] + down[1]
-        self.assertAlmostEqual(fit.worst_settle(times, values, (5000.0, 10000.0), 0.5e-3, 4990.0),
+        self.assertAlmostEqual(fit.slowest_settle_ns(step_response.settling(*self.trace(60.0, 20.0)), 2),
                                slow, delta=1.0)
+
+    def test_wrong_number_of_steps_fails(self):
+        edges = step_response.settling(*self.trace(50.0, 50.0))
+        with self.assertRaises(fit.FitError):
+            fit.slowest_settle_ns(edges[:1], 2)
 
     def test_never_settles_fails(self):
-        times = [float(i) for i in range(100)]
-        values = [0.001 * (i % 2) for i in range(100)]
-        with self.assertRaises(fit.FitError):
-            fit.settle_time(times, values, 10.0, 1e-4, 10.0)
+        times, inputs, outputs = self.trace(2000.0, 50.0)
+        with self.assertRaises(step_response.StepError):
+            step_response.settling(times, inputs, outputs)
 
     def test_garbled_trace_fails(self):
         with self.assertRaises(fit.FitError):

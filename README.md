@@ -65,7 +65,7 @@ figure of its own.
 | quiescent current over the input range, largest over smallest (float, F1, schematic) | <= 1.25 | 1.175 | 1.122 | 1.217 | met |
 | smaller of M15 and M16 over their sum at VDD/2 (float, F1, schematic) | >= 0.25 | 0.483 | 0.438 | 0.489 | met |
 | trimmed offset drift, -40 to 85 C, code held, 16 samples (drift, stretch) | <= 1 mV | 0.595 | | | met |
-| model: 0.5 V follower step to 0.1% (model) | <= 600 ns | 129 | 185 | 80 | met |
+| model: 0.5 V follower step to 0.1% (model) | <= 600 ns | 130 | 186 | 81 | met |
 | model: unity-gain frequency against the transistors' (model) | <= 15% | 10.5 | 8.5 | 12.1 | met |
 | logic: failed checks of the self-checking testbench (logic) | 0 | 0 | | | met |
 | logic: outputs unknown after reset, RTL and netlist (logic) | 0 | 0 | | | met |
@@ -174,7 +174,7 @@ the held residual within half a step.
 | benches/logic.sh, benches/logic/ | the logic bench: the self-checking testbench and the reset test |
 | benches/flow.sh | the flow bench: slack and violations of the routed search logic |
 | benches/datasheet/, scripts/plot_datasheet.py | the datasheet's plotting decks and the script that draws them |
-| scripts/kohl_rail_fit.py | the model fit; tests/test_*.py test it, the flow's report reader and the plot readers |
+| scripts/kohl_rail_fit.py, scripts/step_response.py | the model fit and the settling measurement of a step, shared by the model bench and the plots; tests/test_*.py test them, the flow's report reader and the plot readers |
 | signoff/ | kohl_rail.toml (the whole circuit), kohl_rail_float.toml (the float rows), one analog configuration a drawn block, crossings/ (make crossings), datasheet/ (make datasheet), kohl_rail.limits.toml (equal copy of the locked limits), pending |
 | tests/faults/ | planted faults, applied by signoff to a copy of the project |
 | tests/cases/ | inputs of the unit tests |
