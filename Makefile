@@ -17,12 +17,12 @@ $(BUILD)/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(XSCHEMRC)
 	  -o $(abspath $(@D)) -N $(@F) $< > $(BUILD)/netlist/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see $(BUILD)/netlist/$*.log)"; exit 1; }
 
-# The trim DAC's schematic is typed out by a script; sign-off compares the committed copy with
-# a fresh one ([[rebuilt]] in signoff/kohl_rail.toml).
-generated: $(BUILD)/generated/trim_dac.sch
-$(BUILD)/generated/trim_dac.sch: scripts/gen_trim_dac.py
+# The trim DACs' schematics are typed out by a script; sign-off compares the committed copies
+# with fresh ones ([[rebuilt]] in signoff/kohl_rail.toml).
+generated: $(BUILD)/generated/trim_dac_n.sch
+$(BUILD)/generated/trim_dac_n.sch: scripts/gen_trim_dac.py
 	@mkdir -p $(@D)
-	python3 $< $@
+	python3 $< $(@D)
 
 # The search logic, compiled for ngspice's d_cosim (Icarus) inside its simulation wrapper.
 logic: $(BUILD)/logic/kohl_rail_trim.vvp

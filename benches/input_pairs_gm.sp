@@ -1,5 +1,5 @@
 * input_pairs gm: both pairs' transconductance at VDD/2 common mode
-Xdut vdd 0 gp gm vbn vbp fa fb ga gb input_pairs
+Xdut vdd 0 gp gm vbn vbp fa fb ga gb vcp input_pairs
 Vdd vdd 0 {vdd}
 
 * bias the tails
@@ -9,6 +9,12 @@ Ibn vdd vbn 2u
 XMBN vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 Ibp vbp 0 2u
 XMBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.024 nrs=0.024
+
+* bias the current switch
+* Ideal 1 uA from a diode of the bias cell's size (MC2 lvt pfet W/L 1.4/3) stands in for the bias
+* cell's VCP, on MPSW's gate.
+Icp vcp 0 1u
+XMCP vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=3 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 nrd=0.207 nrs=0.207
 
 * hold the folding nodes (each source reads a pair device's drain current)
 Vfa fa 0 {vdd-0.25}

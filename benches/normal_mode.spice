@@ -28,3 +28,48 @@ Xip lo VSS VSS VDD VDD PRESETB sky130_fd_sc_hd__inv_2
 Xbc lo VSS VSS VDD VDD COMPARE sky130_fd_sc_hd__buf_2
 Xic lo VSS VSS VDD VDD COMPAREB sky130_fd_sc_hd__inv_2
 .ends normal_mode
+
+* full_off: holds the lines of the full-range trim as kohl_rail_logic does with RST_N low: DN and
+* DP at code 64, every half step added, both taps off. Kit cells at transistor level, as above.
+.subckt full_off VDD VSS CN0 CN1 CN2 CN3 CN4 CN5 CN6 CNB0 CNB1 CNB2 CNB3 CNB4 CNB5 CNB6 CP0 CP1 CP2
++ CP3 CP4 CP5 CP6 CPB0 CPB1 CPB2 CPB3 CPB4 CPB5 CPB6 HN HNB HP HPB HM HMB TAPH TAPL
+* logic levels into the kit cells
+Rhi VDD hi 1k
+Rlo lo VSS 1k
+Xn0 lo VSS VSS VDD VDD CN0 sky130_fd_sc_hd__buf_2
+Xn1 lo VSS VSS VDD VDD CN1 sky130_fd_sc_hd__buf_2
+Xn2 lo VSS VSS VDD VDD CN2 sky130_fd_sc_hd__buf_2
+Xn3 lo VSS VSS VDD VDD CN3 sky130_fd_sc_hd__buf_2
+Xn4 lo VSS VSS VDD VDD CN4 sky130_fd_sc_hd__buf_2
+Xn5 lo VSS VSS VDD VDD CN5 sky130_fd_sc_hd__buf_2
+Xn6 hi VSS VSS VDD VDD CN6 sky130_fd_sc_hd__buf_2
+Xnb0 lo VSS VSS VDD VDD CNB0 sky130_fd_sc_hd__inv_2
+Xnb1 lo VSS VSS VDD VDD CNB1 sky130_fd_sc_hd__inv_2
+Xnb2 lo VSS VSS VDD VDD CNB2 sky130_fd_sc_hd__inv_2
+Xnb3 lo VSS VSS VDD VDD CNB3 sky130_fd_sc_hd__inv_2
+Xnb4 lo VSS VSS VDD VDD CNB4 sky130_fd_sc_hd__inv_2
+Xnb5 lo VSS VSS VDD VDD CNB5 sky130_fd_sc_hd__inv_2
+Xnb6 hi VSS VSS VDD VDD CNB6 sky130_fd_sc_hd__inv_2
+Xp0 lo VSS VSS VDD VDD CP0 sky130_fd_sc_hd__buf_2
+Xp1 lo VSS VSS VDD VDD CP1 sky130_fd_sc_hd__buf_2
+Xp2 lo VSS VSS VDD VDD CP2 sky130_fd_sc_hd__buf_2
+Xp3 lo VSS VSS VDD VDD CP3 sky130_fd_sc_hd__buf_2
+Xp4 lo VSS VSS VDD VDD CP4 sky130_fd_sc_hd__buf_2
+Xp5 lo VSS VSS VDD VDD CP5 sky130_fd_sc_hd__buf_2
+Xp6 hi VSS VSS VDD VDD CP6 sky130_fd_sc_hd__buf_2
+Xpb0 lo VSS VSS VDD VDD CPB0 sky130_fd_sc_hd__inv_2
+Xpb1 lo VSS VSS VDD VDD CPB1 sky130_fd_sc_hd__inv_2
+Xpb2 lo VSS VSS VDD VDD CPB2 sky130_fd_sc_hd__inv_2
+Xpb3 lo VSS VSS VDD VDD CPB3 sky130_fd_sc_hd__inv_2
+Xpb4 lo VSS VSS VDD VDD CPB4 sky130_fd_sc_hd__inv_2
+Xpb5 lo VSS VSS VDD VDD CPB5 sky130_fd_sc_hd__inv_2
+Xpb6 hi VSS VSS VDD VDD CPB6 sky130_fd_sc_hd__inv_2
+Xhn lo VSS VSS VDD VDD HN sky130_fd_sc_hd__inv_2
+Xhnb lo VSS VSS VDD VDD HNB sky130_fd_sc_hd__buf_2
+Xhp lo VSS VSS VDD VDD HP sky130_fd_sc_hd__inv_2
+Xhpb lo VSS VSS VDD VDD HPB sky130_fd_sc_hd__buf_2
+Xhm lo VSS VSS VDD VDD HM sky130_fd_sc_hd__inv_2
+Xhmb lo VSS VSS VDD VDD HMB sky130_fd_sc_hd__buf_2
+Xth lo VSS VSS VDD VDD TAPH sky130_fd_sc_hd__buf_2
+Xtl lo VSS VSS VDD VDD TAPL sky130_fd_sc_hd__buf_2
+.ends full_off

@@ -1,188 +1,224 @@
 #!/usr/bin/env python3
-"""Type out the regular schematic of the trim DAC leaf: xschem/trim_dac.sch.
+"""Gated trim DAC schematics
 
-The cell has 127 binary-weighted unit sinks (bit k: 2^k units on one node),
-one half-step unit, a 16-unit diode reference and one steering pair per bit.
-Every unit is its own kit-device instance, so each draws its own mismatch.
+Types out the three regular trim DAC leaves of kohl_rail as xschem schematics and symbols:
+trim_dac_n (DN), trim_dac_p (DP) and trim_dac_m (DM).
 
-Usage: python3 scripts/gen_trim_dac.py [OUTPUT]   (default: xschem/trim_dac.sch)
+Usage: python3 scripts/gen_trim_dac.py [FOLDER]   (default: xschem/)
 """
 import os
 import sys
 
 NBITS = 7
-NREF = 16
 
-# Unit sink, reference units and half-step unit: one size for all.
-UNIT = dict(model="nfet_01v8", W="2", L="20")
-# Steering switches: one size for every bit, so IA and IB see equal loads.
-SWITCH = dict(model="nfet_01v8_lvt", W="0.42", L="0.15")
-# Cascodes: 0.42 um of width (L = 0.5) for each unit's current, so every cascode runs at
-# the same current density and holds its units' drains at the reference units' VDS.
-CASC_W_PER_UNIT = 0.42
-CASC_L = "0.5"
+# Each bit is a replica of an input pair's half: a scaled copy of the pair's tail (gate on VBN or
+# VBP) under a gating device with its gate on GP, scaled from the pair's input device. The bit's
+# current therefore stops where its pair's tail current does, and only the bit's own small nodes
+# move. Steering switches above (DN, DM) or below (DP) send it to IA or IB. Every device of bit k
+# has 2^k fingers of the unit's width, so all bits run at one current density; the kit's mismatch
+# scales with the whole area, as 2^k repeated units would.
+DACS = {
+    "trim_dac_n": dict(
+        title="trim_dac_n: DN, the correction that acts where the NMOS pair conducts",
+        kind="sink", tail="VBN", gates=["n"],
+        tail_model="nfet_01v8", tail_w=0.5, tail_l=20, tail_series=3,
+        gate_n=dict(model="nfet_01v8_lvt", w=0.42, l=16),
+        notes=[
+            "Unit: 16.5 nA at tt (16.1 ss_cold, 23.0 ff_hot), 0.3 mV at the input with the NMOS pair alone.",
+            "Tail copy: three nfet_01v8 W 0.5 L 20 in series (an L of 60) on VBN, the tail's current",
+            "density (MNT W/L 12/2 at 13 uA). W 0.42 gives no operating point at ss, -40 C.",
+            "Gating: nfet_01v8_lvt W 0.42 L 16 a unit. L 16 puts its V_GS at the input device's, so the",
+            "tail copy leaves saturation at the common mode where MNT does (50% points 15 mV apart at tt).",
+            "Switches: pfet_01v8_lvt W/L 0.42/0.35 from FB (IA) or FA (IB), gate low to conduct.",
+            "Half step: to IA, or to VDD through a pfet_01v8 W/L 0.42/0.5, whose leakage at ff, 85 C is",
+            "far below an lvt switch's 0.1 uA.",
+        ]),
+    "trim_dac_p": dict(
+        title="trim_dac_p: DP, the correction that acts where the PMOS pair conducts",
+        kind="source", tail="VBP", gates=["p"],
+        tail_model="pfet_01v8", tail_w=0.42, tail_l=20, tail_series=2,
+        gate_p=dict(model="pfet_01v8_lvt", w=0.42, l=0.8),
+        switch=dict(model="pfet_01v8_lvt", w=0.42, l=5.2),
+        notes=[
+            "Unit: 15.7 nA at tt (18.7 ss_cold, 15.3 ff_hot), 0.3 mV at the input with the PMOS pair alone.",
+            "Tail copy: two pfet_01v8 W 0.42 L 20 in series on VBP.",
+            "Current switch copy: pfet_01v8_lvt W 0.42 L 5.2 a unit from the tail copy to VSS, gate VCP,",
+            "at MPSW's current density, so the copy's source is clamped where TP is.",
+            "Gating: pfet_01v8_lvt W 0.42 L 0.8 a unit; its 50% point lies within 11 mV of the PMOS pair's.",
+            "Switches: nfet_01v8_lvt W/L 0.42/0.15 into GA (IA) or GB (IB).",
+            "Half step: to IA, or to VSS through an nfet_01v8 W/L 0.42/0.5 (low leakage).",
+        ]),
+    "trim_dac_m": dict(
+        title="trim_dac_m: DM, the correction that acts only where both pairs conduct",
+        kind="sink", tail="VBN", gates=["p", "n"],
+        tail_model="nfet_01v8", tail_w=1.35, tail_l=20, tail_series=3,
+        gate_n=dict(model="nfet_01v8_lvt", w=0.42, l=7.2),
+        gate_p=dict(model="pfet_01v8_lvt", w=0.42, l=0.8),
+        notes=[
+            "Unit: 35 nA at tt (29 ss_cold, 44 ff_hot), 0.4 mV at the input with both pairs: the only",
+            "correction when FULL is low, as the single DAC was.",
+            "Tail copy: three nfet_01v8 W 1 L 20 in series on VBN. Gating: nfet_01v8_lvt W 0.42 L 7.2",
+            "(the NMOS pair's V_GS) under a pfet_01v8_lvt W 0.42 L 0.8 with its gate on GP and its source",
+            "on FA or FB through the switch. FA sits at VCP plus MP7's V_SG, which is the level at which",
+            "MPSW clamps the PMOS pair's tail, so the series pair stops where either input pair does.",
+            "Switches: pfet_01v8_lvt W/L 0.42/0.35 from FB (IA) or FA (IB), gate low to conduct.",
+            "Half step: to IA, or to VDD through a pfet_01v8 W/L 0.42/0.5.",
+        ]),
+}
 
+# sink DACs: switches from the folding nodes (pfet, gate low = on); source DAC: into them (nfet)
+# A bit's switches have its 2^k fingers too, so every bit drops the same few mV across them: with
+# one size for all, bit 6 dropped about 40 mV more at ss, -40 C, which took DM's P gating device
+# nearer its turn-off at VDD/2 and made the 63/64 step 0.68 mV against 0.15 (schematic, dac bench).
+SINK_SWITCH = dict(model="pfet_01v8_lvt", w=0.42, l=0.35)
+SOURCE_SWITCH = dict(model="nfet_01v8_lvt", w=0.42, l=0.15)
+SINK_DUMP = dict(model="pfet_01v8", w=0.42, l=0.5)
+SOURCE_DUMP = dict(model="nfet_01v8", w=0.42, l=0.5)
 
-def casc(nunits):
-    """Cascode for nunits units: width in proportion, fingers of at most 16 units' width."""
-    nf = max(1, nunits // 16)
-    return dict(model="nfet_01v8_lvt", W="%g" % round(CASC_W_PER_UNIT * nunits, 4), L=CASC_L,
-                nf="%d" % nf)
+# estimated wire loads (no layout drawn): about 0.1 fF/um of metal
+CW_BIT = "3f"       # a bit's local nodes
+CW_OUT = "10f"      # IA and IB, about 100 um to the folding nodes
+CW_GP = "20f"       # the gating gate line
+CW_TAIL = "20f"     # the tail copies' gate line
 
-# Estimated wire loads (no layout drawn): metal about 0.1 fF/um.
-CW_NG = "80f"     # unit gate bus across a 10 x 16 array, about 800 um
-CW_IREF = "20f"   # run from the bias block plus the cascode gate line
-CW_IAB = "10f"    # about 100 um from the steering pairs to the folding node
-CW_N = "3f"       # cascode drain to its steering pair, local
-CW_UH = "11f"
-
-
-def cw_bit(k):
-    """Estimated load of bit k's joined unit drains: 10 fF plus about 11 um of route per unit."""
-    return "%df" % round(10 + 1.1 * 2 ** k)
-
-
-PORTS = (["VDD", "VSS", "IA", "IB", "IREF"]
-         + ["D%d" % k for k in range(NBITS)]
-         + ["DB%d" % k for k in range(NBITS)]
-         + ["H", "HB"])
-
-# Pin offsets from the instance origin (rotation 0) of the kit symbols.
-NFET_PINS = dict(D=(20, -30), G=(-20, 0), S=(20, 30), B=(20, 0))
+PIN_OFFSETS = dict(D=(20, -30), G=(-20, 0), S=(20, 30), B=(20, 0))
 CAP_PINS = dict(p=(0, -30), m=(0, 30))
 
-COMMENTS = [
-    "Generated by scripts/gen_trim_dac.py; not edited by hand.",
-    "trim_dac: 7-bit binary current-steering offset trim. Bit k: 2^k unit sinks on Uk, cascode MCk to Nk,",
-    "steered to IA (Dk=1) or IB (DBk=1). Half-step unit (UH, MCH, NH): to IA (H=1, compare) or VDD (HB=1).",
-    "Iu = Iref/16: Iref (0.6 uA at tt) flows into IREF through the reference of 16 repeated units.",
-    "",
-    "Unit (reference, bits and half step alike): nfet_01v8 W=2 L=20, every unit its own instance.",
-    "The kit's mismatch model is Vt only, 3.36 mV*um/sqrt(WL) (lvt 5.46) times a narrow-width factor:",
-    "sigma(Vt) = 0.58 mV here. Near weak inversion at 38 nA, gm/Id is 20 /V tt, 24 /V ss -40 C, 18 /V ff",
-    "85 C, so sigma(I)/I is about 1.2%, 1.4%, 1.0% (limit 1.5%). L = 20 is the longest binned length; W = 1.5",
-    "would reach 1.5% at ss -40 C (estimates from op gm/Id). Cost: 0.19 pF of gate a unit, 31 pF on NG, charged by Iref alone.",
-    "",
-    "Reference: 16 diode-connected units (NG) under one diode-connected cascode MCR (IREF).",
-    "Cascodes: nfet_01v8_lvt L=0.5, 0.42 um of width for each unit's current (MCR 6.72, MC6 26.88),",
-    "so all run at one current density and every unit's drain sits at the reference units' VDS. Without",
-    "them the switch alone set the drains, 0.18 V lower on bit 6 than on bit 0, and the units' output",
-    "conductance gave a mid-scale step of 0.78 Iu instead of 1 Iu (tt op run). lvt keeps VDD - IREF",
-    "at 0.47 V for the bias block's PMOS source at ss, 1.7 V, -40 C.",
-    "Switches: nfet_01v8_lvt W=0.42 L=0.15, one size for every bit: small equal loads and equal gate",
-    "charge on IA and IB. Gate at VDD: Nk = VDD - VGS(switch); lvt raises Nk so the cascode keeps",
-    "0.16 V over its VDSAT at ss, -40 C with IA at 1.35 V (nfet_01v8 switches left 0.04 V).",
-    "The off switch sees VGS = -Nk.",
-    "",
-    "Bench runs (IA, IB held at VDD-0.25 V; Iref from a pfet_01v8_lvt mirror; D, DB, H, HB from kit",
-    "inv_1 cells), tt 1.8 V 27 C / ss 1.7 V -40 C / ff 1.9 V 85 C:",
-    "I(IA)-I(IB) at codes 0, 63, 64, 127: -127, -1.003, +1.003, +127 Iu tt; -127, -1.007, +1.007, +127 ss;",
-    "-127, -0.9996, +0.9996, +127 ff. Iu 38.1 / 36.4 / 39.5 nA, Iu/(Iref/16) 0.9999 / 0.9996 / 1.0002.",
-    "Half step: 1.0007 / 1.0001 / 1.0012 Iu. Off-switch leakage into IA at code 0: 12 / 12 / 16 pA.",
-    "Gate drive: full-scale current within 0.1% with the D gates down to 1.30 / 1.47 / 1.15 V (IA at 1.35 V).",
-    "Saturation: IA may fall to 0.59 / 0.65 / 0.54 V for a 0.1% loss at full scale.",
-    "Mismatch, 40 seeds: sigma(I)/I of one unit 1.22% tt_mm, 1.43% ss_mm -40 C, 1.07% ff_mm 85 C.",
-    "Settling after a 0.6 uA Iref step: 23 / 25 / 21 us to 1%. Not run: code-switching transients,",
-    "noise, layout, the crossings of corners.",
-]
+
+def ports(spec):
+    bias = ["VBP", "VCP"] if spec["kind"] == "source" else ["VBN"]
+    return (["VDD", "VSS", "IA", "IB", "GP"] + bias
+            + ["D%d" % k for k in range(NBITS)] + ["DB%d" % k for k in range(NBITS)] + ["H", "HB"])
 
 
-def inst(lines, sym, x, y, attrs, pins, nets):
-    lines.append("C {%s} %d %d 0 0 {%s}" % (sym, x, y, attrs))
-    for pin, (dx, dy) in pins.items():
-        inst.n += 1
-        lines.append("C {lab_pin.sym} %d %d 0 0 {name=l%d lab=%s}" % (x + dx, y + dy, inst.n, nets[pin]))
+class Sheet:
+    def __init__(self):
+        self.lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+        self.labels = 0
+
+    def text(self, s, x, y, size=0.25):
+        s = s.replace("{", "\\{").replace("}", "\\}")
+        self.lines.append("T {%s} %d %d 0 0 %.2f %.2f {}" % (s, x, y, size, size))
+
+    def place(self, sym, x, y, attrs, pins, nets):
+        self.lines.append("C {%s} %d %d 0 0 {%s}" % (sym, x, y, attrs))
+        for pin, (dx, dy) in pins.items():
+            self.labels += 1
+            self.lines.append("C {lab_pin.sym} %d %d 0 0 {name=l%d lab=%s}"
+                              % (x + dx, y + dy, self.labels, nets[pin]))
+
+    def fet(self, name, dev, fingers, x, y, d, g, s, b):
+        w = round(dev["w"] * fingers, 4)
+        attrs = ("name=%s W=%g L=%g nf=%d mult=1 "
+                 "ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\" "
+                 "as=\"'int((nf+2)/2) * W/nf * 0.29'\" ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\" "
+                 "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\" sa=0 sb=0 sd=0 model=%s spiceprefix=X"
+                 % (name, w, dev["l"], fingers, dev["model"]))
+        self.place("sky130_fd_pr/%s.sym" % dev["model"], x, y, attrs, PIN_OFFSETS,
+                   dict(D=d, G=g, S=s, B=b))
+
+    def cap(self, name, value, x, y, p, m):
+        self.place("capa.sym", x, y, "name=%s m=1 value=%s" % (name, value), CAP_PINS, dict(p=p, m=m))
 
 
-inst.n = 0
-
-
-def fet(lines, name, dev, x, y, d, g, s, b):
-    attrs = ("name=%s W=%s L=%s nf=%s mult=1 "
-             "ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\" "
-             "as=\"'int((nf+2)/2) * W/nf * 0.29'\" ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\" "
-             "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\" sa=0 sb=0 sd=0 model=%s spiceprefix=X"
-             % (name, dev["W"], dev["L"], dev.get("nf", "1"), dev["model"]))
-    inst(lines, "sky130_fd_pr/%s.sym" % dev["model"], x, y, attrs, NFET_PINS,
-         dict(D=d, G=g, S=s, B=b))
-
-
-def cap(lines, name, value, x, y, p, m):
-    inst(lines, "capa.sym", x, y, "name=%s m=1 value=%s" % (name, value), CAP_PINS,
-         dict(p=p, m=m))
-
-
-def text(lines, s, x, y, size=0.3):
-    s = s.replace("{", "\\{").replace("}", "\\}")
-    lines.append("T {%s} %d %d 0 0 %.2f %.2f {}" % (s, x, y, size, size))
-
-
-def schematic():
-    lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
-    # Text first: the first line says the file is generated.
-    y = -1400
-    for c in COMMENTS:
-        if c:
-            text(lines, c, -400, y)
+def schematic(name, spec):
+    sheet = Sheet()
+    y = -1600
+    for line in ["Generated by scripts/gen_trim_dac.py; not edited by hand.", spec["title"] + "."] + spec["notes"]:
+        sheet.text(line, -400, y)
         y += 30
-    y0 = y + 60
+    y0 = y + 80
+    for i, port in enumerate(ports(spec)):
+        sym = "ipin.sym" if port[0] in "DHG" or port[:2] == "VB" or port == "VCP" else "iopin.sym"
+        sheet.lines.append("C {%s} %d %d 0 0 {name=p%d lab=%s}" % (sym, -700, y0 + 30 * i, i + 1, port))
 
-    # Ports.
-    for i, p in enumerate(PORTS):
-        sym = "ipin.sym" if p[0] in "DH" else "iopin.sym"
-        lines.append("C {%s} %d %d 0 0 {name=p%d lab=%s}" % (sym, -600, y0 + 40 * i, i + 1, p))
+    sink = spec["kind"] == "sink"
+    rail, ground = ("VDD", "VSS") if sink else ("VSS", "VDD")
+    switch = SINK_SWITCH if sink else SOURCE_SWITCH
+    dump = SINK_DUMP if sink else SOURCE_DUMP
+    tail = dict(model=spec["tail_model"], w=spec["tail_w"], l=spec["tail_l"])
+    bits = [(str(k), 2 ** k, "D%d" % k, "DB%d" % k) for k in range(NBITS)] + [("H", 1, "H", "HB")]
+    for row, (bit, fingers, on, off) in enumerate(bits):
+        y = y0 + 200 * row
+        sheet.text("Bit %s: %d unit%s." % (bit, fingers, "" if fingers == 1 else "s"), -400, y - 90)
+        steer = "Y" + bit
+        # steer to IA or IB: pfet switches conduct with the gate low, nfet ones with it high
+        gate_a, gate_b = (off, on) if sink else (on, off)
+        other = "IB" if bit != "H" else rail
+        sheet.fet("MSA" + bit, switch, fingers, -400, y, "IA" if sink else steer, gate_a,
+                  steer if sink else "IA", rail if sink else "VSS")
+        sheet.fet("MSB" + bit, dump if bit == "H" else switch, fingers, -400, y + 100,
+                  other if sink else steer, gate_b, steer if sink else other, rail if sink else "VSS")
+        sheet.cap("Cw_Y" + bit, CW_BIT, -300, y, steer, "VSS")
+        node = steer
+        x = -200
+        for kind in spec["gates"]:
+            gate = spec["gate_" + kind]
+            lower = ("Z" + bit) if (kind == "p" and len(spec["gates"]) > 1) else ("S" + bit)
+            if kind == "p" and sink:
+                sheet.fet("MGP" + bit, gate, fingers, x, y, lower, "GP", node, "VDD")
+            elif kind == "p":
+                sheet.fet("MGP" + bit, gate, fingers, x, y, node, "GP", lower, "VDD")
+            else:
+                sheet.fet("MGN" + bit, gate, fingers, x, y, node, "GP", lower, "VSS")
+            node = lower
+            x += 150
+        if not sink:
+            sheet.fet("MW" + bit, spec["switch"], fingers, x, y, "VSS", "VCP", node, "VDD")
+            x += 150
+        sheet.cap("Cw_S" + bit, CW_BIT, x, y + 60, node, "VSS")
+        x += 100
+        chain = [node] + ["T%s_%d" % (bit, j) for j in range(spec["tail_series"] - 1)] + [ground if sink else "VDD"]
+        for j in range(spec["tail_series"]):
+            upper, lower = chain[j], chain[j + 1]
+            if sink:
+                sheet.fet("MT%s_%d" % (bit, j), tail, fingers, x, y, upper, spec["tail"], lower, "VSS")
+            else:
+                sheet.fet("MT%s_%d" % (bit, j), tail, fingers, x, y, upper, spec["tail"], lower, "VDD")
+            x += 150
+    y = y0 + 200 * len(bits)
+    sheet.text("Estimated wire loads (no layout drawn).", -400, y - 60)
+    sheet.cap("Cw_IA", CW_OUT, -400, y, "IA", "VSS")
+    sheet.cap("Cw_IB", CW_OUT, -250, y, "IB", "VSS")
+    sheet.cap("Cw_GP", CW_GP, -100, y, "GP", "VSS")
+    sheet.cap("Cw_T", CW_TAIL, 50, y, spec["tail"], "VSS")
+    return "\n".join(sheet.lines) + "\n"
 
-    dx, dy = 160, 180
-    ncol = 16
-    row = 0
-    # Reference: 16 diode-connected units.
-    text(lines, "Reference: 16 units, diode-connected on NG (the units' gate bus), under the diode-connected"
-         " cascode MCR (IREF is its drain and the cascodes' gate line).", 0, y0 + row * dy - 100)
-    fet(lines, "MCR", casc(NREF), -300, y0 + row * dy, "IREF", "IREF", "NG", "VSS")
-    cap(lines, "Cw_NG", CW_NG, -150, y0 + row * dy, "NG", "VSS")
-    for j in range(NREF):
-        fet(lines, "MR%d" % j, UNIT, j * dx, y0 + row * dy, "NG", "NG", "VSS", "VSS")
-    row += 2
-    # Binary bits.
-    for k in range(NBITS):
-        n = 2 ** k
-        node = "N%d" % k
-        unode = "U%d" % k
-        text(lines, "Bit %d: %d unit%s on %s, cascode MC%d to %s, steered by MSA%d (to IA, gate D%d)"
-             " and MSB%d (to IB, gate DB%d)." % (k, n, "" if n == 1 else "s", unode, k, node, k, k, k, k),
-             0, y0 + row * dy - 100)
-        fet(lines, "MSA%d" % k, SWITCH, -600, y0 + row * dy, "IA", "D%d" % k, node, "VSS")
-        fet(lines, "MSB%d" % k, SWITCH, -600, y0 + row * dy + 100, "IB", "DB%d" % k, node, "VSS")
-        cap(lines, "Cw_%s" % node, CW_N, -450, y0 + row * dy, node, "VSS")
-        fet(lines, "MC%d" % k, casc(n), -300, y0 + row * dy, node, "IREF", unode, "VSS")
-        cap(lines, "Cw_%s" % unode, cw_bit(k), -150, y0 + row * dy, unode, "VSS")
-        for j in range(n):
-            fet(lines, "MU%d_%d" % (k, j), UNIT, (j % ncol) * dx, y0 + (row + j // ncol) * dy,
-                unode, "NG", "VSS", "VSS")
-        row += (n + ncol - 1) // ncol + 1
-    # Half-step unit.
-    text(lines, "Half step: one unit on UH, cascode MCH to NH, to IA by MSH (gate H, compare)"
-         " or to VDD by MSHB (gate HB).", 0, y0 + row * dy - 100)
-    fet(lines, "MSH", SWITCH, -600, y0 + row * dy, "IA", "H", "NH", "VSS")
-    fet(lines, "MSHB", SWITCH, -600, y0 + row * dy + 100, "VDD", "HB", "NH", "VSS")
-    cap(lines, "Cw_NH", CW_N, -450, y0 + row * dy, "NH", "VSS")
-    fet(lines, "MCH", casc(1), -300, y0 + row * dy, "NH", "IREF", "UH", "VSS")
-    cap(lines, "Cw_UH", CW_UH, -150, y0 + row * dy, "UH", "VSS")
-    fet(lines, "MH", UNIT, 0, y0 + row * dy, "UH", "NG", "VSS", "VSS")
-    row += 2
-    # Wire loads of the shared nets.
-    text(lines, "Estimated wire loads (no layout drawn).", 0, y0 + row * dy - 100)
-    cap(lines, "Cw_IREF", CW_IREF, 0, y0 + row * dy, "IREF", "VSS")
-    cap(lines, "Cw_IA", CW_IAB, 160, y0 + row * dy, "IA", "VSS")
-    cap(lines, "Cw_IB", CW_IAB, 320, y0 + row * dy, "IB", "VSS")
+
+def symbol(name, spec):
+    names = ports(spec)
+    left = [p for p in names if p not in ("VDD", "VSS", "IA", "IB")]
+    height = 20 * len(left) + 40
+    lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}",
+             'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}', "V {}", "S {}", "E {}",
+             "L 4 -120 -40 120 -40 {}", "L 4 -120 %d 120 %d {}" % (height, height),
+             "L 4 -120 -40 -120 %d {}" % height, "L 4 120 -40 120 %d {}" % height,
+             "T {%s} -60 -65 0 0 0.3 0.3 {}" % name]
+    for number, port in enumerate(names, 1):
+        if port in ("VDD", "VSS", "IA", "IB"):
+            x, y, direction = 140, {"VDD": -20, "VSS": 0, "IA": 40, "IB": 60}[port], "inout"
+            lines.append("B 5 %.1f %.1f %.1f %.1f {name=%s dir=%s pinnumber=%d}"
+                         % (x - 2.5, y - 2.5, x + 2.5, y + 2.5, port, direction, number))
+            lines.append("L 4 120 %d 140 %d {}" % (y, y))
+            lines.append("T {%s} 115 %d 0 1 0.2 0.2 {}" % (port, y - 6))
+        else:
+            y = 20 * left.index(port) - 20
+            lines.append("B 5 -142.5 %.1f -137.5 %.1f {name=%s dir=in pinnumber=%d}" % (y - 2.5, y + 2.5, port, number))
+            lines.append("L 4 -140 %d -120 %d {}" % (y, y))
+            lines.append("T {%s} -115 %d 0 0 0.2 0.2 {}" % (port, y - 6))
     return "\n".join(lines) + "\n"
 
 
 def main():
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    out = sys.argv[1] if len(sys.argv) > 1 else os.path.join(root, "xschem", "trim_dac.sch")
-    with open(out, "w") as f:
-        f.write(schematic())
+    folder = sys.argv[1] if len(sys.argv) > 1 else os.path.join(root, "xschem")
+    os.makedirs(folder, exist_ok=True)
+    for name, spec in DACS.items():
+        print("gen_trim_dac: writing %s.sch and %s.sym" % (name, name))
+        with open(os.path.join(folder, name + ".sch"), "w") as f:
+            f.write(schematic(name, spec))
+        with open(os.path.join(folder, name + ".sym"), "w") as f:
+            f.write(symbol(name, spec))
 
 
 if __name__ == "__main__":

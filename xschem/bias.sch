@@ -164,12 +164,6 @@ C {lab_pin.sym} 1020 1070 0 0 {name=l101 lab=TF}
 C {lab_pin.sym} 980 1100 0 0 {name=l102 lab=TF}
 C {lab_pin.sym} 1020 1130 0 0 {name=l103 lab=VSS}
 C {lab_pin.sym} 1020 1100 0 0 {name=l104 lab=VSS}
-T {MDAC: W/L 3.6/2, 0.6 uA into the DAC's IREF: step 0.34 to 0.46 mV over the corners.} -40 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=MDAC W=3.6 L=2 nf=1}
-C {lab_pin.sym} 20 1370 0 0 {name=l105 lab=VDD}
-C {lab_pin.sym} -20 1400 0 0 {name=l106 lab=VBP}
-C {lab_pin.sym} 20 1430 0 0 {name=l107 lab=IDAC}
-C {lab_pin.sym} 20 1400 0 0 {name=l108 lab=VDD}
 C {iopin.sym} 1300 -100 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 1300 -70 0 0 {name=p2 lab=VSS}
 C {opin.sym} 1300 -40 0 0 {name=p3 lab=VBN}
@@ -180,4 +174,3 @@ C {opin.sym} 1300 80 0 0 {name=p7 lab=VNAB}
 C {opin.sym} 1300 110 0 0 {name=p8 lab=VPAB}
 C {opin.sym} 1300 140 0 0 {name=p9 lab=VPF}
 C {opin.sym} 1300 170 0 0 {name=p10 lab=VNF}
-C {opin.sym} 1300 200 0 0 {name=p11 lab=IDAC}

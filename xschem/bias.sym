@@ -42,6 +42,3 @@ T {VPF} -95 154 0 0 0.2 0.2 {}
 B 5 -122.5 177.5 -117.5 182.5 {name=VNF dir=out pinnumber=10}
 L 4 -120 180 -100 180 {}
 T {VNF} -95 174 0 0 0.2 0.2 {}
-B 5 -122.5 197.5 -117.5 202.5 {name=IDAC dir=out pinnumber=11}
-L 4 -120 200 -100 200 {}
-T {IDAC} -95 194 0 0 0.2 0.2 {}

@@ -61,3 +61,16 @@ C {iopin.sym} 900 80 0 0 {name=p7 lab=FA}
 C {iopin.sym} 900 110 0 0 {name=p8 lab=FB}
 C {iopin.sym} 900 140 0 0 {name=p9 lab=GA}
 C {iopin.sym} 900 170 0 0 {name=p10 lab=GB}
+T {MPSW: current switch, lvt W/L 44/1 with its gate on the
+cascode bias VCP. It takes the P tail's current once TP rises
+to about VCP + 0.5 V, so the P pair is off above about
+VDD - 0.55 V at every corner (0.2% left at VDD - 0.15 V, ff, 85 C;
+43% without it). TP's ceiling then sits at FA's level (MP7 of the
+summing stage, lvt at a like density, also hangs from VCP), where
+the gated trim DACs copy it.} 380 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 560 0 0 {name=MPSW W=44 L=1 nf=4}
+C {lab_pin.sym} 420 530 0 0 {name=l25 lab=TP}
+C {lab_pin.sym} 380 560 0 0 {name=l26 lab=VCP}
+C {lab_pin.sym} 420 590 0 0 {name=l27 lab=VSS}
+C {lab_pin.sym} 420 560 0 0 {name=l28 lab=VDD}
+C {ipin.sym} 900 200 0 0 {name=p11 lab=VCP}

@@ -42,3 +42,6 @@ T {GA} -95 154 0 0 0.2 0.2 {}
 B 5 -122.5 177.5 -117.5 182.5 {name=GB dir=inout pinnumber=10}
 L 4 -120 180 -100 180 {}
 T {GB} -95 174 0 0 0.2 0.2 {}
+B 5 -122.5 197.5 -117.5 202.5 {name=VCP dir=in pinnumber=11}
+L 4 -120 200 -100 200 {}
+T {VCP} -95 194 0 0 0.2 0.2 {}

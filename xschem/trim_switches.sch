@@ -19,8 +19,8 @@ C {ipin.sym} -400 -200 0 0 {name=p11 lab=PRESETB}
 C {ipin.sym} -400 -160 0 0 {name=p12 lab=COMPARE}
 C {ipin.sym} -400 -120 0 0 {name=p13 lab=COMPAREB}
 C {opin.sym} -400 -80 0 0 {name=p14 lab=DEC}
-T {trim_switches: input mux, preset loop switch, VMID divider, auto-zeroed decision inverter.} -420 -680 0 0 0.2 0.2 {}
-T {Normal (TRIM=0): GP=INP, GM=INM.  Trim: GP=VMID; PRESET: GM=OUT; COMPARE: GM=VMID.} -420 -650 0 0 0.2 0.2 {}
+T {trim_switches: input mux, preset loop switch, VMID divider with its taps, auto-zeroed decision inverter.} -420 -680 0 0 0.2 0.2 {}
+T {Normal (TRIM=0): GP=INP, GM=INM.  Trim: GP=REF; PRESET: GM=OUT; COMPARE: GM=REF (REF: VMID, VTH or VTL).} -420 -650 0 0 0.2 0.2 {}
 T {GP mux. Pole with 0.3 pF of pair gates, Cw_GP and the junctions must stay above 100 MHz at ss, 1.7 V, -40 C: R_on < about 4k.} 40 -140 0 0 0.2 0.2 {}
 T {Ran (ngspice, ss 1.7 V -40 C / tt 1.8 V 27 C / ff 1.9 V 85 C): R_on at mid-rail 1.72k / 0.52k / 0.35k, pole 252 / 748 / 1090 MHz;} 40 -120 0 0 0.2 0.2 {}
 T {at 0.15 V 148 to 158 Ohm; at VDD-0.15 V 745 to 819 Ohm, pole 456 MHz or more. Same figures for every GP/GM path.} 40 -100 0 0 0.2 0.2 {}
@@ -40,12 +40,12 @@ T {8/0.35 leaked 0.88 uA at ff, 85 C (0.95 V across, off), 16/1 leaks 14 nA; 16/
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=M3 W=6 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=GP}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=TRIM}
-C {lab_pin.sym} 620 30 0 1 {name=l11 lab=VMID}
+C {lab_pin.sym} 620 30 0 1 {name=l11 lab=REF}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=M4 W=16 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l13 lab=GP}
 C {lab_pin.sym} 780 0 0 0 {name=l14 lab=TRIMB}
-C {lab_pin.sym} 820 30 0 1 {name=l15 lab=VMID}
+C {lab_pin.sym} 820 30 0 1 {name=l15 lab=REF}
 C {lab_pin.sym} 820 0 0 1 {name=l16 lab=VDD}
 T {M3/M4 VMID-GP, on in trim: the mux size. In compare the off input switches' leakage} 540 60 0 0 0.2 0.2 {}
 T {flows through M3/M4 and M9/M10, so their R_on turns it into a GP-GM error: 8.8 uV at} 540 80 0 0 0.2 0.2 {}
@@ -77,12 +77,12 @@ T {to nA. Its gate charge lands on OUT at the end of PRESET (see M13/M14).} 540 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 400 0 0 {name=M9 W=6 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 370 0 1 {name=l33 lab=GM}
 C {lab_pin.sym} 1080 400 0 0 {name=l34 lab=MIDON}
-C {lab_pin.sym} 1120 430 0 1 {name=l35 lab=VMID}
+C {lab_pin.sym} 1120 430 0 1 {name=l35 lab=REF}
 C {lab_pin.sym} 1120 400 0 1 {name=l36 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 400 0 0 {name=M10 W=16 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 370 0 1 {name=l37 lab=GM}
 C {lab_pin.sym} 1280 400 0 0 {name=l38 lab=MIDB}
-C {lab_pin.sym} 1320 430 0 1 {name=l39 lab=VMID}
+C {lab_pin.sym} 1320 430 0 1 {name=l39 lab=REF}
 C {lab_pin.sym} 1320 400 0 1 {name=l40 lab=VDD}
 T {M9/M10 VMID-GM, on in COMPARE (MIDON): the same as M3/M4, so in compare both gates} 1040 460 0 0 0.2 0.2 {}
 T {reach VMID through equal switches.} 1040 480 0 0 0.2 0.2 {}
@@ -93,9 +93,13 @@ C {lab_pin.sym} 120 830 0 1 {name=l43 lab=VDD}
 C {lab_pin.sym} 120 800 0 1 {name=l44 lab=VDD}
 T {M11/M12 divider enables, standard Vt (low leakage), full-supply gate drive. M11 is 3/0.5 against} 40 860 0 0 0.2 0.2 {}
 T {M12's 1/0.5 so both R_on are equal: with M11 at 1/0.5 VMID sat 10 to 14 mV low. Both off in normal mode.} 40 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 800 0 0 {name=R1 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 800 0 0 {name=R1 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 770 0 1 {name=l45 lab=DIV_T}
-C {lab_pin.sym} 300 830 0 1 {name=l46 lab=DIV_A}
+C {lab_pin.sym} 300 830 0 1 {name=l46 lab=VTH}
+C {sky130_fd_pr/res_high_po.sym} 350 800 0 0 {name=R1B W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 350 770 0 1 {name=l312 lab=VTH}
+C {lab_pin.sym} 350 830 0 1 {name=l313 lab=DIV_A}
+C {lab_pin.sym} 330 800 0 0 {name=l314 lab=VSS}
 C {lab_pin.sym} 280 800 0 0 {name=l47 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 400 800 0 0 {name=R2 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 770 0 1 {name=l48 lab=DIV_A}
@@ -113,11 +117,15 @@ C {sky130_fd_pr/res_high_po.sym} 700 800 0 0 {name=R5 W=0.35 L=100 model=res_hig
 C {lab_pin.sym} 700 770 0 1 {name=l57 lab=DIV_C}
 C {lab_pin.sym} 700 830 0 1 {name=l58 lab=DIV_D}
 C {lab_pin.sym} 680 800 0 0 {name=l59 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 800 800 0 0 {name=R6 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 800 0 0 {name=R6 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 770 0 1 {name=l60 lab=DIV_D}
-C {lab_pin.sym} 800 830 0 1 {name=l61 lab=DIV_N}
+C {lab_pin.sym} 800 830 0 1 {name=l61 lab=VTL}
+C {sky130_fd_pr/res_high_po.sym} 850 800 0 0 {name=R6B W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 850 770 0 1 {name=l315 lab=VTL}
+C {lab_pin.sym} 850 830 0 1 {name=l316 lab=DIV_N}
+C {lab_pin.sym} 830 800 0 0 {name=l317 lab=VSS}
 C {lab_pin.sym} 780 800 0 0 {name=l62 lab=VSS}
-T {R1..R6 res_high_po 0.35 x 100 um, three in series a half: equal halves give VDD/2. Ran: 2.91 to 2.97 uA,} 240 900 0 0 0.2 0.2 {}
+T {R1..R6 res_high_po 0.35 um wide, 100 um a segment (R1 and R6 as two halves of 50 um each): equal halves give VDD/2, and the taps VTH and VTL sit one twelfth of the string from either end, about 0.15 V from each rail. Ran: 2.91 to 2.97 uA,} 240 900 0 0 0.2 0.2 {}
 T {VMID within 2.7 mV of VDD/2 at the three corners, inside 1 mV of its final value within 1.5 us} 240 920 0 0 0.2 0.2 {}
 T {of the trim enable (Thevenin 150k on the switch and gate load). Repeated segments, no m=.} 240 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 800 0 0 {name=M12 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -195,3 +203,53 @@ C {lab_pin.sym} 780 2040 0 1 {name=l209 lab=MIDB}
 C {sky130_stdcells/inv_1.sym} 900 2040 0 0 {name=x6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 860 2040 0 0 {name=l210 lab=MIDB}
 C {lab_pin.sym} 940 2040 0 1 {name=l211 lab=MIDON}
+T {Tap mux: REF, which M3/M4 and M9/M10 take in trim, is VMID, VTH (TAPH) or VTL (TAPL). Each leg is a} 40 2200 0 0 0.2 0.2 {}
+T {transmission gate of M3/M4's sizes: the NMOS carries VTL and VMID, the PMOS VTH. x7..x10 make the gate lines.} 40 2220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 2300 0 0 {name=M16 W=6 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 120 2270 0 1 {name=l400 lab=REF}
+C {lab_pin.sym} 80 2300 0 0 {name=l401 lab=MIDSEL}
+C {lab_pin.sym} 120 2330 0 1 {name=l402 lab=VMID}
+C {lab_pin.sym} 120 2300 0 1 {name=l403 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 2300 0 0 {name=M17 W=16 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 2270 0 1 {name=l404 lab=REF}
+C {lab_pin.sym} 280 2300 0 0 {name=l405 lab=MIDSELB}
+C {lab_pin.sym} 320 2330 0 1 {name=l406 lab=VMID}
+C {lab_pin.sym} 320 2300 0 1 {name=l407 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 2300 0 0 {name=M18 W=6 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 520 2270 0 1 {name=l408 lab=REF}
+C {lab_pin.sym} 480 2300 0 0 {name=l409 lab=TAPH}
+C {lab_pin.sym} 520 2330 0 1 {name=l410 lab=VTH}
+C {lab_pin.sym} 520 2300 0 1 {name=l411 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 2300 0 0 {name=M19 W=16 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 2270 0 1 {name=l412 lab=REF}
+C {lab_pin.sym} 680 2300 0 0 {name=l413 lab=TAPHB}
+C {lab_pin.sym} 720 2330 0 1 {name=l414 lab=VTH}
+C {lab_pin.sym} 720 2300 0 1 {name=l415 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 2300 0 0 {name=M20 W=6 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 920 2270 0 1 {name=l416 lab=REF}
+C {lab_pin.sym} 880 2300 0 0 {name=l417 lab=TAPL}
+C {lab_pin.sym} 920 2330 0 1 {name=l418 lab=VTL}
+C {lab_pin.sym} 920 2300 0 1 {name=l419 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 2300 0 0 {name=M21 W=16 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1120 2270 0 1 {name=l420 lab=REF}
+C {lab_pin.sym} 1080 2300 0 0 {name=l421 lab=TAPLB}
+C {lab_pin.sym} 1120 2330 0 1 {name=l422 lab=VTL}
+C {lab_pin.sym} 1120 2300 0 1 {name=l423 lab=VDD}
+C {sky130_stdcells/nor2_1.sym} 200 2500 0 0 {name=x7 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 140 2480 0 0 {name=l450 lab=TAPH}
+C {lab_pin.sym} 140 2520 0 0 {name=l451 lab=TAPL}
+C {lab_pin.sym} 260 2500 0 1 {name=l452 lab=MIDSEL}
+C {sky130_stdcells/inv_1.sym} 400 2500 0 0 {name=x8 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 360 2500 0 0 {name=l453 lab=MIDSEL}
+C {lab_pin.sym} 440 2500 0 1 {name=l454 lab=MIDSELB}
+C {sky130_stdcells/inv_1.sym} 600 2500 0 0 {name=x9 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 560 2500 0 0 {name=l455 lab=TAPH}
+C {lab_pin.sym} 640 2500 0 1 {name=l456 lab=TAPHB}
+C {sky130_stdcells/inv_1.sym} 800 2500 0 0 {name=x10 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 760 2500 0 0 {name=l457 lab=TAPL}
+C {lab_pin.sym} 840 2500 0 1 {name=l458 lab=TAPLB}
+C {capa.sym} 1000 2500 0 0 {name=Cw_REF m=1 value=20f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1000 2470 0 1 {name=l459 lab=REF}
+C {lab_pin.sym} 1000 2530 0 1 {name=l460 lab=VSS}
+C {ipin.sym} -400 -40 0 0 {name=p15 lab=TAPH}
+C {ipin.sym} -400 0 0 0 {name=p16 lab=TAPL}

@@ -54,5 +54,11 @@ T {COMPAREB} -95 74 0 0 0.15 0.15 {}
 B 5 117.5 37.5 122.5 42.5 {name=DEC dir=out}
 L 4 100 40 120 40 {}
 T {DEC} 95 34 0 1 0.15 0.15 {}
+B 5 -122.5 97.5 -117.5 102.5 {name=TAPH dir=in}
+L 4 -120 100 -100 100 {}
+T {TAPH} -95 94 0 0 0.15 0.15 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=TAPL dir=in}
+L 4 -120 120 -100 120 {}
+T {TAPL} -95 114 0 0 0.15 0.15 {}
 T {@symname} -60 -150 0 0 0.2 0.2 {}
 T {@name} 105 -135 0 0 0.2 0.2 {}
