@@ -1,4 +1,4 @@
-* decision: the trim decision path for small residuals at four phase skews
+* decision: the trim decision path for small residuals at four phase skews and at both taps
 
 .include normal_mode.spice
 
@@ -14,7 +14,14 @@ Xdacm vdd 0 fb fa gp vbn d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6 compar
 Xsw vdd 0 inp out out gp_sw gm trim trimb preset presetb compare compareb dec taph tapl trim_switches
 * DN and DP at code 64 with their half steps added, taps off
 Xfull vdd 0 cn0 cn1 cn2 cn3 cn4 cn5 cn6 cnb0 cnb1 cnb2 cnb3 cnb4 cnb5 cnb6 cp0 cp1 cp2 cp3 cp4 cp5 cp6
-+ cpb0 cpb1 cpb2 cpb3 cpb4 cpb5 cpb6 hn hnb hp hpb hm_held hmb_held taph tapl full_off
++ cpb0 cpb1 cpb2 cpb3 cpb4 cpb5 cpb6 hn hnb hp hpb hm_held hmb_held taph_held tapl_held full_off
+* the taps, off in the first four transients, then each on for one (kit cells A VGND VNB VPB VPWR X)
+Vtaph taph_s 0 0
+Rtaph taph_s taph_a 1k
+Xbuf_taph taph_a 0 0 vdd vdd taph sky130_fd_sc_hd__buf_2
+Vtapl tapl_s 0 0
+Rtapl tapl_s tapl_a 1k
+Xbuf_tapl tapl_a 0 0 vdd vdd tapl sky130_fd_sc_hd__buf_2
 Vres0 gp_r gp_sw dc 0
 * residual: 0 at t = 0 (the dc sweep), then case by case, in volts
 Vresid gp gp_r pwl(0 0 0.5u 0 0.505u 1e-4 26.5u 1e-4 26.505u 1e-4 52.5u 1e-4 52.505u -1e-4
@@ -172,6 +179,78 @@ foreach skew 10e-9 2e-9 -2e-9 -10e-9
   end
   echo "skew $skew s: $&wrong_skew wrong of 8"
   let total = $wrong_total + wrong_skew
+  set wrong_total = $&total
+  set move_least = $&move_min
+end
+
+* 3. the taps (1: high, 2: low): the balance again at each tap (one pair alone, so a smaller
+*    compare move), then the 8 cases with the phase lines 2 ns apart
+foreach tap 1 2
+  if $tap eq 1
+    alter vtaph dc = $vdd_v
+    alter vtapl dc = 0
+  else
+    alter vtaph dc = 0
+    alter vtapl dc = $vdd_v
+  end
+  alter vtrimdc dc = $vdd_v
+  alter vcomparedc dc = $vdd_v
+  set xc = 0
+  set span = 30e-3
+  repeat 4
+    let lo = $xc - $span
+    let hi = $xc + $span
+    let stp = $span/10
+    dc vres0 $&lo $&hi $&stp
+    let dv = v(out) - v(gm)
+    let npt = length(dv)
+    let jx = floor(npt - mean(dv gt 0)*npt + 0.5)
+    if jx lt 1
+      set bad = 1
+      let jx = 1
+    end
+    if jx gt npt - 1
+      set bad = 1
+      let jx = npt - 1
+    end
+    let xa = $xc - $span + (jx - 1)*$span/10
+    let xb = xa - dv[jx-1]/(dv[jx] - dv[jx-1])*$span/10
+    set xc = $&xb
+    let sp = $span/10
+    set span = $&sp
+  end
+  alter vres0 dc = $xc
+  alter vtrimdc dc = 0
+  alter vcomparedc dc = 0
+  alter @vpreset[pulse] = [ 0 $vdd_v 10e-6 5e-9 5e-9 9.995e-6 26e-6 ]
+  alter @vcompare[pulse] = [ 0 $vdd_v 20.002e-6 5e-9 5e-9 4.993e-6 26e-6 ]
+  alter @vpresetclk[pulse] = [ 0 $vdd_v 25.002e-6 5e-9 5e-9 0.988e-6 26e-6 ]
+  tran 10n 208u
+  linearize v(out) v(q) v(vdd)
+  let vh = 0.5*v(vdd)[length(v(vdd))-1]
+  let vout = v(out)
+  let vq = v(q)
+  let wrong_tap = 0
+  let move_min = $move_least
+  let k = 0
+  repeat 8
+    let o0 = vout[k*2600 + 2000]
+    let o1 = vout[k*2600 + 2500]
+    let qh = vq[k*2600 + 2590] gt vh
+    let mv = (o1 - o0)*1000
+    let qexp = (k - 4*floor(k/4)) lt 2
+    if qh ne qexp
+      let wrong_tap = wrong_tap + 1
+    end
+    if abs(mv) lt move_min
+      let move_min = abs(mv)
+    end
+    let kk = k + 1
+    echo "tap $tap, case $&kk: residual positive $&qexp, OUT from $&o0 V, move $&mv mV, Q $&qh"
+    let k = k + 1
+  end
+  echo "tap $tap: $&wrong_tap wrong of 8"
+  let total = $wrong_total + wrong_tap
   set wrong_total = $&total
   set move_least = $&move_min
 end

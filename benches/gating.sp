@@ -102,7 +102,8 @@ meas dc gm_at_low find gm when v(inp)=$&tap_lo
 meas dc gm_at_high find gm when v(inp)=$&tap_hi
 meas dc rn_at_low find rn when v(inp)=$&tap_lo
 meas dc rp_at_high find rp when v(inp)=$&tap_hi
-print track_n track_p track_m unit_n_na unit_p_na unit_m_na
+let gm_rails = max(abs(gm_at_low), abs(gm_at_high))
+print track_n track_p track_m gm_rails unit_n_na unit_p_na unit_m_na
 wrdata gating.dat rn gn rp gp gm
 .endc
 .end
