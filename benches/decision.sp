@@ -3,14 +3,14 @@
 .include normal_mode.spice
 
 * the analog leaves, wired as in kohl_rail_core, with Vres0 + Vresid in the GP line
-Xbias vdd 0 vbn vbp vcn vcp vnab vpab vpf vnf bias
+Xbias vdd 0 vbn vbp vcn vcp vnab vpab vpf vnf vbnd vbnm bias
 Xpairs vdd 0 gp gm vbn vbp fa fb ga gb vcp input_pairs
 Xsum vdd 0 vcp vcn fa fb ga gb na nb nc nd summing_stage
 Xfloat 0 na nb nc nd vpab vnab vpf vnf floating_sources
 Xout vdd 0 nc nd out output_stage
-Xdacn vdd 0 fb fa gp vbn cn0 cn1 cn2 cn3 cn4 cn5 cn6 cnb0 cnb1 cnb2 cnb3 cnb4 cnb5 cnb6 hn hnb trim_dac_n
+Xdacn vdd 0 fb fa gp vbnd cn0 cn1 cn2 cn3 cn4 cn5 cn6 cnb0 cnb1 cnb2 cnb3 cnb4 cnb5 cnb6 hn hnb trim_dac_n
 Xdacp vdd 0 ga gb gp vbp vcp cp0 cp1 cp2 cp3 cp4 cp5 cp6 cpb0 cpb1 cpb2 cpb3 cpb4 cpb5 cpb6 hp hpb trim_dac_p
-Xdacm vdd 0 fb fa gp vbn d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6 compareb compare trim_dac_m
+Xdacm vdd 0 fb fa gp vbnm d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6 compareb compare trim_dac_m
 Xsw vdd 0 inp out out gp_sw gm trim trimb preset presetb compare compareb dec taph tapl trim_switches
 * DN and DP at code 64 with their half steps added, taps off
 Xfull vdd 0 cn0 cn1 cn2 cn3 cn4 cn5 cn6 cnb0 cnb1 cnb2 cnb3 cnb4 cnb5 cnb6 cp0 cp1 cp2 cp3 cp4 cp5 cp6

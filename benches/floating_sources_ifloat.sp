@@ -8,10 +8,10 @@ Vcm cm 0 {vdd/2}
 * Its schematic (make netlists) is a part of the bench, as the hand-written devices are: as a cell of
 * the configuration, with no layout, it would keep the row on the schematic. The ports are those of
 * the netlist's first line.
-.subckt bias VDD VSS VBN VBP VCN VCP VNAB VPAB VPF VNF
+.subckt bias VDD VSS VBN VBP VCN VCP VNAB VPAB VPF VNF VBND VBNM
 .include ../build/netlist/bias.spice
 .ends bias
-Xbias vdd 0 vbn vbp vcn vcp vnab vpab vpf vnf bias
+Xbias vdd 0 vbn vbp vcn vcp vnab vpab vpf vnf vbnd vbnm bias
 
 * hold NA and NB with the summing stage's left branch (MP5/MP7 and MN9/MN11)
 XMP5 fa na_s vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.0036 nrs=0.0036

@@ -27,17 +27,17 @@ Cw_tapl TAPL VSS 10f
 + TRIM TRIMB PRESET PRESETB COMPARE COMPAREB DEC CN0 CN1 CN2 CN3 CN4 CN5 CN6 CNB0 CNB1 CNB2 CNB3
 + CNB4 CNB5 CNB6 CP0 CP1 CP2 CP3 CP4 CP5 CP6 CPB0 CPB1 CPB2 CPB3 CPB4 CPB5 CPB6 HN HNB HP HPB HM
 + HMB TAPH TAPL
-Xbias VDD VSS VBN VBP VCN VCP VNAB VPAB VPF VNF bias
+Xbias VDD VSS VBN VBP VCN VCP VNAB VPAB VPF VNF VBND VBNM bias
 Xpairs VDD VSS GP GM VBN VBP FA FB GA GB VCP input_pairs
 Xsum VDD VSS VCP VCN FA FB GA GB NA NB NC ND summing_stage
 Xfloat VSS NA NB NC ND VPAB VNAB VPF VNF floating_sources
 Xout VDD VSS NC ND OUT output_stage
 * the corrections: DN and DM sink from FB (IA) and FA, DP sources into GA (IA) and GB
-Xdacn VDD VSS FB FA GP VBN CN0 CN1 CN2 CN3 CN4 CN5 CN6 CNB0 CNB1 CNB2 CNB3 CNB4 CNB5 CNB6 HN HNB
+Xdacn VDD VSS FB FA GP VBND CN0 CN1 CN2 CN3 CN4 CN5 CN6 CNB0 CNB1 CNB2 CNB3 CNB4 CNB5 CNB6 HN HNB
 + trim_dac_n
 Xdacp VDD VSS GA GB GP VBP VCP CP0 CP1 CP2 CP3 CP4 CP5 CP6 CPB0 CPB1 CPB2 CPB3 CPB4 CPB5 CPB6 HP
 + HPB trim_dac_p
-Xdacm VDD VSS FB FA GP VBN D0 D1 D2 D3 D4 D5 D6 DB0 DB1 DB2 DB3 DB4 DB5 DB6 HM HMB trim_dac_m
+Xdacm VDD VSS FB FA GP VBNM D0 D1 D2 D3 D4 D5 D6 DB0 DB1 DB2 DB3 DB4 DB5 DB6 HM HMB trim_dac_m
 Xsw VDD VSS INP INM OUT GP GM TRIM TRIMB PRESET PRESETB COMPARE COMPAREB DEC TAPH TAPL
 + trim_switches
 * estimated wire loads between the blocks (the leaves carry their own)

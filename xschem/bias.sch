@@ -174,3 +174,31 @@ C {opin.sym} 1300 80 0 0 {name=p7 lab=VNAB}
 C {opin.sym} 1300 110 0 0 {name=p8 lab=VPAB}
 C {opin.sym} 1300 140 0 0 {name=p9 lab=VPF}
 C {opin.sym} 1300 170 0 0 {name=p10 lab=VNF}
+T {MDN/MDNS and MDM/MDMS: the gate lines of DN's and DM's tail copies, VBND and VBNM, each a
+diode of MB1's current density (nfet W/L 10/2) on 10 uA from a PMOS of five units. The tail
+copies' gates are 30 to 90 pF, and their channels pass charge to the line when a correction
+turns off or on: on VBN itself that moved the tails by 48 mV for microseconds (fullrange run, tt).
+On a line of their own, driven from 10 uA, the kick settles within about 0.5 us and the tails
+never see it.} -40 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1450 0 0 {name=MDNS W=60 L=2 nf=1}
+C {lab_pin.sym} 20 1420 0 0 {name=l300 lab=VBND}
+C {lab_pin.sym} -20 1450 0 0 {name=l301 lab=VBP}
+C {lab_pin.sym} 20 1480 0 0 {name=l302 lab=VDD}
+C {lab_pin.sym} 20 1450 0 0 {name=l303 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MDN W=10 L=2 nf=1}
+C {lab_pin.sym} 20 1570 0 0 {name=l304 lab=VBND}
+C {lab_pin.sym} -20 1600 0 0 {name=l305 lab=VBND}
+C {lab_pin.sym} 20 1630 0 0 {name=l306 lab=VSS}
+C {lab_pin.sym} 20 1600 0 0 {name=l307 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1450 0 0 {name=MDMS W=60 L=2 nf=1}
+C {lab_pin.sym} 320 1420 0 0 {name=l308 lab=VBNM}
+C {lab_pin.sym} 280 1450 0 0 {name=l309 lab=VBP}
+C {lab_pin.sym} 320 1480 0 0 {name=l310 lab=VDD}
+C {lab_pin.sym} 320 1450 0 0 {name=l311 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1600 0 0 {name=MDM W=10 L=2 nf=1}
+C {lab_pin.sym} 320 1570 0 0 {name=l312 lab=VBNM}
+C {lab_pin.sym} 280 1600 0 0 {name=l313 lab=VBNM}
+C {lab_pin.sym} 320 1630 0 0 {name=l314 lab=VSS}
+C {lab_pin.sym} 320 1600 0 0 {name=l315 lab=VSS}
+C {opin.sym} 1300 200 0 0 {name=p11 lab=VBND}
+C {opin.sym} 1300 230 0 0 {name=p12 lab=VBNM}

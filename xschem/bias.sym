@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -20 100 -20 {}
-L 4 -100 220 100 220 {}
-L 4 -100 -20 -100 220 {}
-L 4 100 -20 100 220 {}
+L 4 -100 240 100 240 {}
+L 4 -100 -20 -100 240 {}
+L 4 100 -20 100 240 {}
 T {bias} -60 -45 0 0 0.3 0.3 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=VDD dir=inout pinnumber=1}
 L 4 -120 0 -100 0 {}
@@ -42,3 +42,9 @@ T {VPF} -95 154 0 0 0.2 0.2 {}
 B 5 -122.5 177.5 -117.5 182.5 {name=VNF dir=out pinnumber=10}
 L 4 -120 180 -100 180 {}
 T {VNF} -95 174 0 0 0.2 0.2 {}
+B 5 -122.5 197.5 -117.5 202.5 {name=VBND dir=out pinnumber=11}
+L 4 -120 200 -100 200 {}
+T {VBND} -95 194 0 0 0.2 0.2 {}
+B 5 -122.5 217.5 -117.5 222.5 {name=VBNM dir=out pinnumber=12}
+L 4 -120 220 -100 220 {}
+T {VBNM} -95 214 0 0 0.2 0.2 {}
