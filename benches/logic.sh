@@ -35,21 +35,24 @@ run() {
     local name=$1 vvp=$2 log=$3
     vvp -n "$vvp" > "$log" 2>&1 ||
         { tail -n 20 "$log" >&2; fail "$vvp stopped with an error (log: $log)"; }
-    grep -E '^(FAIL|UNKNOWN|boundary)' "$log" || true
+    grep -E '^(FAIL|UNKNOWN|boundary|full step pair)' "$log" || true
     [[ $(tail -n 1 "$log") =~ ^$name\ =\ ([0-9]+)$ ]] ||
         fail "$log does not end with '$name = N'"
     count=${BASH_REMATCH[1]}
 }
 
-# compile the search bench around the RTL and the model, in two groups
+# compile the search bench around the RTL and the model, in four groups
+# Groups 1 and 2 run with FULL low and groups 3 and 4 with FULL high, each group to its own end,
+# so that short searches never wait for long ones.
+groups=(1 2 3 4)
 echo "logic: compiling the search bench"
-for group in 1 2; do
+for group in "${groups[@]}"; do
     compile "$out/search_$group.vvp" -P kohl_rail_trim_tb.GROUP=$group "$bench" "$rtl" "$model"
 done
 
 # simulate the searches, then the resets
 failures=0
-for group in 1 2; do
+for group in "${groups[@]}"; do
     echo "logic: simulating search group $group"
     run failures "$out/search_$group.vvp" "$out/search_$group.log"
     failures=$((failures + count))

@@ -14,10 +14,10 @@ set_timing_derate -early -net_delay 0.95
 set_timing_derate -late -cell_delay 1.05
 set_timing_derate -late -net_delay 1.05
 
-# drive CLK and CMP as the logic cell does, RST_N from a buf_2
+# drive CLK and CMP as the logic cell does, RST_N and FULL from a buf_2
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_2 -pin X [get_ports CLK]
 set_driving_cell -lib_cell sky130_fd_sc_hd__dfxtp_1 -from_pin CLK -pin Q [get_ports CMP]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports RST_N]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {RST_N FULL}]
 
 # time CMP from the decision flip-flop
 # The flip-flop and CLK share one clock buffer, so the external delay is wire only. The
@@ -26,10 +26,17 @@ set_input_delay -clock CLK -max 0.5 [get_ports CMP]
 set_input_delay -clock CLK -min 0.0 [get_ports CMP]
 
 # time the reset release from CLK rise
-# A release at any other time moves only state[0] at the first fall, because every other
-# register keeps its reset value in IDLE. The search then starts at most one period later.
+# The first fall after the release (e0) moves state[0] and loads TAPH and middle from FULL, so
+# the release must meet the recovery and removal checks of that fall, and this delay leaves them
+# about half a period of slack.
 set_input_delay -clock CLK -max 2.0 [get_ports RST_N]
 set_input_delay -clock CLK -min 0.2 [get_ports RST_N]
+
+# time FULL as the release
+# FULL is set before RST_N rises and only TAPH and middle read it, at e0, so a change after e0
+# reaches no output until the next reset.
+set_input_delay -clock CLK -max 2.0 [get_ports FULL]
+set_input_delay -clock CLK -min 0.2 [get_ports FULL]
 
 # load each output with a kit buf_2, an inv_2 and some wire
 set outputs [all_outputs]

@@ -21,7 +21,7 @@ DACS = {
     "trim_dac_n": dict(
         title="trim_dac_n: DN, the correction that acts where the NMOS pair conducts",
         kind="sink", tail="VBN", gates=["n"],
-        tail_model="nfet_01v8", tail_w=0.5, tail_l=20, tail_series=3,
+        tail_model="nfet_01v8", tail_w=0.6, tail_l=20, tail_series=3,
         gate_n=dict(model="nfet_01v8_lvt", w=0.42, l=16),
         notes=[
             "Unit: 16.5 nA at tt (16.1 ss_cold, 23.0 ff_hot), 0.3 mV at the input with the NMOS pair alone.",

@@ -5,10 +5,18 @@ module kohl_rail_trim_cosim (
     input  logic       CLK,
     input  logic       RST_N,
     input  logic       CMP,
-    output logic [6:0] CODE,
+    input  logic       FULL,
+    output logic [6:0] CODEN,
+    output logic [6:0] CODEP,
+    output logic [6:0] CODEM,
     output logic       TRIM,
     output logic       PRESET,
     output logic       COMPARE,
+    output logic       DUMPN,
+    output logic       DUMPP,
+    output logic       DUMPM,
+    output logic       TAPH,
+    output logic       TAPL,
     output logic       DONE,
     output logic       SAT
 );
@@ -20,8 +28,9 @@ module kohl_rail_trim_cosim (
   initial #0 start = 1'b0;
 
   kohl_rail_trim search (
-      .CLK(CLK), .RST_N(RST_N | start), .CMP(CMP), .CODE(CODE), .TRIM(TRIM), .PRESET(PRESET),
-      .COMPARE(COMPARE), .DONE(DONE), .SAT(SAT)
+      .CLK(CLK), .RST_N(RST_N | start), .CMP(CMP), .FULL(FULL), .CODEN(CODEN), .CODEP(CODEP),
+      .CODEM(CODEM), .TRIM(TRIM), .PRESET(PRESET), .COMPARE(COMPARE), .DUMPN(DUMPN),
+      .DUMPP(DUMPP), .DUMPM(DUMPM), .TAPH(TAPH), .TAPL(TAPL), .DONE(DONE), .SAT(SAT)
   );
 
 endmodule

@@ -4,16 +4,19 @@
 module kohl_rail_trim_reset_tb;
 
   localparam real PERIOD = 10000.0;  // ns, 100 kHz
+  localparam int  OUTPUTS = 31;
 
   logic       CLK = 1'b0;
   logic       RST_N;
   logic       CMP = 1'b0;
-  wire  [6:0] CODE;
-  wire        TRIM, PRESET, COMPARE, DONE, SAT;
+  logic       FULL = 1'b1;
+  wire  [6:0] CODEN, CODEP, CODEM;
+  wire        TRIM, PRESET, COMPARE, DUMPN, DUMPP, DUMPM, TAPH, TAPL, DONE, SAT;
 
   kohl_rail_trim dut (
-      .CLK(CLK), .RST_N(RST_N), .CMP(CMP), .CODE(CODE), .TRIM(TRIM), .PRESET(PRESET),
-      .COMPARE(COMPARE), .DONE(DONE), .SAT(SAT)
+      .CLK(CLK), .RST_N(RST_N), .CMP(CMP), .FULL(FULL), .CODEN(CODEN), .CODEP(CODEP),
+      .CODEM(CODEM), .TRIM(TRIM), .PRESET(PRESET), .COMPARE(COMPARE), .DUMPN(DUMPN),
+      .DUMPP(DUMPP), .DUMPM(DUMPM), .TAPH(TAPH), .TAPL(TAPL), .DONE(DONE), .SAT(SAT)
   );
 
   always #(PERIOD / 2.0) CLK = ~CLK;
@@ -21,20 +24,30 @@ module kohl_rail_trim_reset_tb;
   // alternate the decisions, sampled on CLK rising as the decision flip-flop does
   always @(posedge CLK) CMP <= ~CMP;
 
-  wire [11:0] outputs = {CODE, TRIM, PRESET, COMPARE, DONE, SAT};
-  string names[12] = '{"CODE[6]", "CODE[5]", "CODE[4]", "CODE[3]", "CODE[2]", "CODE[1]",
-                       "CODE[0]", "TRIM", "PRESET", "COMPARE", "DONE", "SAT"};
-  bit [11:0] unknown = '0;
+  wire [OUTPUTS-1:0] outputs = {CODEN, CODEP, CODEM, TRIM, PRESET, COMPARE, DUMPN, DUMPP, DUMPM,
+                                TAPH, TAPL, DONE, SAT};
+  bit [OUTPUTS-1:0] unknown = '0;
   int samples = 0;
+
+  // name an output bit, most significant first as in outputs
+  function automatic string name_of(int index);
+    string lines[10] = '{"TRIM", "PRESET", "COMPARE", "DUMPN", "DUMPP", "DUMPM", "TAPH", "TAPL",
+                         "DONE", "SAT"};
+    if (index < 7) return $sformatf("CODEN[%0d]", 6 - index);
+    if (index < 14) return $sformatf("CODEP[%0d]", 13 - index);
+    if (index < 21) return $sformatf("CODEM[%0d]", 20 - index);
+    return lines[index-21];
+  endfunction
 
   // flag every output bit that is x or z; each is printed the first time only
   task automatic check(string when);
     samples++;
-    for (int index = 0; index < 12; index++) begin
-      if (outputs[11-index] !== 1'b0 && outputs[11-index] !== 1'b1 && !unknown[11-index]) begin
-        unknown[11-index] = 1'b1;
-        $display("UNKNOWN %s is %b %s, CLK %b, at %0.3f us", names[index], outputs[11-index],
-                 when, CLK, $realtime / 1000.0);
+    for (int index = 0; index < OUTPUTS; index++) begin
+      if (outputs[OUTPUTS-1-index] !== 1'b0 && outputs[OUTPUTS-1-index] !== 1'b1 &&
+          !unknown[OUTPUTS-1-index]) begin
+        unknown[OUTPUTS-1-index] = 1'b1;
+        $display("UNKNOWN %s is %b %s, CLK %b, at %0.3f us", name_of(index),
+                 outputs[OUTPUTS-1-index], when, CLK, $realtime / 1000.0);
       end
     end
   endtask
@@ -42,24 +55,41 @@ module kohl_rail_trim_reset_tb;
   initial begin
     // pull RST_N low from its unknown start, then sample with CLK low and high
     #100 RST_N = 1'b0;
-    $display("RST_N low: sampling the outputs with CLK low and high");
+    $display("RST_N low, FULL high: sampling the outputs with CLK low and high");
     #(PERIOD / 4.0 - 100.0);
     repeat (4) begin
       check("with RST_N low");
       if (samples < 4) #(PERIOD / 2.0);
     end
 
-    // release the reset early in the next low half and follow the search into its hold
+    // release the reset early in the next low half and follow the three searches into the hold
     #(PERIOD / 4.0 + 100.0) RST_N = 1'b1;
-    $display("RST_N high: sampling through the search and the hold");
+    $display("RST_N high: sampling through the FULL searches and the hold");
     #(PERIOD / 4.0 - 100.0);
-    repeat (24) begin
-      check("after RST_N rose");
+    repeat (54) begin
+      check("after RST_N rose, FULL high");
       #(PERIOD / 2.0);
     end
+    $display("in the hold: CODEN %b CODEP %b CODEM %b DONE %b SAT %b", CODEN, CODEP, CODEM, DONE,
+             SAT);
 
-    $display("end of the run: CODE %b DONE %b SAT %b", CODE, DONE, SAT);
-    $display("%0d samples of 12 outputs", samples);
+    // reset from the hold with FULL low, then follow the single search
+    RST_N = 1'b0;
+    FULL = 1'b0;
+    $display("RST_N low, FULL low: sampling in reset and through the search and the hold");
+    repeat (2) begin
+      #(PERIOD / 2.0);
+      check("with RST_N low again");
+    end
+    RST_N = 1'b1;
+    repeat (22) begin
+      #(PERIOD / 2.0);
+      check("after RST_N rose, FULL low");
+    end
+
+    $display("end of the run: CODEN %b CODEP %b CODEM %b DONE %b SAT %b", CODEN, CODEP, CODEM,
+             DONE, SAT);
+    $display("%0d samples of %0d outputs", samples, OUTPUTS);
     $display("unknown_outputs = %0d", $countones(unknown));
     $finish(0);
   end

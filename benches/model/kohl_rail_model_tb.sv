@@ -36,8 +36,9 @@ module kohl_rail_model_tb;
       .ISOURCE(ISOURCE), .ISINK(ISINK), .VOH(VOH), .VOL(VOL), .STEP(STEP),
       .CODE_ZERO(CODE_ZERO), .HALF_STEP(HALF_STEP)
   ) dut (
-      .INP(inp), .INM(inm), .OUT(out), .CODE(7'd63), .TRIM(1'b0), .PRESET(1'b0),
-      .COMPARE(1'b0)
+      .INP(inp), .INM(inm), .OUT(out), .CODEN(7'd63), .CODEP(7'd63), .CODEM(7'd63),
+      .TRIM(1'b0), .PRESET(1'b0), .COMPARE(1'b0), .DUMPN(1'b0), .DUMPP(1'b0), .DUMPM(1'b0),
+      .TAPH(1'b0), .TAPL(1'b0)
   );
 
   // close the loop for the step
