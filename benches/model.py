@@ -14,6 +14,7 @@ import step_response  # noqa: E402
 
 KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__dfxtp_1")
 STEPS = 2            # the model bench's steps, up at 5 us and down at 10 us
+TESTBENCH = "benches/model/kohl_rail_model_tb.sv"
 
 
 def environment(name):
@@ -64,6 +65,16 @@ def simulate(work, name, deck, params, extra):
     return log
 
 
+def swept(work, name, deck, params, extra, names):
+    """A block bench that also writes a sweep to NAME_sweep.dat: its figures and the sweep."""
+    path = work / f"{name}_sweep.dat"
+    path.unlink(missing_ok=True)
+    found = figures(simulate(work, name, deck, params, extra), f"{name}_")
+    if not path.exists():
+        sys.exit(f"model: {deck} wrote no {path.name}")
+    return found, fit.read_sweep(path.read_text(), names)
+
+
 def figures(log, prefix):
     names = sorted(set(re.findall(rf"^({prefix}\w+) = ", log, re.M)))
     if not names:
@@ -78,16 +89,26 @@ def main():
 
     # the amplifier's operating point, then each block at it
     op = figures(simulate(work, "operating_point", "benches/model/operating_point.sp", {}, extra), "op_")
-    pairs = figures(simulate(work, "input_pairs", "benches/model/input_pairs.sp", op, extra), "pairs_")
+    pairs, pair_sweep = swept(work, "pairs", "benches/model/input_pairs.sp", op, extra, ["pairs_in", "pairs_ip"])
     dac = figures(simulate(work, "trim_dac", "benches/model/trim_dac.sp", op, extra), "dac_")
-    feed = dict(op, pairs_gmn=pairs["pairs_gmn"], pairs_gmp=pairs["pairs_gmp"],
-                sum_ifa=pairs["pairs_ifa"] + dac["dac_ifa"], sum_ifb=pairs["pairs_ifb"] + dac["dac_ifb"],
-                sum_iga=pairs["pairs_iga"], sum_igb=pairs["pairs_igb"])
+    dn, dn_sweep = swept(work, "dn", "benches/model/trim_dac_n.sp", op, extra, ["dn_total"])
+    dp, dp_sweep = swept(work, "dp", "benches/model/trim_dac_p.sp", op, extra, ["dp_total"])
+
+    # the summing stage with the pairs and the DACs on its folding nodes, fed with the pairs' signal
+    feed = dict(op, pairs_gmn=pairs["pairs_gmn"], pairs_gmp=pairs["pairs_gmp"])
     summing = figures(simulate(work, "summing_stage", "benches/model/summing_stage.sp", feed, extra), "sum_")
+    print(f"model: summing stage FA {summing['sum_fa']:.4f} V, NA {summing['sum_na']:.4f} V "
+          f"(amplifier {op['op_fa']:.4f}, {op['op_na']:.4f})")
     output = figures(simulate(work, "output_stage", "benches/model/output_stage.sp", op, extra), "out_")
 
-    # fit the model and check its time step against its fastest pole
+    # fit the model, then the full-range trim
     params = fit.fit(op, pairs, summing, output, dac, vdd)
+    full, misses = fit.fit_full_range(pairs, pair_sweep, dn, dn_sweep, dp, dp_sweep, params["GM1"], vdd)
+    params.update(full)
+    for name, label in (("N", "NMOS pair"), ("P", "PMOS pair"), ("GN", "DN's gate"), ("GP", "DP's gate")):
+        print(f"model: {label} follows its logistic within {misses[name]:.3f} of its current at VDD/2")
+
+    # check the time step against the fastest pole
     tau = fit.fastest_time_constant(params)
     dt = model_time_step()
     print(f"model: fastest time constant {tau * 1e9:.2f} ns, time step {dt:.3f} ns")
@@ -96,11 +117,15 @@ def main():
     for name, value in params.items():
         print(f"fit_{name.lower()} = {value:.6e}")
 
-    # build the model's bench with the fitted parameters
+    # build the model's bench with the fitted parameters that it takes
     binary = work / "kohl_rail_model_tb.vvp"
+    taken = bench_parameters()
+    left = [name for name in params if name not in taken]
+    if left:
+        print("model: the model's bench takes no " + ", ".join(left) + " (printed only)")
     command = ["iverilog", "-g2012", "-s", "kohl_rail_model_tb", "-o", str(binary)]
-    command += [f"-Pkohl_rail_model_tb.{name}={value:.9e}" for name, value in params.items()]
-    command += [str(ROOT / "benches/model/kohl_rail_model_tb.sv"), str(ROOT / "model/kohl_rail_model.sv")]
+    command += [f"-Pkohl_rail_model_tb.{name}={value:.9e}" for name, value in params.items() if name in taken]
+    command += [str(ROOT / TESTBENCH), str(ROOT / "model/kohl_rail_model.sv")]
     print("model: compiling the model's bench", flush=True)
     subprocess.run(command, check=True)
 
@@ -128,6 +153,13 @@ def main():
     print(f"transistor_ugf_mhz = {transistor_ugf / 1e6:.4f}")
     print(f"settle_ns = {settle:.2f}")
     print(f"ugf_error_pct = {abs(model_ugf / transistor_ugf - 1) * 100:.3f}")
+
+
+def bench_parameters():
+    names = re.findall(r"^\s*parameter\s+real\s+(\w+)\s*=", (ROOT / TESTBENCH).read_text(), re.M)
+    if not names:
+        sys.exit(f"model: no parameters declared in {TESTBENCH}")
+    return set(names)
 
 
 def model_time_step():

@@ -1,13 +1,10 @@
 * sweep: follower error over the common mode with the codes of a full-range search held
-.param n0=0 n1=0 n2=0 n3=0 n4=0 n5=0 n6=1 p0=0 p1=0 p2=0 p3=0 p4=0 p5=0 p6=1
-.param m0=0 m1=0 m2=0 m3=0 m4=0 m5=0 m6=1 hn=1 hp=1 hm=1 trim=0 taph=0 tapl=0
 
 .include ../spice/kohl_rail.spice
 
 * a logic level into a kit buffer and a kit inverter, as kohl_rail_logic drives every line
-.subckt level VDD VSS X XB high=0
-V1 s VSS {high*vdd}
-R1 s a 1k
+.subckt level VDD VSS S X XB
+R1 S a 1k
 X1 a VSS VSS VDD VDD X sky130_fd_sc_hd__buf_2
 X2 a VSS VSS VDD VDD XB sky130_fd_sc_hd__inv_2
 .ends level
@@ -25,41 +22,75 @@ CL out vl 10p
 Vl vl 0 {vdd/2}
 
 * the lines: three codes, three half steps, TRIM with PRESET (preset, COMPARE low), the taps
-Xn0 vdd 0 n0 nb0 level high={n0}
-Xn1 vdd 0 n1 nb1 level high={n1}
-Xn2 vdd 0 n2 nb2 level high={n2}
-Xn3 vdd 0 n3 nb3 level high={n3}
-Xn4 vdd 0 n4 nb4 level high={n4}
-Xn5 vdd 0 n5 nb5 level high={n5}
-Xn6 vdd 0 n6 nb6 level high={n6}
-Xp0 vdd 0 p0 pb0 level high={p0}
-Xp1 vdd 0 p1 pb1 level high={p1}
-Xp2 vdd 0 p2 pb2 level high={p2}
-Xp3 vdd 0 p3 pb3 level high={p3}
-Xp4 vdd 0 p4 pb4 level high={p4}
-Xp5 vdd 0 p5 pb5 level high={p5}
-Xp6 vdd 0 p6 pb6 level high={p6}
-Xm0 vdd 0 m0 mb0 level high={m0}
-Xm1 vdd 0 m1 mb1 level high={m1}
-Xm2 vdd 0 m2 mb2 level high={m2}
-Xm3 vdd 0 m3 mb3 level high={m3}
-Xm4 vdd 0 m4 mb4 level high={m4}
-Xm5 vdd 0 m5 mb5 level high={m5}
-Xm6 vdd 0 m6 mb6 level high={m6}
-Xhn vdd 0 hn hnb level high={hn}
-Xhp vdd 0 hp hpb level high={hp}
-Xhm vdd 0 hm hmb level high={hm}
-Xtrim vdd 0 trim trimb level high={trim}
-Xcompare vdd 0 compare compareb level high=0
-Xtaph vdd 0 taph taphb level high={taph}
-Xtapl vdd 0 tapl taplb level high={tapl}
+* Each source is altered between operating points, which then start from the last solution.
+Vn0 s_n0 0 0
+Xn0 vdd 0 s_n0 n0 nb0 level
+Vn1 s_n1 0 0
+Xn1 vdd 0 s_n1 n1 nb1 level
+Vn2 s_n2 0 0
+Xn2 vdd 0 s_n2 n2 nb2 level
+Vn3 s_n3 0 0
+Xn3 vdd 0 s_n3 n3 nb3 level
+Vn4 s_n4 0 0
+Xn4 vdd 0 s_n4 n4 nb4 level
+Vn5 s_n5 0 0
+Xn5 vdd 0 s_n5 n5 nb5 level
+Vn6 s_n6 0 {vdd}
+Xn6 vdd 0 s_n6 n6 nb6 level
+Vp0 s_p0 0 0
+Xp0 vdd 0 s_p0 p0 pb0 level
+Vp1 s_p1 0 0
+Xp1 vdd 0 s_p1 p1 pb1 level
+Vp2 s_p2 0 0
+Xp2 vdd 0 s_p2 p2 pb2 level
+Vp3 s_p3 0 0
+Xp3 vdd 0 s_p3 p3 pb3 level
+Vp4 s_p4 0 0
+Xp4 vdd 0 s_p4 p4 pb4 level
+Vp5 s_p5 0 0
+Xp5 vdd 0 s_p5 p5 pb5 level
+Vp6 s_p6 0 {vdd}
+Xp6 vdd 0 s_p6 p6 pb6 level
+Vm0 s_m0 0 0
+Xm0 vdd 0 s_m0 m0 mb0 level
+Vm1 s_m1 0 0
+Xm1 vdd 0 s_m1 m1 mb1 level
+Vm2 s_m2 0 0
+Xm2 vdd 0 s_m2 m2 mb2 level
+Vm3 s_m3 0 0
+Xm3 vdd 0 s_m3 m3 mb3 level
+Vm4 s_m4 0 0
+Xm4 vdd 0 s_m4 m4 mb4 level
+Vm5 s_m5 0 0
+Xm5 vdd 0 s_m5 m5 mb5 level
+Vm6 s_m6 0 {vdd}
+Xm6 vdd 0 s_m6 m6 mb6 level
+Vhn s_hn 0 {vdd}
+Xhn vdd 0 s_hn hn hnb level
+Vhp s_hp 0 {vdd}
+Xhp vdd 0 s_hp hp hpb level
+Vhm s_hm 0 {vdd}
+Xhm vdd 0 s_hm hm hmb level
+Vtrim s_trim 0 0
+Xtrim vdd 0 s_trim trim trimb level
+Vcmp s_cmp 0 0
+Xcompare vdd 0 s_cmp compare compareb level
+Vtaph s_taph 0 0
+Xtaph vdd 0 s_taph taph taphb level
+Vtapl s_tapl 0 0
+Xtapl vdd 0 s_tapl tapl taplb level
 
 .control
 save v(out) v(inp) v(vdd) v(xdut.xsw.ref)
 
+* the supply, for the line levels
+op
+let supply = v(vdd)
+set vdd_v = "$&supply"
+
 * full-range search: DN at the high tap, DP at the low tap, DM at VDD/2
-alterparam trim=1
-alterparam taph=1
+alter vtrim dc = $vdd_v
+alter vtaph dc = $vdd_v
 set dac = n
 
 * search the code of DAC $dac by the RTL's rule (seven decisions, the eighth pass puts it on)
@@ -73,14 +104,14 @@ repeat 8
   foreach k 0 1 2 3 4 5 6
     let b = q - 2*floor(q/2)
     set bit = "$&b"
-    alterparam $dac$k=$bit
+    let level = $bit*$vdd_v
+    alter v$dac$k dc = $&level
     let q = floor(q/2)
   end
   if $weight < 1
     break
   end
-  alterparam h$dac=0
-  reset
+  alter vh$dac dc = 0
   op
   let rise = v(out) - v(xdut.xsw.ref)
   let rise_uv = rise*1e6
@@ -96,11 +127,11 @@ repeat 8
   set code = "$&kept"
   set weight = "$&half"
 end
-alterparam h$dac=1
+alter vh$dac dc = $vdd_v
 echo "DAC $dac: code $code"
 set code_n = $code
-alterparam taph=0
-alterparam tapl=1
+alter vtaph dc = 0
+alter vtapl dc = $vdd_v
 set dac = p
 
 * search the code of DAC $dac by the RTL's rule (seven decisions, the eighth pass puts it on)
@@ -114,14 +145,14 @@ repeat 8
   foreach k 0 1 2 3 4 5 6
     let b = q - 2*floor(q/2)
     set bit = "$&b"
-    alterparam $dac$k=$bit
+    let level = $bit*$vdd_v
+    alter v$dac$k dc = $&level
     let q = floor(q/2)
   end
   if $weight < 1
     break
   end
-  alterparam h$dac=0
-  reset
+  alter vh$dac dc = 0
   op
   let rise = v(out) - v(xdut.xsw.ref)
   let rise_uv = rise*1e6
@@ -137,10 +168,10 @@ repeat 8
   set code = "$&kept"
   set weight = "$&half"
 end
-alterparam h$dac=1
+alter vh$dac dc = $vdd_v
 echo "DAC $dac: code $code"
 set code_p = $code
-alterparam tapl=0
+alter vtapl dc = 0
 set dac = m
 
 * search the code of DAC $dac by the RTL's rule (seven decisions, the eighth pass puts it on)
@@ -154,14 +185,14 @@ repeat 8
   foreach k 0 1 2 3 4 5 6
     let b = q - 2*floor(q/2)
     set bit = "$&b"
-    alterparam $dac$k=$bit
+    let level = $bit*$vdd_v
+    alter v$dac$k dc = $&level
     let q = floor(q/2)
   end
   if $weight < 1
     break
   end
-  alterparam h$dac=0
-  reset
+  alter vh$dac dc = 0
   op
   let rise = v(out) - v(xdut.xsw.ref)
   let rise_uv = rise*1e6
@@ -177,16 +208,15 @@ repeat 8
   set code = "$&kept"
   set weight = "$&half"
 end
-alterparam h$dac=1
+alter vh$dac dc = $vdd_v
 echo "DAC $dac: code $code"
 set code_m = $code
 
 * hold the codes in normal mode and sweep the input, from the top down (20 mV steps after the
-* full-range search, 50 mV after the single one, which is printed only)
-alterparam trim=0
-alterparam taph=0
-alterparam tapl=0
-reset
+* full-range search, 100 mV after the single one, which is printed only)
+alter vtrim dc = 0
+alter vtaph dc = 0
+alter vtapl dc = 0
 op
 let top = v(vdd) - 0.15
 set top = "$&top"
@@ -198,11 +228,11 @@ wrdata sweep_full.txt error
 
 * the single search at VDD/2 (FULL low): DN and DP back at 64, DM searched again
 foreach name n0 n1 n2 n3 n4 n5 p0 p1 p2 p3 p4 p5
-  alterparam $name=0
+  alter v$name dc = 0
 end
-alterparam n6=1
-alterparam p6=1
-alterparam trim=1
+alter vn6 dc = $vdd_v
+alter vp6 dc = $vdd_v
+alter vtrim dc = $vdd_v
 set dac = m
 
 * search the code of DAC $dac by the RTL's rule (seven decisions, the eighth pass puts it on)
@@ -216,14 +246,14 @@ repeat 8
   foreach k 0 1 2 3 4 5 6
     let b = q - 2*floor(q/2)
     set bit = "$&b"
-    alterparam $dac$k=$bit
+    let level = $bit*$vdd_v
+    alter v$dac$k dc = $&level
     let q = floor(q/2)
   end
   if $weight < 1
     break
   end
-  alterparam h$dac=0
-  reset
+  alter vh$dac dc = 0
   op
   let rise = v(out) - v(xdut.xsw.ref)
   let rise_uv = rise*1e6
@@ -239,19 +269,18 @@ repeat 8
   set code = "$&kept"
   set weight = "$&half"
 end
-alterparam h$dac=1
+alter vh$dac dc = $vdd_v
 echo "DAC $dac: code $code"
 set code_single = $code
 
 * hold the codes in normal mode and sweep the input, from the top down
-alterparam trim=0
-alterparam taph=0
-alterparam tapl=0
-reset
+alter vtrim dc = 0
+alter vtaph dc = 0
+alter vtapl dc = 0
 op
 let top = v(vdd) - 0.15
 set top = "$&top"
-dc vin $top 0.15 -0.05
+dc vin $top 0.15 -0.1
 let error = abs(v(out) - v(inp))*1000
 let worst = vecmax(error)
 set sweep_single = "$&worst"

@@ -7,6 +7,8 @@ import numpy as np
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 F_LOW = 1e4    # Hz, the block benches' low-frequency point
 F_HIGH = 1e7   # Hz, their high-frequency point
+BAND = (0.02, 0.98)   # share of the current at VDD/2 over which a turn-on is fitted
+MISS = 0.2            # largest gap between a fitted turn-on and its sweep, same share
 
 
 class FitError(Exception):
@@ -18,6 +20,9 @@ def read_figures(text, names):
     for line in text.splitlines():
         if line.lstrip().lower().startswith("error") or "error:" in line.lower():
             raise FitError(f"simulation error: {line.strip()}")
+        # ngspice falls back to a transient run when no operating point converges, and says no more
+        if "transient op" in line.lower():
+            raise FitError(f"no operating point: {line.strip()}")
     found = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
@@ -70,6 +75,91 @@ def fit_dac(i63, i64, i64_compare, i65, gm1):
     return unit / gm1, 64 - i64 / unit, (i64 - i64_compare) / unit
 
 
+def code_step(i63, i65, gm):
+    """Voltage at the input of one code: half the differential current of two codes over gm."""
+    unit = (i65 - i63) / 2
+    if unit <= 0 or gm <= 0:
+        raise FitError(f"{unit:.3e} A a code over gm {gm:.3e} S: the step is not positive")
+    return unit / gm
+
+
+def read_sweep(text, names):
+    """A sweep written by ngspice's wrdata with one scale column and the names on top: the
+    scale as 'level', then each named column; every value finite, the levels rising."""
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if not lines:
+        raise FitError("sweep is empty")
+    header = lines[0]
+    missing = [name for name in names if name not in header[1:]]
+    if missing:
+        raise FitError("not in the sweep: " + ", ".join(missing))
+    rows = []
+    for number, fields in enumerate(lines[1:], 2):
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise FitError(f"sweep line {number}: {' '.join(fields)!r}") from None
+        if len(row) != len(header) or not all(math.isfinite(value) for value in row):
+            raise FitError(f"sweep line {number}: {' '.join(fields)!r}")
+        rows.append(row)
+    if len(rows) < 2:
+        raise FitError("sweep has fewer than two points")
+    table = np.array(rows)
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise FitError("sweep levels do not rise")
+    sweep = {"level": table[:, 0]}
+    for name in names:
+        sweep[name] = table[:, header.index(name)]
+    return sweep
+
+
+def logistic(levels, centre, width, rising=True):
+    """1/(1 + exp(-(v - centre)/width)) for a device that turns on as v rises, mirrored for one
+    that turns off."""
+    sense = 1 if rising else -1
+    argument = np.clip(-sense * (np.asarray(levels, float) - centre) / width, -40, 40)
+    return 1 / (1 + np.exp(argument))
+
+
+def fit_turn_on(levels, currents, mid, rising=True):
+    """Centre and width of the logistic that a current follows over a level, taken as a share of
+    its value at mid, and the largest gap between the two. Least squares on the log-odds within
+    BAND, each point weighted so that its error counts as a share, not as log-odds."""
+    levels = np.asarray(levels, float)
+    currents = np.asarray(currents, float)
+    if levels.shape != currents.shape or levels.size < 5:
+        raise FitError(f"{levels.size} levels and {currents.size} currents")
+    if np.any(np.diff(levels) <= 0) or not levels[0] <= mid <= levels[-1]:
+        raise FitError(f"levels do not rise through {mid:.3f} V")
+    reference = np.interp(mid, levels, currents)
+    if not reference > 0:
+        raise FitError(f"current at {mid:.3f} V is {reference:.3e} A")
+    share = currents / reference
+
+    # fit the log-odds within the band
+    inside = (share > BAND[0]) & (share < BAND[1])
+    if inside.sum() < 4:
+        raise FitError(f"{inside.sum()} points of the sweep turn on between {BAND[0]} and {BAND[1]}")
+    y = share[inside]
+    slope, intercept = np.polyfit(levels[inside], np.log(y / (1 - y)), 1, w=y * (1 - y))
+    if (slope > 0) != rising:
+        raise FitError("the current " + ("falls" if rising else "rises") + " through its turn-on")
+    centre, width = -intercept / slope, abs(1 / slope)
+
+    # hold the whole sweep to it
+    miss = np.max(np.abs(logistic(levels, centre, width, rising) - share))
+    if miss > MISS:
+        raise FitError(f"the logistic misses the sweep by {miss:.3f} of the current at {mid:.3f} V")
+    return centre, width, miss
+
+
+def split_gm(gm1, gmn, gmp):
+    """GM1 shared between the pairs in the ratio of their own gm."""
+    if gm1 <= 0 or gmn <= 0 or gmp <= 0:
+        raise FitError(f"gm {gm1:.3e}, NMOS pair {gmn:.3e}, PMOS pair {gmp:.3e} S: not all positive")
+    return gm1 * gmn / (gmn + gmp), gm1 * gmp / (gmn + gmp)
+
+
 def weaker(a, b):
     """The smaller magnitude of two drives of opposite sense."""
     return min(abs(a), abs(b))
@@ -115,6 +205,42 @@ def fit(op, pairs, summing, output, dac, vdd):
     if not params["VOL"] < vdd / 2 < params["VOH"]:
         raise FitError(f"swing {params['VOL']:.3f} to {params['VOH']:.3f} V misses VDD/2")
     return params
+
+
+def fit_full_range(pairs, pair_sweep, dn, dn_sweep, dp, dp_sweep, gm1, vdd):
+    """Parameters of the full-range trim from the input pairs' and DN's and DP's benches: the
+    conduction of each pair and each gate over the common mode, each pair's share of GM1, and a
+    code of DN at the high tap and of DP at the low one. Also the largest miss of each turn-on."""
+    # check that every figure is there and every sweep runs rail to rail
+    for source, names in ((pairs, ["pairs_gmn", "pairs_gmp", "pairs_gmn_tap", "pairs_gmp_tap"]),
+                          (pair_sweep, ["level", "pairs_in", "pairs_ip"]), (dn, ["dn_i63", "dn_i65"]),
+                          (dn_sweep, ["level", "dn_total"]), (dp, ["dp_i63", "dp_i65"]),
+                          (dp_sweep, ["level", "dp_total"])):
+        missing = [name for name in names if name not in source]
+        if missing:
+            raise FitError("not measured: " + ", ".join(missing))
+        levels = source.get("level")
+        if levels is not None and not (abs(levels[0]) < 1e-3 and abs(levels[-1] - vdd) < 1e-3):
+            raise FitError(f"a sweep runs from {levels[0]:.3f} to {levels[-1]:.3f} V, not 0 to {vdd:.3f} V")
+
+    # fit each turn-on, normalised at VDD/2
+    mid = vdd / 2
+    turn_on = {
+        "N": fit_turn_on(pair_sweep["level"], pair_sweep["pairs_in"], mid, rising=True),
+        "P": fit_turn_on(pair_sweep["level"], pair_sweep["pairs_ip"], mid, rising=False),
+        "GN": fit_turn_on(dn_sweep["level"], dn_sweep["dn_total"], mid, rising=True),
+        "GP": fit_turn_on(dp_sweep["level"], dp_sweep["dp_total"], mid, rising=False),
+    }
+    params = {}
+    for name, (centre, width, _) in turn_on.items():
+        params["X" + name] = centre
+        params["W" + name] = width
+
+    # share GM1, and refer a code of DN and DP through its own pair at its tap
+    params["GN"], params["GP"] = split_gm(gm1, pairs["pairs_gmn"], pairs["pairs_gmp"])
+    params["STEP_N"] = code_step(dn["dn_i63"], dn["dn_i65"], pairs["pairs_gmn_tap"])
+    params["STEP_P"] = code_step(dp["dp_i63"], dp["dp_i65"], pairs["pairs_gmp_tap"])
+    return params, {name: miss for name, (_, _, miss) in turn_on.items()}
 
 
 def poles(p, follower=False, rl=10e3, cl=10e-12):

@@ -41,6 +41,11 @@ class ReadFigures(unittest.TestCase):
         with self.assertRaises(fit.FitError):
             fit.read_figures(text, ["a"])
 
+    def test_transient_operating_point_fails(self):
+        text = "Note: Transient op started\nNote: Transient op finished successfully\na = 1\n"
+        with self.assertRaises(fit.FitError):
+            fit.read_figures(text, ["a"])
+
     def test_figure_printed_twice_fails(self):
         with self.assertRaises(fit.FitError):
             fit.read_figures("a = 1\na = 2\n", ["a"])
@@ -109,6 +114,152 @@ class Dac(unittest.TestCase):
     def test_falling_dac_fails(self):
         with self.assertRaises(fit.FitError):
             fit.fit_dac(0.0, -1e-7, -0.5e-7, -2e-7, 1e-4)
+
+
+class CodeStep(unittest.TestCase):
+    def test_known_step(self):
+        self.assertAlmostEqual(fit.code_step(-10e-9, 60e-9, 140e-6) / (35e-9 / 140e-6), 1, delta=1e-12)
+
+    def test_falling_code_fails(self):
+        with self.assertRaises(fit.FitError):
+            fit.code_step(60e-9, -10e-9, 140e-6)
+
+    def test_no_gm_fails(self):
+        with self.assertRaises(fit.FitError):
+            fit.code_step(0.0, 70e-9, 0.0)
+
+
+class Sweep(unittest.TestCase):
+    def test_reads_ngspice_wrdata(self):
+        sweep = fit.read_sweep((CASES / "model_pairs_sweep.dat").read_text(), ["pairs_in", "pairs_ip"])
+        self.assertEqual(len(sweep["level"]), 121)
+        self.assertAlmostEqual(sweep["level"][-1], 1.8)
+        self.assertAlmostEqual(sweep["pairs_in"][60], 1.3159318462e-05)
+        self.assertAlmostEqual(sweep["pairs_ip"][0], 1.1438040378e-05)
+
+    def test_missing_column_fails(self):
+        with self.assertRaises(fit.FitError):
+            fit.read_sweep(" v-sweep a\n 0 1\n 1 2\n", ["a", "b"])
+
+    def test_garbled_sweep_fails(self):
+        for text in ("", " v-sweep a\n", " v-sweep a\n 0 1\n 1\n", " v-sweep a\n 0 1\n 1 x\n",
+                     " v-sweep a\n 0 1\n 1 nan\n", " v-sweep a\n 0 1\n 0 2\n"):
+            with self.assertRaises(fit.FitError, msg=repr(text)):
+                fit.read_sweep(text, ["a"])
+
+
+class TurnOn(unittest.TestCase):
+    levels = np.linspace(0, 1.8, 121)
+
+    def test_logistic(self):
+        self.assertAlmostEqual(fit.logistic(0.53, 0.53, 0.045), 0.5)
+        self.assertAlmostEqual(fit.logistic(0.575, 0.53, 0.045), 1 / (1 + math.exp(-1)))
+        self.assertAlmostEqual(fit.logistic(0.575, 0.53, 0.045, rising=False), 1 / (1 + math.exp(1)))
+
+    def test_known_rising(self):
+        currents = 13e-6 * fit.logistic(self.levels, 0.53, 0.045)
+        centre, width, miss = fit.fit_turn_on(self.levels, currents, 0.9)
+        self.assertAlmostEqual(centre, 0.53, delta=1e-3)
+        self.assertAlmostEqual(width / 0.045, 1, delta=1e-2)
+        self.assertLess(miss, 1e-3)
+
+    def test_known_falling(self):
+        currents = 11e-6 * fit.logistic(self.levels, 1.22, 0.05, rising=False)
+        centre, width, _ = fit.fit_turn_on(self.levels, currents, 0.9, rising=False)
+        self.assertAlmostEqual(centre, 1.22, delta=1e-3)
+        self.assertAlmostEqual(width / 0.05, 1, delta=1e-2)
+
+    def test_real_pair(self):
+        sweep = fit.read_sweep((CASES / "model_pairs_sweep.dat").read_text(), ["pairs_in", "pairs_ip"])
+        centre, width, miss = fit.fit_turn_on(sweep["level"], sweep["pairs_in"], 0.9)
+        self.assertAlmostEqual(centre, 0.529, delta=0.005)
+        self.assertAlmostEqual(width, 0.054, delta=0.005)
+        self.assertLess(miss, 0.1)
+
+    def test_wrong_sense_fails(self):
+        currents = fit.logistic(self.levels, 0.53, 0.045)
+        with self.assertRaises(fit.FitError):
+            fit.fit_turn_on(self.levels, currents, 0.9, rising=False)
+
+    def test_no_turn_on_fails(self):
+        with self.assertRaises(fit.FitError):
+            fit.fit_turn_on(self.levels, np.full(121, 13e-6), 0.9)
+
+    def test_on_and_off_fails(self):
+        currents = fit.logistic(self.levels, 0.3, 0.045) * fit.logistic(self.levels, 1.5, 0.045, rising=False)
+        with self.assertRaises(fit.FitError):
+            fit.fit_turn_on(self.levels, currents, 0.9)
+
+    def test_garbled_input_fails(self):
+        currents = fit.logistic(self.levels, 0.53, 0.045)
+        with self.assertRaises(fit.FitError):
+            fit.fit_turn_on(self.levels[:-1], currents, 0.9)
+        with self.assertRaises(fit.FitError):
+            fit.fit_turn_on(self.levels[::-1], currents, 0.9)
+        with self.assertRaises(fit.FitError):
+            fit.fit_turn_on(self.levels, currents, 2.0)
+        with self.assertRaises(fit.FitError):
+            fit.fit_turn_on(self.levels, -currents, 0.9)
+
+
+class SplitGm(unittest.TestCase):
+    def test_known_split_either_order(self):
+        gn, gp = fit.split_gm(225e-6, 140e-6, 95e-6)
+        self.assertAlmostEqual(gn / (225e-6 * 140 / 235), 1, delta=1e-12)
+        self.assertAlmostEqual(gp / (225e-6 * 95 / 235), 1, delta=1e-12)
+        self.assertEqual(fit.split_gm(225e-6, 95e-6, 140e-6), (gp, gn))
+
+    def test_non_positive_fails(self):
+        with self.assertRaises(fit.FitError):
+            fit.split_gm(225e-6, 140e-6, -95e-6)
+        with self.assertRaises(fit.FitError):
+            fit.split_gm(0.0, 140e-6, 95e-6)
+
+
+class FullRange(unittest.TestCase):
+    def figures(self):
+        levels = np.linspace(0, 1.8, 121)
+        pairs = {"pairs_gmn": 140e-6, "pairs_gmp": 95e-6, "pairs_gmn_tap": 150e-6, "pairs_gmp_tap": 100e-6}
+        pair_sweep = {"level": levels, "pairs_in": 13e-6 * fit.logistic(levels, 0.53, 0.045),
+                      "pairs_ip": 11e-6 * fit.logistic(levels, 1.22, 0.05, rising=False)}
+        dn = {"dn_i63": 0.0, "dn_i65": 70e-9}
+        dn_sweep = {"level": levels, "dn_total": 2e-6 * fit.logistic(levels, 0.51, 0.052)}
+        dp = {"dp_i63": 0.0, "dp_i65": 64e-9}
+        dp_sweep = {"level": levels, "dp_total": 2e-6 * fit.logistic(levels, 1.24, 0.055, rising=False)}
+        return pairs, pair_sweep, dn, dn_sweep, dp, dp_sweep
+
+    def test_known_parameters(self):
+        p, misses = fit.fit_full_range(*self.figures(), 225e-6, 1.8)
+        expected = {"XN": 0.53, "WN": 0.045, "XP": 1.22, "WP": 0.05, "XGN": 0.51, "WGN": 0.052,
+                    "XGP": 1.24, "WGP": 0.055, "GN": 225e-6 * 140 / 235, "GP": 225e-6 * 95 / 235,
+                    "STEP_N": 35e-9 / 150e-6, "STEP_P": 32e-9 / 100e-6}
+        self.assertEqual(set(p), set(expected))
+        for name, value in expected.items():
+            self.assertAlmostEqual(p[name] / value, 1, delta=1e-2, msg=name)
+        self.assertEqual(set(misses), {"N", "P", "GN", "GP"})
+
+    def test_missing_figure_fails(self):
+        figures = self.figures()
+        del figures[0]["pairs_gmn_tap"]
+        with self.assertRaises(fit.FitError):
+            fit.fit_full_range(*figures, 225e-6, 1.8)
+        figures = self.figures()
+        del figures[5]["dp_total"]
+        with self.assertRaises(fit.FitError):
+            fit.fit_full_range(*figures, 225e-6, 1.8)
+
+    def test_short_sweep_fails(self):
+        figures = self.figures()
+        figures[3]["level"] = figures[3]["level"][:100]
+        figures[3]["dn_total"] = figures[3]["dn_total"][:100]
+        with self.assertRaises(fit.FitError):
+            fit.fit_full_range(*figures, 225e-6, 1.8)
+
+    def test_swapped_pairs_fail(self):
+        pairs, pair_sweep, dn, dn_sweep, dp, dp_sweep = self.figures()
+        pair_sweep["pairs_in"], pair_sweep["pairs_ip"] = pair_sweep["pairs_ip"], pair_sweep["pairs_in"]
+        with self.assertRaises(fit.FitError):
+            fit.fit_full_range(pairs, pair_sweep, dn, dn_sweep, dp, dp_sweep, 225e-6, 1.8)
 
 
 class Worst(unittest.TestCase):

@@ -1,10 +1,11 @@
-* input_pairs for the model: gm at VDD/2 and the current of a fully steered pair
-Xdut vdd 0 gp gm vbn vbp fa fb ga gb input_pairs
+* input_pairs for the model: gm, steering current and conduction over the common mode
+Xdut vdd 0 gp gm vbn vbp fa fb ga gb vcp input_pairs
 Vdd vdd 0 {vdd}
 
-* bias and folding nodes at the amplifier's operating point
+* bias, current switch and folding nodes at the amplifier's operating point
 Vbn vbn 0 {op_vbn}
 Vbp vbp 0 {op_vbp}
+Vcp vcp 0 {op_vcp}
 Vfa fa 0 {op_fa}
 Vfb fb 0 {op_fb}
 Vga ga 0 {op_ga}
@@ -16,14 +17,6 @@ Vdp gp cm dc 0 ac 0.5
 Vdm gm cm dc 0 ac 0.5 180
 
 .control
-* read the drain currents at balance
-op
-let pairs_ifa = -i(vfa)
-let pairs_ifb = -i(vfb)
-let pairs_iga = i(vga)
-let pairs_igb = i(vgb)
-print pairs_ifa pairs_ifb pairs_iga pairs_igb
-
 * take gm from a 1 V differential signal at 100 Hz
 * A rise of GP draws more current from FB (NMOS) and sends less into GB (PMOS).
 ac lin 1 100 100
@@ -31,7 +24,21 @@ let pairs_gmn = real(i(vfa) - i(vfb))
 let pairs_gmp = real(i(vga) - i(vgb))
 print pairs_gmn pairs_gmp
 
+* take each pair's own gm at the tap where it conducts alone
+let tap = @vdd[dc]*11/12
+alter vcm dc = $&tap
+ac lin 1 100 100
+let pairs_gmn_tap = real(i(vfa) - i(vfb))
+print pairs_gmn_tap
+let tap = @vdd[dc]/12
+alter vcm dc = $&tap
+ac lin 1 100 100
+let pairs_gmp_tap = real(i(vga) - i(vgb))
+print pairs_gmp_tap
+
 * steer both pairs fully, either way
+let mid = @vdd[dc]/2
+alter vcm dc = $&mid
 alter vdp dc = 0.25
 alter vdm dc = -0.25
 op
@@ -42,5 +49,19 @@ alter vdm dc = 0.25
 op
 let pairs_isteer_neg = (i(vfa) - i(vfb)) + (i(vga) - i(vgb))
 print pairs_isteer_neg
+
+* sweep the common mode rail to rail: each pair's whole current
+alter vdp dc = 0
+alter vdm dc = 0
+let top = @vdd[dc]
+let stride = top/120
+* End half a step past VDD: with the end at VDD, the rounded step stopped one point short at 1.7 V.
+let end = top + stride/2
+dc vcm 0 $&end $&stride
+let pairs_in = -(i(vfa) + i(vfb))
+let pairs_ip = i(vga) + i(vgb)
+set wr_singlescale
+set wr_vecnames
+wrdata pairs_sweep.dat pairs_in pairs_ip
 .endc
 .end

@@ -24,6 +24,18 @@ module kohl_rail_model_tb;
   parameter real STEP = 0.4e-3;
   parameter real CODE_ZERO = 63.0;
   parameter real HALF_STEP = 0.5;
+  parameter real STEP_N = 0.3e-3;
+  parameter real STEP_P = 0.3e-3;
+  parameter real XN = 0.53;
+  parameter real WN = 0.045;
+  parameter real XP = 1.22;
+  parameter real WP = 0.05;
+  parameter real XGN = 0.53;
+  parameter real WGN = 0.045;
+  parameter real XGP = 1.22;
+  parameter real WGP = 0.05;
+  parameter real GN = 112.5e-6;
+  parameter real GP = 112.5e-6;
 
   real inp, inm, out;
   real freq, amplitude, t0, phase, in_phase, quadrature, gain;
@@ -34,7 +46,8 @@ module kohl_rail_model_tb;
       .VDD(VDD), .GM1(GM1), .FP1(FP1), .ISLEW(ISLEW), .R1(R1), .C1(C1), .V1_LOW(V1_LOW),
       .V1_HIGH(V1_HIGH), .CC(CC), .RZ(RZ), .CF(CF), .GM2(GM2), .GO2(GO2), .C2(C2),
       .ISOURCE(ISOURCE), .ISINK(ISINK), .VOH(VOH), .VOL(VOL), .STEP(STEP),
-      .CODE_ZERO(CODE_ZERO), .HALF_STEP(HALF_STEP)
+      .CODE_ZERO(CODE_ZERO), .HALF_STEP(HALF_STEP), .STEP_N(STEP_N), .STEP_P(STEP_P), .XN(XN),
+      .WN(WN), .XP(XP), .WP(WP), .XGN(XGN), .WGN(WGN), .XGP(XGP), .WGP(WGP), .GN(GN), .GP(GP)
   ) dut (
       .INP(inp), .INM(inm), .OUT(out), .CODEN(7'd63), .CODEP(7'd63), .CODEM(7'd63),
       .TRIM(1'b0), .PRESET(1'b0), .COMPARE(1'b0), .DUMPN(1'b0), .DUMPP(1'b0), .DUMPM(1'b0),

@@ -23,7 +23,10 @@ let op_vnab = v(xdut.vnab)
 let op_vpab = v(xdut.vpab)
 let op_vpf = v(xdut.vpf)
 let op_vnf = v(xdut.vnf)
-let op_idac = v(xdut.idac)
+let op_vbnd = v(xdut.vbnd)
+let op_vbnm = v(xdut.vbnm)
+let op_gp = v(xdut.gp)
+let op_gm = v(xdut.gm)
 let op_fa = v(xdut.fa)
 let op_fb = v(xdut.fb)
 let op_ga = v(xdut.ga)
@@ -34,7 +37,7 @@ let op_nc = v(xdut.nc)
 let op_nd = v(xdut.nd)
 let op_out = v(out)
 let op_idd_ua = -i(vdd)*1e6
-print op_vbn op_vbp op_vcn op_vcp op_vnab op_vpab op_vpf op_vnf op_idac
-print op_fa op_fb op_ga op_gb op_na op_nb op_nc op_nd op_out op_idd_ua
+print op_vbn op_vbp op_vcn op_vcp op_vnab op_vpab op_vpf op_vnf op_vbnd op_vbnm
+print op_gp op_gm op_fa op_fb op_ga op_gb op_na op_nb op_nc op_nd op_out op_idd_ua
 .endc
 .end

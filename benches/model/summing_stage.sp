@@ -11,13 +11,27 @@ Vnab vnab 0 {op_vnab}
 Vpf vpf 0 {op_vpf}
 Vnf vnf 0 {op_vnf}
 
-* feed the folding nodes with the pairs' and the DAC's balance currents
-* Their AC parts are what the pairs give for 1 V between GP and GM (gm of each pair, half a side).
+* load the folding nodes with the pairs and the three DACs, as in the amplifier
+* They set the nodes' currents, capacitance and conductance. The DACs hold the amplifier's codes
+* (64, half steps added) and the pairs' gates sit at their operating points, so the pairs take up
+* the codes' imbalance as the loop does.
+Vbn vbn 0 {op_vbn}
+Vbp vbp 0 {op_vbp}
+Vbnd vbnd 0 {op_vbnd}
+Vbnm vbnm 0 {op_vbnm}
+Vgp gp 0 {op_gp}
+Vgm gm 0 {op_gm}
+Xpairs vdd 0 gp gm vbn vbp fa fb ga gb vcp input_pairs
+Xdacn vdd 0 fb fa gp vbnd 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd 0 vdd 0 trim_dac_n
+Xdacp vdd 0 ga gb gp vbp vcp 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd 0 vdd 0 trim_dac_p
+Xdacm vdd 0 fb fa gp vbnm 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd 0 vdd 0 trim_dac_m
+
+* feed the pairs' signal: what they give for 1 V between GP and GM (gm of each pair, half a side)
 .param ac_pairs=0 ac_node=1
-Ifa fa 0 dc {sum_ifa} ac {ac_pairs*pairs_gmn/2} 180
-Ifb fb 0 dc {sum_ifb} ac {ac_pairs*pairs_gmn/2}
-Iga vdd ga dc {sum_iga} ac {ac_pairs*pairs_gmp/2}
-Igb vdd gb dc {sum_igb} ac {ac_pairs*pairs_gmp/2} 180
+Ifa fa 0 dc 0 ac {ac_pairs*pairs_gmn/2} 180
+Ifb fb 0 dc 0 ac {ac_pairs*pairs_gmn/2}
+Iga vdd ga dc 0 ac {ac_pairs*pairs_gmp/2}
+Igb vdd gb dc 0 ac {ac_pairs*pairs_gmp/2} 180
 
 * hold NC and ND at the operating point, moving together
 Vt t 0 dc 0 ac {ac_node}

@@ -1,12 +1,13 @@
-* trim_dac for the model: differential current against code
+* trim_dac_m for the model: DM's differential current against code
 .param c0=1 c1=1 c2=1 c3=1 c4=1 c5=1 c6=0 h=1
-Xdut vdd 0 ia ib iref d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6 hi hib trim_dac
+Xdut vdd 0 ia ib gp vbn d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6 hi hib trim_dac_m
 Vdd vdd 0 {vdd}
 
-* outputs on the folding nodes, reference from the bias cell's node (IA is FB, IB is FA)
+* outputs on the folding nodes (IA is FB, IB is FA), gating and tail copies at the operating point
 Via ia 0 {op_fb}
 Vib ib 0 {op_fa}
-Viref iref 0 {op_idac}
+Vgp gp 0 {op_gp}
+Vbn vbn 0 {op_vbnm}
 
 * code lines and the half-step line (H high outside compare)
 Vd0 d0 0 {c0*vdd}
@@ -27,12 +28,10 @@ Vh hi 0 {h*vdd}
 Vhb hib 0 {(1-h)*vdd}
 
 .control
-* code 63, the balance current at FA and FB
+* code 63
 op
 let dac_i63 = i(vib) - i(via)
-let dac_ifa = -i(vib)
-let dac_ifb = -i(via)
-print dac_i63 dac_ifa dac_ifb
+print dac_i63
 
 * code 64, outside compare and in compare
 alterparam c0=0

@@ -16,13 +16,15 @@ current-steering trim DAC.
 ```
             trim_switches                  input_pairs             summing_stage          output_stage
  INP ──S──┐  normal:  INP->GP, INM->GM     NMOS pair (lvt) ─FA/FB─► PMOS cascoded mirror   MPO (pfet lvt)
- INM ──S──┤  preset:  VMID->GP, OUT->GM    PMOS pair (lvt) ─GA/GB─► NMOS wide-swing mirror MNO ───────► OUT
- OUT ─────┤  compare: VMID->GP, VMID->GM        tails              │ floating source NA-NB   │ Cc─Rz to OUT, x2
- VMID <── divider (res_high_po, on in trim only)                   │ class-AB control NC-ND  (never switched)
- bias: beta multiplier + start-up ─► VBN, VBP, VCN, VCP, translinear stacks VNAB/VPAB, DAC reference
- trim_dac: 7 binary bits steer Iu·2^k to FB (IA) or FA (IB); half-step unit dumped in compare
+ INM ──S──┤  preset:  REF->GP, OUT->GM     PMOS pair (lvt) ─GA/GB─► NMOS wide-swing mirror MNO ───────► OUT
+ OUT ─────┤  compare: REF->GP, REF->GM          tails              │ floating source NA-NB   │ Cc─Rz to OUT, x2
+ REF <── VMID, VTH or VTL of the divider (res_high_po, on in trim)  │ class-AB control NC-ND  (never switched)
+ bias: beta multiplier + start-up ─► VBN, VBP, VCN, VCP, translinear stacks VNAB/VPAB, VBND, VBNM
+ trim_dac_n, _p, _m: DN, DP, DM, 7 bits each, every bit a replica of its pair's half gated by GP
+ current switch MPSW (input_pairs): the PMOS tail's current to VSS once TP reaches VCP + V_SG
  decision: auto-zeroed kit inverter (MIM coupling) ─► kit inverter ─► kit D flip-flop on CLK↑
- kohl_rail_trim (SystemVerilog SAR, through ngspice d_cosim): CLK, RST_N, CMP ─► CODE, TRIM, PRESET, COMPARE, DONE, SAT
+ kohl_rail_trim (SystemVerilog SAR, through ngspice d_cosim): CLK, RST_N, CMP, FULL ─► CODEN, CODEP, CODEM,
+   TRIM, PRESET, COMPARE, DUMPN, DUMPP, DUMPM, TAPH, TAPL, DONE, SAT
 ```
 
 The upper and lower sources of the summing stage are both cascoded mirrors fed from the left
@@ -126,42 +128,66 @@ pending list; SIGNOFF FAIL means that something not listed failed.
 | INP, INM | input | non-inverting and inverting inputs |
 | OUT | output | drives 10 kOhm \|\| 10 pF returned to VDD/2 |
 | CLK | input | 100 kHz clock for the trim search |
-| RST_N | input | low: normal mode at the mid-scale code 64; its rise, at least 20 us after VDD reaches 95%, starts the search, which ends within 100 us |
-| DONE | output | the search has ended and the code is held |
-| SAT | output | the search ended at code 0 or 127: the offset was outside the trim range |
-| CODE0..CODE6 | output | the trim code, for test |
+| RST_N | input | low: normal mode with every code at the mid-scale 64; its rise, at least 20 us after VDD reaches 95%, starts the search |
+| FULL | input | read when RST_N rises: low runs the single search at VDD/2 (at most 100 us), high the full-range search (at most 250 us) |
+| DONE | output | the search has ended and the codes are held |
+| SAT | output | a code ended at 0 or 127: an offset was outside its trim range |
+| CODEM0..CODEM6 | output | DM's code (the only code searched with FULL low), for test |
+| CODEN0..CODEN6, CODEP0..CODEP6 | output | DN's and DP's codes, for test |
+
+## Modes
+
+| mode | how | what the amplifier does |
+|---|---|---|
+| normal | RST_N low, or DONE high | follows INP and INM with the codes held (64 while RST_N is low) |
+| trim, FULL low | RST_N rises with FULL low | inputs taken away for 8 clock periods: DM searched at VDD/2; DN and DP stay at 64 |
+| full-range trim, FULL high | RST_N rises with FULL high | inputs taken away for 24 clock periods: DN searched at the high tap, DP at the low tap, DM at VDD/2 |
+
+Three corrections share the summing stage. DN flows only where the NMOS pair conducts, DP only
+where the PMOS pair does, and DM only where both do, because each bit of each DAC is a replica
+of its pair's half: a scaled copy of the tail under a gating device with its gate on GP. With
+FULL high, DN is searched at the high tap (about VDD - 0.15 V, the NMOS pair alone), DP at the low
+tap (about 0.15 V, the PMOS pair alone) and DM last at VDD/2, where it finds the summing stage's
+own error. The follower's error is then trimmed at every common mode, not at VDD/2 alone.
 
 ## Trim sequence
 
 The search logic (rtl/kohl_rail_trim.sv) changes state on CLK's falling edges. The decision CMP
 is sampled by a kit flip-flop on CLK's rising edges, at the end of each compare, and CMP = 1
-means that the code is too high. e0 is the first CLK fall with RST_N high.
+means that the code on trial is too high. e0 is the first CLK fall with RST_N high, where FULL is
+read.
 
-| edge | what happens |
-|---|---|
-| e0 | TRIM = 1; entry: PRESET = 1 for the whole next period |
-| e1 | first decision state, bit 6 on trial (code 64); in decision states PRESET = CLK (preset, high half) and COMPARE = not CLK (compare, low half) |
-| e2 to e8 | read CMP: clear the bit on trial if CMP = 1, and put the next lower bit on trial |
-| e8 | bit 0 decided: TRIM = PRESET = COMPARE = 0, DONE = 1, SAT = 1 if the code is 0 or 127; the code is held until RST_N falls |
+| edge | FULL low | FULL high |
+|---|---|---|
+| e0 | TRIM = 1; DM's entry: PRESET = 1 for the whole next period | TRIM = 1, TAPH = 1; DN's entry |
+| e1 to e8 | DM's seven decisions, bit 6 first; in decision states PRESET = CLK and COMPARE = not CLK, and DM's half step is dumped while COMPARE is high | DN's seven decisions at the high tap |
+| e8 | TRIM = PRESET = COMPARE = 0, DONE = 1, SAT = 1 if DM's code is 0 or 127 | TAPH = 0, TAPL = 1; DP's entry and then its seven decisions at the low tap |
+| e16 | | TAPL = 0; DM's entry and its seven decisions at VDD/2 |
+| e24 | | TRIM = PRESET = COMPARE = 0, DONE = 1, SAT = 1 if any code is 0 or 127 |
 
-The search ends 8 periods after e0, at most 90 us after RST_N rises. In trim_switches, GM's
-switch to VMID and the loop switch make before they break at every change between PRESET and
-COMPARE, and TRIM falling opens both.
+The search ends 8 periods after e0 with FULL low (at most 90 us after RST_N rises) and 24 periods
+after it with FULL high (at most 250 us). A reset in any search returns every code to 64. In
+trim_switches, GM's switch to the reference and the loop switch make before they break at every
+change between PRESET and COMPARE, and TRIM falling opens both. The reference is VMID, or the
+divider's high or low tap while TAPH or TAPL is high.
 
 ## Trim polarity
 
-The DAC's IA side is FB, the output side of the summing stage. A higher code sinks more from FB,
-which moves OUT up, and the decision (DEC = 1 when OUT rose in compare) tells the search that the
-code is too high. The half-step unit sinks from FB in normal mode and in preset and is dumped in
-compare, so the held code c carries (2c - 126) units of imbalance and each compare tests c - 1/2.
-A search that clears the bit on trial when OUT rises ends at the code nearest to balance, with
-the held residual within half a step.
+Each DAC's IA side is the one that moves OUT up as its code rises: FB for DN and DM, which sink
+from the upper folding nodes, and GA for DP, which sources into the lower ones. A higher code
+sinks more from FB (or sources more into GA), which moves OUT up, and the decision (DEC = 1 when
+OUT rose in compare) tells the search that the code is too high. Each half-step unit is added in
+normal mode and in preset and dumped in the compare of its own search, so a held code c carries
+(2c - 126) units of imbalance and each compare tests c - 1/2. The search that clears the bit on
+trial when OUT rises ends at the code nearest to balance, with the held residual within half a
+step. With FULL low, DN and DP held at 64 each add one unit of their own where their pair
+conducts; the DM search takes it out at VDD/2.
 
 ## Files
 
 | path | what |
 |---|---|
-| xschem/*.sch, *.sym | the seven leaf cells: input_pairs, summing_stage, floating_sources, output_stage, bias, trim_dac (typed out by scripts/gen_trim_dac.py), trim_switches |
+| xschem/*.sch, *.sym | the nine leaf cells: input_pairs, summing_stage, floating_sources, output_stage, bias, trim_dac_n, trim_dac_p, trim_dac_m (typed out by scripts/gen_trim_dac.py), trim_switches |
 | spice/kohl_rail.spice | the top cell and kohl_rail_core, hand-written SPICE |
 | spice/kohl_rail_logic.spice | the search logic's wrapper: d_cosim, bridges, kit flip-flop, clock buffer, kit buffers |
 | rtl/kohl_rail_trim.sv | the successive-approximation search, synthesisable SystemVerilog, the same code in simulation and synthesis |

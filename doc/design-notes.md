@@ -156,6 +156,53 @@ the bias cell), which is not kept in the project; the sign-off benches give the 
   own 0.1 ns beside it, comparing OUT at every clock edge within 1 mV (0.23 mV worst). The model
   keeps 0.1 ns for its own figures.
 
+## D17. The PMOS pair still conducted at the high tap at ff_hot
+- Seen: a common-mode sweep of the follower at ff, 1.9 V, 85 C (schematic, operating points)
+  left the PMOS tail with 43% of its current at VDD - 0.15 V and 13% at VDD - 0.05 V, where the
+  full-range search needs the NMOS pair alone. At tt it was 1.5%.
+- Cause: the lvt PMOS input devices need only about 0.12 V of V_SG at ff, 85 C, and the wide tail
+  keeps passing current in triode with 35 mV across it, so the pair turns off only at the rail.
+- Fix: the current switch MPSW (input_pairs, lvt W/L 44/1, gate on VCP) takes the tail's current
+  once TP reaches VCP plus its V_SG, about FA's level. The PMOS pair then carries 0.2% at the
+  high tap at ff_hot (gating bench). DP copies the switch in each bit (MW), and DM's PMOS gating
+  device has its source on FA, the same level. The switch also takes a fifth of the PMOS tail at
+  VDD/2 at ss_cold, where the clamp sits 0.14 V above VDD/2.
+
+## D18. One switch size for every bit made DM's mid-scale step non-monotonic at ss_cold
+- Seen: dac bench at ss_cold: 0.97 mV at code 63 and 0.29 mV at code 64 (step_mid 0.68 mV).
+- Cause: every bit's steering switch was W/L 0.42/0.35, so bit 6 (64 units, 2.8 uA) dropped about
+  40 mV more than bit 0. That lowered the source of bit 6's PMOS gating device, which at ss_cold
+  sits near its turn-off at VDD/2, and bit 6 lost part of its current.
+- Fix: each bit's switches have its 2^k fingers, so every bit drops the same few mV. The same
+  bench then gave 0.37 / 0.88 / 1.28 mV at codes 63 / 64 / 65.
+
+## D19. DN's tail copies of minimum width had no operating point at ss, -40 C
+- Seen: the DN block alone (nfet_01v8 W 0.42 L 20 in threes) gave NaN node voltages at ss,
+  -40 C, and every operating point of the amplifier failed there.
+- Cause: the kit's model of that size at that corner is not usable (a negative Pclm is reported
+  for W 0.42 L 20 devices at ss).
+- Fix: W 0.5 and then 0.6 a unit (which also sets DN's step); every corner converges.
+
+## D20. A correction turning off kicked VBN by 48 mV
+- Seen: fullrange bench at tt, 8 samples: the follower's error 2 us after a step from VDD/2 to
+  0.15 V reached 0.77 mV and decayed over about 5 us. VBN fell from 0.676 to 0.629 V after the
+  step and recovered as slowly.
+- Cause: DN's and DM's tail copies (three long devices in series, 30 to 90 pF of gate) sat on VBN.
+  When a correction turns off, its tail copies leave saturation and their channels pass charge to
+  the gate line, which the bias cell's 2 uA unit recharges only in microseconds. Every tail and
+  mirror on VBN moved with it.
+- Fix: DN's and DM's tail copies take their gates from lines of their own, VBND and VBNM, each a
+  diode of MB1's current density on 10 uA. The same bench then gave at most 0.21 mV 2 us after
+  any step at tt.
+
+## D21. The half steps' lvt dump switches leaked at ff_hot
+- Seen: with its pair off, DN's whole current read -4% of its value at VDD/2 at ff_hot (first
+  gating sweep, a scratch deck): current flowed the wrong way.
+- Cause: the off half-step switch to VDD (pfet_01v8_lvt W/L 0.42/0.35) leaked about 0.1 uA at
+  ff, 85 C into the bit's node, and through the on switch into FB.
+- Fix: the dump switches are standard-Vt devices of L 0.5 (pfet_01v8 for DN and DM, nfet_01v8 for
+  DP). The gating bench then reads 0.17% of DN's current at the low tap at ff_hot.
+
 ## Margins read from the operating points
 Each block's operating point was read at tt, ss_cold and ff_hot with a device-by-device dump of
 the follower at VDD/2 (a scratch deck, not kept). Every device of the signal path and the bias
