@@ -30,8 +30,8 @@ DACS = {
             "Gating: nfet_01v8_lvt W 0.42 L 16 a unit. L 16 puts its V_GS at the input device's, so the",
             "tail copy leaves saturation at the common mode where MNT does (50% points 15 mV apart at tt).",
             "Switches: pfet_01v8_lvt W/L 0.42/0.35 from FB (IA) or FA (IB), gate low to conduct.",
-            "Half step: to IA, or to VDD through a pfet_01v8 W/L 0.42/0.5, whose leakage at ff, 85 C is",
-            "far below an lvt switch's 0.1 uA.",
+            "Half step: to IA, or to VDD, through two pfet_01v8 W/L 0.42/0.5. While it is dumped its node",
+            "sits at VDD, and an lvt switch to IA leaked about 0.1 uA there at ff, 85 C (two units).",
         ]),
     "trim_dac_p": dict(
         title="trim_dac_p: DP, the correction that acts where the PMOS pair conducts",
@@ -46,7 +46,7 @@ DACS = {
             "at MPSW's current density, so the copy's source is clamped where TP is.",
             "Gating: pfet_01v8_lvt W 0.42 L 0.8 a unit; its 50% point lies within 11 mV of the PMOS pair's.",
             "Switches: nfet_01v8_lvt W/L 0.42/0.15 into GA (IA) or GB (IB).",
-            "Half step: to IA, or to VSS through an nfet_01v8 W/L 0.42/0.5 (low leakage).",
+            "Half step: to IA, or to VSS, through two nfet_01v8 W/L 0.42/0.5 (low leakage while dumped).",
         ]),
     "trim_dac_m": dict(
         title="trim_dac_m: DM, the correction that acts only where both pairs conduct",
@@ -65,7 +65,7 @@ DACS = {
             "source does not move with the bit's switch drop (bit 6's drop took it to its turn-off at",
             "ss, -40 C, when each bit had its own).",
             "Switches: pfet_01v8_lvt W/L 0.42/0.35 from FB (IA) or FA (IB), gate low to conduct.",
-            "Half step: to IA, or to VDD through a pfet_01v8 W/L 0.42/0.5.",
+            "Half step: to IA, or to VDD, through two pfet_01v8 W/L 0.42/0.5 (low leakage while dumped).",
         ]),
 }
 
@@ -149,7 +149,7 @@ def schematic(name, spec):
         gate_a, gate_b = (off, on) if sink else (on, off)
         top_a, top_b = ("ZA", "ZB") if "p" in spec["gates"] and sink else ("IA", "IB")
         other = top_b if bit != "H" else rail
-        sheet.fet("MSA" + bit, switch, 1, -400, y, top_a if sink else steer, gate_a,
+        sheet.fet("MSA" + bit, dump if bit == "H" else switch, 1, -400, y, top_a if sink else steer, gate_a,
                   steer if sink else "IA", rail if sink else "VSS")
         sheet.fet("MSB" + bit, dump if bit == "H" else switch, 1, -400, y + 100,
                   other if sink else steer, gate_b, steer if sink else other, rail if sink else "VSS")

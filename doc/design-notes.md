@@ -173,8 +173,10 @@ the bias cell), which is not kept in the project; the sign-off benches give the 
 - Cause: every bit's steering switch was W/L 0.42/0.35, so bit 6 (64 units, 2.8 uA) dropped about
   40 mV more than bit 0. That lowered the source of bit 6's PMOS gating device, which at ss_cold
   sits near its turn-off at VDD/2, and bit 6 lost part of its current.
-- Fix: each bit's switches have its 2^k fingers, so every bit drops the same few mV. The same
-  bench then gave 0.37 / 0.88 / 1.28 mV at codes 63 / 64 / 65.
+- Fix: first each bit's switches had its 2^k fingers (the same bench then gave 0.37 / 0.88 /
+  1.28 mV at codes 63 / 64 / 65), but their channel charge lands on a folding node whenever the
+  code changes at the start of a compare. The switches are small again, and DM's PMOS gating is
+  one device a side above them, with its source on FA or FB, where no bit's switch drop reaches it.
 
 ## D19. DN's tail copies of minimum width had no operating point at ss, -40 C
 - Seen: the DN block alone (nfet_01v8 W 0.42 L 20 in threes) gave NaN node voltages at ss,
@@ -195,13 +197,19 @@ the bias cell), which is not kept in the project; the sign-off benches give the 
   diode of MB1's current density on 10 uA. The same bench then gave at most 0.21 mV 2 us after
   any step at tt.
 
-## D21. The half steps' lvt dump switches leaked at ff_hot
+## D21. The half steps' lvt switches leaked at ff_hot
 - Seen: with its pair off, DN's whole current read -4% of its value at VDD/2 at ff_hot (first
-  gating sweep, a scratch deck): current flowed the wrong way.
+  gating sweep, a scratch deck): current flowed the wrong way. After that was mended, the
+  fullrange bench at ff_hot still ended 0.21 to 0.63 mV off at VDD/2 and 0.35 to 0.71 mV off at
+  VDD - 0.15 V (8 samples), while the decision bench made no wrong decision there.
 - Cause: the off half-step switch to VDD (pfet_01v8_lvt W/L 0.42/0.35) leaked about 0.1 uA at
-  ff, 85 C into the bit's node, and through the on switch into FB.
-- Fix: the dump switches are standard-Vt devices of L 0.5 (pfet_01v8 for DN and DM, nfet_01v8 for
-  DP). The gating bench then reads 0.17% of DN's current at the low tap at ff_hot.
+  ff, 85 C into the bit's node, and through the on switch into FB. Then, in each compare, the
+  dumped half step's node sits at VDD and the off lvt switch to IA leaked the same 0.1 uA into FB:
+  the compare's half step was about three units instead of one (the model fit read 1.48 steps
+  at ff_hot), so every decision of DN and DM was biased by about a step.
+- Fix: both half-step switches are standard-Vt devices of L 0.5 (pfet_01v8 for DN and DM,
+  nfet_01v8 for DP). The gating bench reads 0.17% of DN's current at the low tap at ff_hot, and
+  the fullrange bench at ff_hot gives at most 0.18 mV at the three levels.
 
 ## Margins read from the operating points
 Each block's operating point was read at tt, ss_cold and ff_hot with a device-by-device dump of
