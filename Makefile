@@ -76,19 +76,24 @@ crossings: all
 	cp $(CROSSINGS)/spec/values.csv doc/crossings.csv
 
 # The datasheet's curves, outside CI: fresh runs of the plotting decks (benches/datasheet/), the
-# drift bench and the trim bench's mismatch samples, collected in build/datasheet/ and drawn as
-# doc/datasheet_*.png; the error budget's noise estimate goes to build/datasheet/noise_CORNER.txt.
+# drift bench, and the trim and sweep benches' mismatch samples, collected in build/datasheet/ and
+# drawn as doc/datasheet_*.png; the error budget's noise estimate goes to
+# build/datasheet/noise_CORNER.txt. The trim and sweep runs take 64 mismatch samples, where CI's
+# rows take 16 and 8, to give the distributions enough samples. A sample beyond a row's limit makes
+# signoff exit 1, yet it belongs in the distribution, so their status is ignored. Their old runs are
+# removed first, and the copies and the plot script fail on any missing run.
 # The plots need matplotlib (python3 -m pip install matplotlib).
 DATASHEET := signoff/datasheet/kohl_rail_datasheet.toml
 DS := $(BUILD)/datasheet
 DS_RUNS := $(BUILD)/signoff/kohl_rail_datasheet
 DS_CURVES := gain_phase follower_error step supply_cm
 DS_CORNERS := tt ss_cold ff_hot
+DS_SAMPLES := 64
 # the cell headings of a run's cells.spice, which name the extracted blocks
 DS_CELLS := grep -E '^\* (The cells of bench \w+|\w+(, extracted by Magic)?)$$'
 
 datasheet: all
-	rm -rf $(DS) && mkdir -p $(DS)/trim $(DS)/drift
+	rm -rf $(DS) && mkdir -p $(DS)/trim $(DS)/drift $(DS)/sweep
 	signoff sim $(DATASHEET) $(DS_CURVES) --corner tt,ss_cold,ff_hot -j 2 --out $(DS_RUNS).curves
 	signoff sim $(DATASHEET) search --corner tt -j 2 --out $(DS_RUNS).search
 	signoff sim $(DATASHEET) noise --corner tt,ss_cold,ff_hot -j 2 --out $(DS_RUNS).noise
@@ -96,7 +101,9 @@ datasheet: all
 	  grep -E '^(en_1k_nv|en_100k_nv|decision_noise_uv) = ' $(DS_RUNS).noise/spec/noise/$$c/run.log \
 	    > $(DS)/noise_$$c.txt; test $$(wc -l < $(DS)/noise_$$c.txt) -eq 3; done
 	signoff sim signoff/kohl_rail.toml drift --corner tt -j 2 --out $(DS_RUNS).drift
-	signoff sim signoff/kohl_rail.toml trim --corner tt,ss_cold,ff_hot -j 2 --out $(DS_RUNS).trim
+	rm -rf $(DS_RUNS).trim $(DS_RUNS).sweep
+	-signoff sim signoff/kohl_rail.toml trim --corner tt,ss_cold,ff_hot --samples $(DS_SAMPLES) -j 2 --out $(DS_RUNS).trim
+	-signoff sim signoff/kohl_rail.toml sweep --corner tt --samples $(DS_SAMPLES) -j 2 --out $(DS_RUNS).sweep
 	set -e; for b in $(DS_CURVES); do for c in $(DS_CORNERS); do \
 	  cp $(DS_RUNS).curves/spec/$$b/$$c/$$b.dat $(DS)/$${b}_$$c.dat; \
 	  $(DS_CELLS) $(DS_RUNS).curves/spec/$$b/$$c/cells.spice > $(DS)/$${b}_$$c.cells; done; done
@@ -107,7 +114,10 @@ datasheet: all
 	cp $(DS_RUNS).trim/spec/values.csv $(DS)/trim/values.csv
 	set -e; for d in $(DS_RUNS).trim/spec/trim/*/; do n=$$(basename $$d); \
 	  cp $$d/run.log $(DS)/trim/$$n.log; $(DS_CELLS) $$d/cells.spice > $(DS)/trim/$$n.cells; done
-	python3 scripts/plot_datasheet.py $(DS) doc
+	set -e; for d in $(DS_RUNS).sweep/spec/sweep/*/; do n=$$(basename $$d); \
+	  cp $$d/sweep_full.txt $(DS)/sweep/$${n}_full.txt; cp $$d/sweep_single.txt $(DS)/sweep/$${n}_single.txt; \
+	  cp $$d/run.log $(DS)/sweep/$$n.log; $(DS_CELLS) $$d/cells.spice > $(DS)/sweep/$$n.cells; done
+	python3 scripts/plot_datasheet.py $(DS) doc --trim-samples $(DS_SAMPLES) --sweep-samples $(DS_SAMPLES)
 
 clean:
 	rm -rf $(BUILD)

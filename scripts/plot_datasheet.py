@@ -23,9 +23,18 @@ DATASHEET = "signoff/datasheet/kohl_rail_datasheet.toml"
 PROJECT = "signoff/kohl_rail.toml"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 CORNER_NAMES = {"tt": "tt 1.8 V 27 C", "ss_cold": "ss 1.7 V -40 C", "ff_hot": "ff 1.9 V 85 C"}
+CORNER_VDD = {"tt": 1.8, "ss_cold": 1.7, "ff_hot": 1.9}
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 CODE_BITS = 7
 STEP_V = 0.5
+
+# the sweep bench's two curves: file suffix, step in V, the figure the run log prints for it, the
+# level of FULL and the corrections searched
+SWEEP_EDGE_V = 0.15
+SWEEP_MODES = (
+    ("full", 0.02, "sweep_error_mv", "FULL high", "DN at the high tap, DP at the low tap, DM at VDD/2"),
+    ("single", 0.1, "sweep_single_mv", "FULL low", "DM at VDD/2"),
+)
 
 # 640 x 400 px for one panel, 640 x 480 px for several
 ONE_PANEL = (6.4, 4.0)
@@ -159,6 +168,28 @@ def read_log_figure(path, name):
     return parse_number(hits[0], path)
 
 
+def check_sample_files(folder, suffix, corners, samples):
+    """Fail unless the runs' files CORNER_sample_K + suffix in folder are K = 1 to samples at each corner."""
+    try:
+        names = os.listdir(folder)
+    except OSError as error:
+        raise DatasheetError(f"cannot list {folder}: {error.strerror}") from None
+    pattern = re.compile(rf"^(\w+)_sample_(\d+){re.escape(suffix)}$")
+    found = {corner: [] for corner in corners}
+    for name in names:
+        match = pattern.match(name)
+        if not match:
+            continue
+        if match.group(1) not in found:
+            raise DatasheetError(f"{folder}: {name} is of corner {match.group(1)}, expected {', '.join(corners)}")
+        found[match.group(1)].append(int(match.group(2)))
+    for corner in corners:
+        numbers = sorted(found[corner])
+        if numbers != list(range(1, samples + 1)):
+            shown = f"{numbers[0]} to {numbers[-1]} ({len(numbers)} files)" if numbers else "none"
+            raise DatasheetError(f"{folder}: {corner} samples *{suffix} {shown}, expected 1 to {samples}")
+
+
 CELL_HEADING = re.compile(r"^\* (\w+)(, extracted by Magic)?$")
 
 
@@ -275,6 +306,55 @@ def drift_curve(path):
     return cm, offset
 
 
+def sweep_curve(path, vdd, step):
+    """(common mode in V, |OUT - INP| in mV) of one sweep of the sweep bench, from the top down."""
+    cm, error = read_columns(path, 2)
+    count = round((vdd - 2 * SWEEP_EDGE_V) / step) + 1
+    expected = (vdd - SWEEP_EDGE_V) - step * np.arange(count)
+    if len(cm) != count or np.abs(cm - expected).max() > 1e-6:
+        raise DatasheetError(f"{path}: {cm[0]:.4g} to {cm[-1]:.4g} V in {len(cm)} points is not the sweep "
+                             f"from {vdd - SWEEP_EDGE_V:.4g} V down to {SWEEP_EDGE_V} V in {step * 1e3:g} mV steps")
+    negative = np.nonzero(error < 0)[0]
+    if len(negative):
+        raise DatasheetError(f"{path}:{negative[0] + 1}: |OUT - INP| of {error[negative[0]]:.4g} mV is negative")
+    return cm, error
+
+
+def sweep_runs(data, samples):
+    """The sweep bench's curves at tt, {mode: [(common mode, error) of sample 1, 2, ...]}."""
+    folder = os.path.join(data, "sweep")
+    for suffix in [f"_{mode}.txt" for mode, *_ in SWEEP_MODES] + [".log"]:
+        check_sample_files(folder, suffix, ["tt"], samples)
+    curves = {mode: [] for mode, *_ in SWEEP_MODES}
+    for sample in range(1, samples + 1):
+        log = os.path.join(folder, f"tt_sample_{sample}.log")
+        for mode, step, figure, _, _ in SWEEP_MODES:
+            path = os.path.join(folder, f"tt_sample_{sample}_{mode}.txt")
+            cm, error = sweep_curve(path, CORNER_VDD["tt"], step)
+            # The run prints the largest error of each curve, to six digits.
+            printed = read_log_figure(log, figure)
+            if abs(float(error.max()) - printed) > 1e-5 * max(1.0, abs(printed)):
+                raise DatasheetError(f"{path}: largest error {error.max():.6g} mV disagrees with {figure} "
+                                     f"= {printed:.6g} in {log}")
+            curves[mode].append((cm, error))
+    return curves
+
+
+def worst_sample(curves):
+    """(sample number from 1, largest error, its common mode) of the curve with the largest error."""
+    largest = {number: float(error.max()) for number, (_, error) in enumerate(curves, start=1)}
+    number, value = worst(largest, "max")
+    cm, error = curves[number - 1]
+    return number, value, float(cm[int(np.argmax(error))])
+
+
+def offset_spread(values):
+    """Mean and 3 sigma (sample standard deviation) of the signed offsets of one corner."""
+    if len(values) < 2:
+        raise DatasheetError(f"{len(values)} samples: a spread needs two or more")
+    return float(np.mean(values)), 3.0 * float(np.std(values, ddof=1))
+
+
 # ---- provenance ----
 
 def git_commit():
@@ -307,8 +387,9 @@ class Stamp:
         self.date = date
         self.commit = commit
 
-    def footnote(self, command, cell_files):
-        return (f"run: {command}\n{netlist_words(cell_files)}\n"
+    def footnote(self, command, cell_files, runs=None):
+        described = f" ({runs})" if runs else ""
+        return (f"run: {command}{described}\n{netlist_words(cell_files)}\n"
                 f"{self.date}, commit {self.commit}; generated by {SCRIPT}")
 
 
@@ -327,8 +408,9 @@ def curve_paths(data, bench, corners):
             [os.path.join(data, f"{bench}_{corner}.cells") for corner in corners])
 
 
-def sim_command(config, bench, corners):
-    return f"signoff sim {config} {bench} --corner {','.join(corners)}"
+def sim_command(config, bench, corners, samples=None):
+    command = f"signoff sim {config} {bench} --corner {','.join(corners)}"
+    return command if samples is None else f"{command} --samples {samples}"
 
 
 def plot_gain_phase(data, out, stamp, figures):
@@ -495,6 +577,7 @@ def plot_search(data, out, stamp, figures):
 
 def trim_offsets(data, samples):
     """Signed offset before and magnitude after the search, {corner: [sample 1, 2, ...]} each."""
+    check_sample_files(os.path.join(data, "trim"), ".log", CORNERS, samples)
     records = read_values(os.path.join(data, "trim", "values.csv"))
     after = sample_values(records, "offset_trimmed", CORNERS, samples)
     before_magnitude = sample_values(records, "offset_untrimmed", CORNERS, samples)
@@ -521,20 +604,25 @@ def plot_trim(data, out, stamp, figures, samples):
     for place, corner in enumerate(CORNERS):
         sample_before, worst_before = largest_magnitude(before[corner])
         sample_after, worst_after = largest_magnitude(after[corner])
+        mean, three_sigma = offset_spread(before[corner])
+        figures.append((f"offset before the search, mean of {samples} samples", corner, mean, "mV"))
+        figures.append((f"offset before the search, 3 sigma of {samples} samples", corner, three_sigma, "mV"))
         figures.append((f"offset before the search, largest of {samples} samples (sample {sample_before})",
                         corner, worst_before, "mV"))
         figures.append((f"|offset| after the search, largest of {samples} samples (sample {sample_after})",
                         corner, worst_after, "mV"))
-        before_axes.plot(place + spread, before[corner], "o", markersize=3, color=COLOURS[corner])
-        after_axes.plot(place + spread, after[corner], "o", markersize=3, color=COLOURS[corner])
-    # mark the trimmed offset's limit
+        before_axes.plot(place + spread, before[corner], "o", markersize=2.5, color=COLOURS[corner])
+        before_axes.hlines([mean - three_sigma, mean, mean + three_sigma], place - 0.3, place + 0.3,
+                           colors="0.3", linewidths=[0.8, 0.5, 0.8])
+        after_axes.plot(place + spread, after[corner], "o", markersize=2.5, color=COLOURS[corner])
+    # mark the trimmed offset's limit, with room for a sample above it
     after_axes.axhline(0.6, color="tab:red", linewidth=0.8, linestyle="--")
     after_axes.text(2.4, 0.57, "limit 0.6 mV", fontsize=6.5, ha="right", va="top", color="tab:red")
-    after_axes.set_ylim(0, 0.65)
+    after_axes.set_ylim(0, max(0.65, 1.05 * max(max(values) for values in after.values())))
     before_axes.axhline(0, color="0.5", linewidth=0.6)
     before_axes.set_ylabel("OUT - INP at code 64 (mV)")
     after_axes.set_ylabel("|OUT - INP| after DONE (mV)")
-    before_axes.set_title("before the search", fontsize=9)
+    before_axes.set_title("before the search (bars: mean, +/-3 sigma)", fontsize=9)
     after_axes.set_title("after the search", fontsize=9)
     for axes in (before_axes, after_axes):
         axes.set_xticks(range(len(CORNERS)), CORNERS, fontsize=7)
@@ -542,15 +630,19 @@ def plot_trim(data, out, stamp, figures, samples):
         axes.grid(True, axis="y", linewidth=0.3)
     figure.suptitle(f"Offset at VDD/2, {samples} mismatch samples a corner", fontsize=10)
     figure.subplots_adjust(left=0.1, right=0.98, top=0.86, bottom=0.22, wspace=0.35)
-    command = sim_command(PROJECT, "trim", CORNERS)
+    command = sim_command(PROJECT, "trim", CORNERS, samples)
+    check_sample_files(os.path.join(data, "trim"), ".cells", CORNERS, samples)
     cells = [os.path.join(data, "trim", f"{corner}_sample_{sample}.cells")
              for corner in CORNERS for sample in range(1, samples + 1)]
-    save(figure, os.path.join(out, "datasheet_trim.png"), command, stamp.footnote(command, cells))
+    save(figure, os.path.join(out, "datasheet_trim.png"), command,
+         stamp.footnote(command, cells, f"{samples} mismatch samples a corner"))
 
 
 def plot_drift(data, out, stamp, figures, samples):
     print("plotting the trimmed offset over the common mode")
     figure, axes = plt.subplots(figsize=ONE_PANEL)
+    for suffix in (".txt", ".cells"):
+        check_sample_files(os.path.join(data, "drift"), suffix, ["tt"], samples)
     largest = {}
     for sample in range(1, samples + 1):
         cm, offset = drift_curve(os.path.join(data, "drift", f"tt_sample_{sample}.txt"))
@@ -571,6 +663,39 @@ def plot_drift(data, out, stamp, figures, samples):
     save(figure, os.path.join(out, "datasheet_drift.png"), command, stamp.footnote(command, cells))
 
 
+def plot_fullrange(data, out, stamp, figures, samples):
+    print("plotting the follower error over the common mode after each search")
+    curves = sweep_runs(data, samples)
+    figure, panels = plt.subplots(len(SWEEP_MODES), 1, sharex=True, figsize=PANELS)
+    for axes, (mode, step, _, name, searched) in zip(panels, SWEEP_MODES):
+        sample, largest, at = worst_sample(curves[mode])
+        figures.append((f"follower error over the common mode, {name}, largest of {samples} samples "
+                        f"(sample {sample}, at {at:.2f} V)", "tt", largest, "mV"))
+        cm = curves[mode][0][0]
+        errors = np.array([error for _, error in curves[mode]])
+        # shade every sample's span, then the median and the worst sample
+        axes.fill_between(cm, errors.min(axis=0), errors.max(axis=0), color="tab:blue", alpha=0.25,
+                          linewidth=0, label=f"span of the {samples} samples")
+        axes.plot(cm, np.median(errors, axis=0), color="tab:blue", linewidth=0.8, linestyle="--",
+                  label="median")
+        axes.plot(cm, curves[mode][sample - 1][1], color="tab:red", linewidth=1.0,
+                  label=f"worst, sample {sample}: {largest:.3f} mV at {at:.2f} V")
+        axes.set_ylim(bottom=0)
+        axes.set_ylabel("|OUT - INP| (mV)")
+        axes.set_title(f"{name}: {searched} searched ({step * 1e3:g} mV steps)", fontsize=8)
+        axes.legend(fontsize=6.5, loc="best")
+        axes.grid(True, linewidth=0.3)
+    panels[-1].set_xlabel("common mode INP (V)")
+    figure.suptitle(f"Follower error with the codes held, {samples} samples at {CORNER_NAMES['tt']}, "
+                    "10 kOhm || 10 pF", fontsize=9)
+    figure.subplots_adjust(left=0.11, right=0.97, top=0.9, bottom=0.19, hspace=0.3)
+    command = sim_command(PROJECT, "sweep", ["tt"], samples)
+    check_sample_files(os.path.join(data, "sweep"), ".cells", ["tt"], samples)
+    cells = [os.path.join(data, "sweep", f"tt_sample_{sample}.cells") for sample in range(1, samples + 1)]
+    save(figure, os.path.join(out, "datasheet_fullrange.png"), command,
+         stamp.footnote(command, cells, f"{samples} mismatch samples at tt"))
+
+
 def write_figures(path, figures):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -584,7 +709,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="kohl_rail datasheet plots")
     parser.add_argument("data", help="folder of the collected runs (build/datasheet)")
     parser.add_argument("out", help="folder of the PNGs (doc)")
-    parser.add_argument("--samples", type=int, default=16, help="mismatch samples of the trim and drift runs")
+    parser.add_argument("--trim-samples", type=int, default=64, help="mismatch samples a corner of the trim runs")
+    parser.add_argument("--sweep-samples", type=int, default=64, help="mismatch samples of the sweep runs")
+    parser.add_argument("--drift-samples", type=int, default=16, help="mismatch samples of the drift runs")
     args = parser.parse_args(argv)
 
     # read the commit once, then draw every plot
@@ -593,11 +720,12 @@ def main(argv=None):
         figures = []
         plot_gain_phase(args.data, args.out, stamp, figures)
         plot_follower_error(args.data, args.out, stamp, figures)
-        plot_trim(args.data, args.out, stamp, figures, args.samples)
+        plot_trim(args.data, args.out, stamp, figures, args.trim_samples)
         plot_search(args.data, args.out, stamp, figures)
         plot_step(args.data, args.out, stamp, figures)
         plot_supply(args.data, args.out, stamp, figures)
-        plot_drift(args.data, args.out, stamp, figures, args.samples)
+        plot_drift(args.data, args.out, stamp, figures, args.drift_samples)
+        plot_fullrange(args.data, args.out, stamp, figures, args.sweep_samples)
         write_figures(os.path.join(args.data, "figures.csv"), figures)
     except DatasheetError as error:
         sys.exit(f"plot_datasheet: {error}")

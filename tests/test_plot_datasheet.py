@@ -239,6 +239,163 @@ class DriftTest(unittest.TestCase):
             plot.drift_curve(case("plot_not_there.txt"))
 
 
+def sweep_folder(folder, order=(1, 2)):
+    """A data folder whose sweep/ holds the datasheet_sweep_* cases, sample K taken from case order[K - 1]."""
+    os.makedirs(os.path.join(folder, "sweep"))
+    for sample, source in enumerate(order, start=1):
+        for suffix in ("_full.txt", "_single.txt", ".log", ".cells"):
+            shutil.copy(case(f"datasheet_sweep_tt_sample_{source}{suffix}"),
+                        os.path.join(folder, "sweep", f"tt_sample_{sample}{suffix}"))
+    return folder
+
+
+class SpreadTest(unittest.TestCase):
+    def test_known_spread(self):
+        print("mean and 3 sigma of the signed offsets before the search at tt")
+        before, _ = plot.trim_offsets(case("plot_run"), 2)
+        mean, three_sigma = plot.offset_spread(before["tt"])
+        self.assertAlmostEqual(mean, -1.6823955, places=9)
+        # signoff's untrimmed_spread rows of the same samples are mean - 3 sigma and mean + 3 sigma
+        self.assertAlmostEqual(mean - three_sigma, -7.9251124664427754, places=9)
+        self.assertAlmostEqual(mean + three_sigma, 4.560321466442775, places=9)
+
+    def test_one_sample_fails(self):
+        print("a spread of one sample")
+        with self.assertRaisesRegex(plot.DatasheetError, "two or more"):
+            plot.offset_spread([1.0])
+
+
+class SampleFilesTest(unittest.TestCase):
+    def test_complete_runs(self):
+        print("checking the sample files of plot_run/trim")
+        plot.check_sample_files(case("plot_run/trim"), ".log", plot.CORNERS, 2)
+
+    def test_fewer_or_more_samples_fail(self):
+        print("checking sample files against one too many and one too few")
+        with self.assertRaisesRegex(plot.DatasheetError, "tt samples \\*.log 1 to 2 \\(2 files\\), expected 1 to 3"):
+            plot.check_sample_files(case("plot_run/trim"), ".log", plot.CORNERS, 3)
+        with self.assertRaisesRegex(plot.DatasheetError, "expected 1 to 1"):
+            plot.check_sample_files(case("plot_run/trim"), ".log", plot.CORNERS, 1)
+
+    def test_other_corner_fails(self):
+        print("checking sample files with a corner that was not asked for")
+        with self.assertRaisesRegex(plot.DatasheetError, "of corner ss_cold"):
+            plot.check_sample_files(case("plot_run/trim"), ".log", ["tt", "ff_hot"], 2)
+
+    def test_missing_folder_fails(self):
+        print("checking the sample files of a folder that is not there")
+        with self.assertRaisesRegex(plot.DatasheetError, "cannot list"):
+            plot.check_sample_files(case("plot_not_there"), ".log", ["tt"], 2)
+
+
+class SweepTest(unittest.TestCase):
+    def test_known_curves(self):
+        print("reading datasheet_sweep_tt_sample_2_full.txt and _single.txt")
+        cm, error = plot.sweep_curve(case("datasheet_sweep_tt_sample_2_full.txt"), 1.8, 0.02)
+        self.assertEqual(len(cm), 76)
+        self.assertAlmostEqual(cm[0], 1.65)
+        self.assertAlmostEqual(cm[-1], 0.15)
+        self.assertAlmostEqual(error[0], 0.54)
+        self.assertAlmostEqual(error[-1], 0.04)
+        cm, error = plot.sweep_curve(case("datasheet_sweep_tt_sample_2_single.txt"), 1.8, 0.1)
+        self.assertEqual(len(cm), 16)
+        self.assertAlmostEqual(error[0], 1.4)
+        self.assertAlmostEqual(error[-1], 0.2)
+
+    def test_other_steps_fail(self):
+        print("reading a 100 mV sweep as a 20 mV one, and a sweep for another supply")
+        with self.assertRaisesRegex(plot.DatasheetError, "not the sweep from 1.65 V down to 0.15 V in 20 mV"):
+            plot.sweep_curve(case("datasheet_sweep_tt_sample_1_single.txt"), 1.8, 0.02)
+        with self.assertRaisesRegex(plot.DatasheetError, "not the sweep"):
+            plot.sweep_curve(case("datasheet_sweep_tt_sample_1_single.txt"), 1.9, 0.1)
+
+    def test_signed_error_fails(self):
+        print("reading a sweep of OUT - INP with its sign")
+        with self.assertRaisesRegex(plot.DatasheetError, ":9: \\|OUT - INP\\| of -0.015 mV is negative"):
+            plot.sweep_curve(case("datasheet_sweep_signed.txt"), 1.8, 0.1)
+
+    def test_garbled_curve_fails(self):
+        print("reading a sweep with a short line")
+        with self.assertRaisesRegex(plot.DatasheetError, ":5: cannot read"):
+            plot.sweep_curve(case("datasheet_sweep_garbled.txt"), 1.8, 0.1)
+
+    def test_missing_curve_fails(self):
+        print("reading a sweep that is not there")
+        with self.assertRaises(plot.DatasheetError):
+            plot.sweep_curve(case("plot_not_there.txt"), 1.8, 0.1)
+
+    def test_worst_sample_in_both_orders(self):
+        print("picking the worst sweep of two samples in both orders")
+        with tempfile.TemporaryDirectory() as folder:
+            curves = plot.sweep_runs(sweep_folder(folder), 2)
+            self.assertEqual(plot.worst_sample(curves["full"]), (2, 0.54, 1.65))
+            self.assertEqual(plot.worst_sample(curves["single"]), (1, 2.1, 0.15))
+        with tempfile.TemporaryDirectory() as folder:
+            curves = plot.sweep_runs(sweep_folder(folder, order=(2, 1)), 2)
+            self.assertEqual(plot.worst_sample(curves["full"]), (1, 0.54, 1.65))
+            self.assertEqual(plot.worst_sample(curves["single"]), (2, 2.1, 0.15))
+
+    def test_log_disagreeing_with_curve_fails(self):
+        print("reading a sweep whose run log prints twice its largest error")
+        with tempfile.TemporaryDirectory() as folder:
+            sweep_folder(folder)
+            log = os.path.join(folder, "sweep", "tt_sample_2.log")
+            with open(log) as handle:
+                text = handle.read().replace("sweep_error_mv = 5.4", "sweep_error_mv = 1.08")
+            with open(log, "w") as handle:
+                handle.write(text)
+            with self.assertRaisesRegex(plot.DatasheetError, "disagrees with sweep_error_mv"):
+                plot.sweep_runs(folder, 2)
+
+    def test_missing_sample_fails(self):
+        print("reading the sweeps with one sample's FULL low curve missing")
+        with tempfile.TemporaryDirectory() as folder:
+            sweep_folder(folder)
+            os.remove(os.path.join(folder, "sweep", "tt_sample_2_single.txt"))
+            with self.assertRaisesRegex(plot.DatasheetError, "_single.txt 1 to 1 \\(1 files\\), expected 1 to 2"):
+                plot.sweep_runs(folder, 2)
+
+    def test_swapped_curves_fail(self):
+        print("reading the sweeps with the FULL high and FULL low curves swapped")
+        with tempfile.TemporaryDirectory() as folder:
+            sweep_folder(folder)
+            base = os.path.join(folder, "sweep", "tt_sample_1")
+            os.rename(base + "_full.txt", base + "_kept.txt")
+            os.rename(base + "_single.txt", base + "_full.txt")
+            os.rename(base + "_kept.txt", base + "_single.txt")
+            with self.assertRaisesRegex(plot.DatasheetError, "not the sweep"):
+                plot.sweep_runs(folder, 2)
+
+    def test_plot_and_figures(self):
+        print("drawing datasheet_fullrange.png from the two sample cases")
+        from PIL import Image
+        with tempfile.TemporaryDirectory() as folder:
+            sweep_folder(folder)
+            figures = []
+            plot.plot_fullrange(folder, folder, plot.Stamp("DATE", "COMMIT"), figures, 2)
+            with Image.open(os.path.join(folder, "datasheet_fullrange.png")) as image:
+                self.assertEqual(image.size, (640, 480))
+                self.assertEqual(image.text["Source"],
+                                 "signoff sim signoff/kohl_rail.toml sweep --corner tt --samples 2")
+        self.assertEqual([(corner, value, unit) for _, corner, value, unit in figures],
+                         [("tt", 0.54, "mV"), ("tt", 2.1, "mV")])
+        self.assertIn("FULL high, largest of 2 samples (sample 2, at 1.65 V)", figures[0][0])
+        self.assertIn("FULL low, largest of 2 samples (sample 1, at 0.15 V)", figures[1][0])
+
+
+class FootnoteTest(unittest.TestCase):
+    def test_samples_named(self):
+        print("naming the samples in a command and its footnote")
+        command = plot.sim_command(plot.PROJECT, "trim", plot.CORNERS, 64)
+        self.assertEqual(command, "signoff sim signoff/kohl_rail.toml trim --corner tt,ss_cold,ff_hot --samples 64")
+        self.assertEqual(plot.sim_command(plot.PROJECT, "drift", ["tt"]),
+                         "signoff sim signoff/kohl_rail.toml drift --corner tt")
+        footnote = plot.Stamp("DATE", "COMMIT").footnote(command, [case("plot_cells_schematic.txt")],
+                                                        "64 mismatch samples a corner")
+        self.assertEqual(footnote.splitlines()[0], f"run: {command} (64 mismatch samples a corner)")
+        self.assertEqual(footnote.splitlines()[1], "every block from its schematic")
+
+
 class PngTest(unittest.TestCase):
     def test_generated_mark(self):
         print("writing a PNG and reading its text")
