@@ -1,4 +1,4 @@
-* decision: the trim decision path for small residuals at four phase skews and at both taps
+* decision: the trim decision path for small residuals at four phase skews
 
 .include normal_mode.spice
 
@@ -70,25 +70,30 @@ Rcompare compare_s compare_a 1k
 Xbuf_compare compare_a 0 0 vdd vdd compare sky130_fd_sc_hd__buf_2
 Xinv_compare compare_a 0 0 vdd vdd compareb sky130_fd_sc_hd__inv_2
 
-* code 64: D6 high, D0..D5 low, each bit through its own kit buffer and inverter
+* code 64: D6 high, D0..D5 low; one kit buffer and one kit inverter a level drive the static
+* lines, each through 10 Ohm of wire
 Vhi hi_s 0 {vdd}
 Rhi hi_s hi_a 1k
 Vlo lo_s 0 0
 Rlo lo_s lo_a 1k
-Xbuf_d0 lo_a 0 0 vdd vdd d0 sky130_fd_sc_hd__buf_2
-Xbuf_d1 lo_a 0 0 vdd vdd d1 sky130_fd_sc_hd__buf_2
-Xbuf_d2 lo_a 0 0 vdd vdd d2 sky130_fd_sc_hd__buf_2
-Xbuf_d3 lo_a 0 0 vdd vdd d3 sky130_fd_sc_hd__buf_2
-Xbuf_d4 lo_a 0 0 vdd vdd d4 sky130_fd_sc_hd__buf_2
-Xbuf_d5 lo_a 0 0 vdd vdd d5 sky130_fd_sc_hd__buf_2
-Xbuf_d6 hi_a 0 0 vdd vdd d6 sky130_fd_sc_hd__buf_2
-Xinv_d0 lo_a 0 0 vdd vdd db0 sky130_fd_sc_hd__inv_2
-Xinv_d1 lo_a 0 0 vdd vdd db1 sky130_fd_sc_hd__inv_2
-Xinv_d2 lo_a 0 0 vdd vdd db2 sky130_fd_sc_hd__inv_2
-Xinv_d3 lo_a 0 0 vdd vdd db3 sky130_fd_sc_hd__inv_2
-Xinv_d4 lo_a 0 0 vdd vdd db4 sky130_fd_sc_hd__inv_2
-Xinv_d5 lo_a 0 0 vdd vdd db5 sky130_fd_sc_hd__inv_2
-Xinv_d6 hi_a 0 0 vdd vdd db6 sky130_fd_sc_hd__inv_2
+Xbuf_lo lo_a 0 0 vdd vdd code_lo sky130_fd_sc_hd__buf_2
+Xbuf_hi hi_a 0 0 vdd vdd code_hi sky130_fd_sc_hd__buf_2
+Xinv_lo lo_a 0 0 vdd vdd code_lob sky130_fd_sc_hd__inv_2
+Xinv_hi hi_a 0 0 vdd vdd code_hib sky130_fd_sc_hd__inv_2
+Rw_d0 d0 code_lo 10
+Rw_d1 d1 code_lo 10
+Rw_d2 d2 code_lo 10
+Rw_d3 d3 code_lo 10
+Rw_d4 d4 code_lo 10
+Rw_d5 d5 code_lo 10
+Rw_d6 d6 code_hi 10
+Rw_db0 db0 code_lob 10
+Rw_db1 db1 code_lob 10
+Rw_db2 db2 code_lob 10
+Rw_db3 db3 code_lob 10
+Rw_db4 db4 code_lob 10
+Rw_db5 db5 code_lob 10
+Rw_db6 db6 code_hib 10
 
 * decision flip-flop, as in the logic wrapper: DEC sampled on CLK rising (25 us into each case),
 * the clock through the kit clock buffer (A VGND VNB VPB VPWR X)
@@ -179,78 +184,6 @@ foreach skew 10e-9 2e-9 -2e-9 -10e-9
   end
   echo "skew $skew s: $&wrong_skew wrong of 8"
   let total = $wrong_total + wrong_skew
-  set wrong_total = $&total
-  set move_least = $&move_min
-end
-
-* 3. the taps (1: high, 2: low): the balance again at each tap (one pair alone, so a smaller
-*    compare move), then the 8 cases with the phase lines 2 ns apart
-foreach tap 1 2
-  if $tap eq 1
-    alter vtaph dc = $vdd_v
-    alter vtapl dc = 0
-  else
-    alter vtaph dc = 0
-    alter vtapl dc = $vdd_v
-  end
-  alter vtrimdc dc = $vdd_v
-  alter vcomparedc dc = $vdd_v
-  set xc = 0
-  set span = 30e-3
-  repeat 4
-    let lo = $xc - $span
-    let hi = $xc + $span
-    let stp = $span/10
-    dc vres0 $&lo $&hi $&stp
-    let dv = v(out) - v(gm)
-    let npt = length(dv)
-    let jx = floor(npt - mean(dv gt 0)*npt + 0.5)
-    if jx lt 1
-      set bad = 1
-      let jx = 1
-    end
-    if jx gt npt - 1
-      set bad = 1
-      let jx = npt - 1
-    end
-    let xa = $xc - $span + (jx - 1)*$span/10
-    let xb = xa - dv[jx-1]/(dv[jx] - dv[jx-1])*$span/10
-    set xc = $&xb
-    let sp = $span/10
-    set span = $&sp
-  end
-  alter vres0 dc = $xc
-  alter vtrimdc dc = 0
-  alter vcomparedc dc = 0
-  alter @vpreset[pulse] = [ 0 $vdd_v 10e-6 5e-9 5e-9 9.995e-6 26e-6 ]
-  alter @vcompare[pulse] = [ 0 $vdd_v 20.002e-6 5e-9 5e-9 4.993e-6 26e-6 ]
-  alter @vpresetclk[pulse] = [ 0 $vdd_v 25.002e-6 5e-9 5e-9 0.988e-6 26e-6 ]
-  tran 10n 208u
-  linearize v(out) v(q) v(vdd)
-  let vh = 0.5*v(vdd)[length(v(vdd))-1]
-  let vout = v(out)
-  let vq = v(q)
-  let wrong_tap = 0
-  let move_min = $move_least
-  let k = 0
-  repeat 8
-    let o0 = vout[k*2600 + 2000]
-    let o1 = vout[k*2600 + 2500]
-    let qh = vq[k*2600 + 2590] gt vh
-    let mv = (o1 - o0)*1000
-    let qexp = (k - 4*floor(k/4)) lt 2
-    if qh ne qexp
-      let wrong_tap = wrong_tap + 1
-    end
-    if abs(mv) lt move_min
-      let move_min = abs(mv)
-    end
-    let kk = k + 1
-    echo "tap $tap, case $&kk: residual positive $&qexp, OUT from $&o0 V, move $&mv mV, Q $&qh"
-    let k = k + 1
-  end
-  echo "tap $tap: $&wrong_tap wrong of 8"
-  let total = $wrong_total + wrong_tap
   set wrong_total = $&total
   set move_least = $&move_min
 end

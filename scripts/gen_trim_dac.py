@@ -58,19 +58,21 @@ DACS = {
             "Unit: 35 nA at tt (29 ss_cold, 44 ff_hot), 0.4 mV at the input with both pairs: the only",
             "correction when FULL is low, as the single DAC was.",
             "Tail copy: three nfet_01v8 W 1.35 L 20 in series on VBN (the core's VBNM). Gating: an",
-            "nfet_01v8_lvt W 0.42 L 7.2 a unit (the NMOS pair's V_GS) under a pfet_01v8_lvt W 0.42 L 0.8",
-            "a unit with its gate on GP and its source on FA or FB through the switch. FA sits at VCP plus",
-            "MP7's V_SG, the level at which MPSW clamps the PMOS pair's tail, so the series pair stops",
-            "where either input pair does.",
+            "nfet_01v8_lvt W 0.42 L 7.2 a unit (the NMOS pair's V_GS) in each bit, and above the switches",
+            "one pfet_01v8_lvt a side (W 0.42 L 0.8 a unit, 64 units) with its gate on GP and its source on",
+            "FA or FB. FA sits at VCP plus MP7's V_SG, the level at which MPSW clamps the PMOS pair's tail,",
+            "so the series pair stops where either input pair does. On its own node the PMOS device's",
+            "source does not move with the bit's switch drop (bit 6's drop took it to its turn-off at",
+            "ss, -40 C, when each bit had its own).",
             "Switches: pfet_01v8_lvt W/L 0.42/0.35 from FB (IA) or FA (IB), gate low to conduct.",
             "Half step: to IA, or to VDD, through two pfet_01v8 W/L 0.42/0.5 (low leakage while dumped).",
         ]),
 }
 
 # sink DACs: switches from the folding nodes (pfet, gate low = on); source DAC: into them (nfet)
-# A bit's switches have its 2^k fingers too, so every bit drops the same few mV across them: with
-# one size for all, bit 6 dropped about 40 mV more at ss, -40 C, which took DM's P gating device
-# nearer its turn-off at VDD/2 and made the 63/64 step 0.68 mV against 0.15 (schematic, dac bench).
+# One small size for every bit: the switches sit on the folding nodes, and switches scaled with
+# their bits (bit 6 at 64 fingers, 53 um of each kind on each node) took the phase margin at
+# ff_hot from 62.8 to 54.1 deg (openloop, characteristics run).
 SINK_SWITCH = dict(model="pfet_01v8_lvt", w=0.42, l=0.35)
 SOURCE_SWITCH = dict(model="nfet_01v8_lvt", w=0.42, l=0.15)
 SINK_DUMP = dict(model="pfet_01v8", w=0.42, l=0.5)
@@ -145,15 +147,18 @@ def schematic(name, spec):
         steer = "Y" + bit
         # steer to IA or IB: pfet switches conduct with the gate low, nfet ones with it high
         gate_a, gate_b = (off, on) if sink else (on, off)
-        other = "IB" if bit != "H" else rail
-        sheet.fet("MSA" + bit, dump if bit == "H" else switch, fingers, -400, y, "IA" if sink else steer,
-                  gate_a, steer if sink else "IA", rail if sink else "VSS")
-        sheet.fet("MSB" + bit, dump if bit == "H" else switch, fingers, -400, y + 100,
+        top_a, top_b = ("ZA", "ZB") if "p" in spec["gates"] and sink else ("IA", "IB")
+        other = top_b if bit != "H" else rail
+        sheet.fet("MSA" + bit, dump if bit == "H" else switch, 1, -400, y, top_a if sink else steer, gate_a,
+                  steer if sink else "IA", rail if sink else "VSS")
+        sheet.fet("MSB" + bit, dump if bit == "H" else switch, 1, -400, y + 100,
                   other if sink else steer, gate_b, steer if sink else other, rail if sink else "VSS")
         sheet.cap("Cw_Y" + bit, CW_BIT, -300, y, steer, "VSS")
         node = steer
         x = -200
         for kind in spec["gates"]:
+            if kind == "p" and sink:
+                continue
             gate = spec["gate_" + kind]
             lower = ("Z" + bit) if (kind == "p" and len(spec["gates"]) > 1) else ("S" + bit)
             if kind == "p" and sink:
@@ -178,6 +183,15 @@ def schematic(name, spec):
                 sheet.fet("MT%s_%d" % (bit, j), tail, fingers, x, y, upper, spec["tail"], lower, "VDD")
             x += 150
     y = y0 + 200 * len(bits)
+    if "p" in spec["gates"] and sink:
+        # one PMOS gating device a side, above the switches, with its source on the folding node
+        side = dict(spec["gate_p"])
+        sheet.text("PMOS gating, one a side, sized for 64 units at the bits' density.", -400, y - 90)
+        sheet.fet("MGPA", side, 64, -400, y, "ZA", "GP", "IA", "VDD")
+        sheet.fet("MGPB", side, 64, -250, y, "ZB", "GP", "IB", "VDD")
+        sheet.cap("Cw_ZA", CW_BIT, -100, y, "ZA", "VSS")
+        sheet.cap("Cw_ZB", CW_BIT, 50, y, "ZB", "VSS")
+        y += 200
     sheet.text("Estimated wire loads (no layout drawn).", -400, y - 60)
     sheet.cap("Cw_IA", CW_OUT, -400, y, "IA", "VSS")
     sheet.cap("Cw_IB", CW_OUT, -250, y, "IB", "VSS")

@@ -1,0 +1,198 @@
+* decision_taps: the trim decision path for small residuals at both taps of the divider
+
+.include normal_mode.spice
+
+* the analog leaves, wired as in kohl_rail_core, with Vres0 + Vresid in the GP line
+Xbias vdd 0 vbn vbp vcn vcp vnab vpab vpf vnf vbnd vbnm bias
+Xpairs vdd 0 gp gm vbn vbp fa fb ga gb vcp input_pairs
+Xsum vdd 0 vcp vcn fa fb ga gb na nb nc nd summing_stage
+Xfloat 0 na nb nc nd vpab vnab vpf vnf floating_sources
+Xout vdd 0 nc nd out output_stage
+Xdacn vdd 0 fb fa gp vbnd cn0 cn1 cn2 cn3 cn4 cn5 cn6 cnb0 cnb1 cnb2 cnb3 cnb4 cnb5 cnb6 hn hnb trim_dac_n
+Xdacp vdd 0 ga gb gp vbp vcp cp0 cp1 cp2 cp3 cp4 cp5 cp6 cpb0 cpb1 cpb2 cpb3 cpb4 cpb5 cpb6 hp hpb trim_dac_p
+Xdacm vdd 0 fb fa gp vbnm d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6 compareb compare trim_dac_m
+Xsw vdd 0 inp out out gp_sw gm trim trimb preset presetb compare compareb dec taph tapl trim_switches
+* DN and DP at code 64 with their half steps added, taps off
+Xfull vdd 0 cn0 cn1 cn2 cn3 cn4 cn5 cn6 cnb0 cnb1 cnb2 cnb3 cnb4 cnb5 cnb6 cp0 cp1 cp2 cp3 cp4 cp5 cp6
++ cpb0 cpb1 cpb2 cpb3 cpb4 cpb5 cpb6 hn hnb hp hpb hm_held hmb_held taph_held tapl_held full_off
+* the taps, each on for one transient (kit cells A VGND VNB VPB VPWR X)
+Vtaph taph_s 0 0
+Rtaph taph_s taph_a 1k
+Xbuf_taph taph_a 0 0 vdd vdd taph sky130_fd_sc_hd__buf_2
+Vtapl tapl_s 0 0
+Rtapl tapl_s tapl_a 1k
+Xbuf_tapl tapl_a 0 0 vdd vdd tapl sky130_fd_sc_hd__buf_2
+Vres0 gp_r gp_sw dc 0
+* residual: 0 at t = 0 (the dc sweep), then case by case, in volts
+Vresid gp gp_r pwl(0 0 0.5u 0 0.505u 1e-4 26.5u 1e-4 26.505u 1e-4 52.5u 1e-4 52.505u -1e-4
++ 78.5u -1e-4 78.505u -1e-4 104.5u -1e-4 104.505u 5e-5 130.5u 5e-5 130.505u 5e-5
++ 156.5u 5e-5 156.505u -5e-5 182.5u -5e-5 182.505u -5e-5)
+* wire loads between the blocks, as in the top cell
+Cw_gp gp 0 20f
+Cw_gm gm 0 20f
+Cw_dec dec 0 5f
+Cw_trim trim 0 10f
+Cw_preset preset 0 10f
+Cw_compare compare 0 20f
+Cw_bias_n vbn 0 20f
+Cw_bias_p vbp 0 20f
+
+* supply and load
+Vdd vdd 0 {vdd}
+RL out vl 10k
+CL out vl 10p
+Vl vl 0 {vdd/2}
+
+* INP: 0.15 V in even cases, VDD-0.15 V in odd ones, changing at each case start
+Vin inp_s 0 pwl(0 0.15 26u 0.15 26.005u {vdd-0.15} 52u {vdd-0.15} 52.005u 0.15
++ 78u 0.15 78.005u {vdd-0.15} 104u {vdd-0.15} 104.005u 0.15 130u 0.15 130.005u {vdd-0.15}
++ 156u {vdd-0.15} 156.005u 0.15 182u 0.15 182.005u {vdd-0.15})
+Rin inp_s inp 1k
+
+* mode lines (kit cells A VGND VNB VPB VPWR X/Y). Each source is a case-period pulse; the series
+* source V*dc is vdd for the dc balance (TRIM = COMPARE = 1) and is set to 0 before the transient.
+* TRIM: high from 10 us into a case to its end
+Vtrim trim_p 0 pulse(0 {vdd} 10u 5n 5n 15.985u 26u)
+Vtrimdc trim_s trim_p dc {vdd}
+Rtrim trim_s trim_a 1k
+Xbuf_trim trim_a 0 0 vdd vdd trim sky130_fd_sc_hd__buf_2
+Xinv_trim trim_a 0 0 vdd vdd trimb sky130_fd_sc_hd__inv_2
+* PRESET: 10 us to 20 us (entry period), and from CLK rising (25 us) to the case end
+Vpreset preset_p preset_m pulse(0 {vdd} 10u 5n 5n 9.995u 26u)
+Vpresetclk preset_m 0 pulse(0 {vdd} 25u 5n 5n 0.99u 26u)
+Rpreset preset_p preset_a 1k
+Xbuf_preset preset_a 0 0 vdd vdd preset sky130_fd_sc_hd__buf_2
+Xinv_preset preset_a 0 0 vdd vdd presetb sky130_fd_sc_hd__inv_2
+* COMPARE: from PRESET falling (20 us) to CLK rising (25 us)
+Vcompare compare_p 0 pulse(0 {vdd} 20u 5n 5n 4.995u 26u)
+Vcomparedc compare_s compare_p dc {vdd}
+Rcompare compare_s compare_a 1k
+Xbuf_compare compare_a 0 0 vdd vdd compare sky130_fd_sc_hd__buf_2
+Xinv_compare compare_a 0 0 vdd vdd compareb sky130_fd_sc_hd__inv_2
+
+* code 64: D6 high, D0..D5 low; one kit buffer and one kit inverter a level drive the static
+* lines, each through 10 Ohm of wire
+Vhi hi_s 0 {vdd}
+Rhi hi_s hi_a 1k
+Vlo lo_s 0 0
+Rlo lo_s lo_a 1k
+Xbuf_lo lo_a 0 0 vdd vdd code_lo sky130_fd_sc_hd__buf_2
+Xbuf_hi hi_a 0 0 vdd vdd code_hi sky130_fd_sc_hd__buf_2
+Xinv_lo lo_a 0 0 vdd vdd code_lob sky130_fd_sc_hd__inv_2
+Xinv_hi hi_a 0 0 vdd vdd code_hib sky130_fd_sc_hd__inv_2
+Rw_d0 d0 code_lo 10
+Rw_d1 d1 code_lo 10
+Rw_d2 d2 code_lo 10
+Rw_d3 d3 code_lo 10
+Rw_d4 d4 code_lo 10
+Rw_d5 d5 code_lo 10
+Rw_d6 d6 code_hi 10
+Rw_db0 db0 code_lob 10
+Rw_db1 db1 code_lob 10
+Rw_db2 db2 code_lob 10
+Rw_db3 db3 code_lob 10
+Rw_db4 db4 code_lob 10
+Rw_db5 db5 code_lob 10
+Rw_db6 db6 code_hib 10
+
+* decision flip-flop, as in the logic wrapper: DEC sampled on CLK rising (25 us into each case),
+* the clock through the kit clock buffer (A VGND VNB VPB VPWR X)
+Vclk clk_s 0 pulse(0 {vdd} 25u 5n 5n 0.995u 26u)
+Rclk clk_s clk 1k
+Xclkbuf clk 0 0 vdd vdd clk_b sky130_fd_sc_hd__clkbuf_2
+Xdec clk_b dec 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
+
+.control
+save v(out) v(gm) v(q) v(vdd)
+* the supply and the running totals, kept in variables because plots change with each analysis
+op
+let vd = v(vdd)
+set vdd_v = $&vd
+set bad = 0
+set wrong_total = 0
+set move_least = 1000
+
+* at each tap (1: high, 2: low) the balance first, as the decision bench finds it at VDD/2
+* (compare configuration held static, Vres0 swept by dc in four stages down to 3 uV steps),
+* then the 8 cases with the phase lines 2 ns apart
+foreach tap 1 2
+  if $tap eq 1
+    alter vtaph dc = $vdd_v
+    alter vtapl dc = 0
+  else
+    alter vtaph dc = 0
+    alter vtapl dc = $vdd_v
+  end
+  alter vtrimdc dc = $vdd_v
+  alter vcomparedc dc = $vdd_v
+  set xc = 0
+  set span = 30e-3
+  repeat 4
+    let lo = $xc - $span
+    let hi = $xc + $span
+    let stp = $span/10
+    dc vres0 $&lo $&hi $&stp
+    let dv = v(out) - v(gm)
+    let npt = length(dv)
+    let jx = floor(npt - mean(dv gt 0)*npt + 0.5)
+    if jx lt 1
+      set bad = 1
+      let jx = 1
+    end
+    if jx gt npt - 1
+      set bad = 1
+      let jx = npt - 1
+    end
+    let xa = $xc - $span + (jx - 1)*$span/10
+    let xb = xa - dv[jx-1]/(dv[jx] - dv[jx-1])*$span/10
+    set xc = $&xb
+    let sp = $span/10
+    set span = $&sp
+  end
+  alter vres0 dc = $xc
+  alter vtrimdc dc = 0
+  alter vcomparedc dc = 0
+  alter @vpreset[pulse] = [ 0 $vdd_v 10e-6 5e-9 5e-9 9.995e-6 26e-6 ]
+  alter @vcompare[pulse] = [ 0 $vdd_v 20.002e-6 5e-9 5e-9 4.993e-6 26e-6 ]
+  alter @vpresetclk[pulse] = [ 0 $vdd_v 25.002e-6 5e-9 5e-9 0.988e-6 26e-6 ]
+  tran 10n 208u
+  linearize v(out) v(q) v(vdd)
+  let vh = 0.5*v(vdd)[length(v(vdd))-1]
+  let vout = v(out)
+  let vq = v(q)
+  let wrong_tap = 0
+  let move_min = $move_least
+  let k = 0
+  repeat 8
+    let o0 = vout[k*2600 + 2000]
+    let o1 = vout[k*2600 + 2500]
+    let qh = vq[k*2600 + 2590] gt vh
+    let mv = (o1 - o0)*1000
+    let qexp = (k - 4*floor(k/4)) lt 2
+    if qh ne qexp
+      let wrong_tap = wrong_tap + 1
+    end
+    if abs(mv) lt move_min
+      let move_min = abs(mv)
+    end
+    let kk = k + 1
+    echo "tap $tap, case $&kk: residual positive $&qexp, OUT from $&o0 V, move $&mv mV, Q $&qh"
+    let k = k + 1
+  end
+  echo "tap $tap: $&wrong_tap wrong of 8"
+  let total = $wrong_total + wrong_tap
+  set wrong_total = $&total
+  set move_least = $&move_min
+end
+
+* report in a plot of its own
+setplot new
+let wrong = $wrong_total
+let move_min_mv = $move_least
+if $bad eq 0
+  print wrong move_min_mv
+else
+  echo "no balance found within +-30 mV at a tap: no figures"
+end
+.endc
+.end

@@ -173,10 +173,10 @@ the bias cell), which is not kept in the project; the sign-off benches give the 
 - Cause: every bit's steering switch was W/L 0.42/0.35, so bit 6 (64 units, 2.8 uA) dropped about
   40 mV more than bit 0. That lowered the source of bit 6's PMOS gating device, which at ss_cold
   sits near its turn-off at VDD/2, and bit 6 lost part of its current.
-- Fix: first each bit's switches had its 2^k fingers (the same bench then gave 0.37 / 0.88 /
-  1.28 mV at codes 63 / 64 / 65), but their channel charge lands on a folding node whenever the
-  code changes at the start of a compare. The switches are small again, and DM's PMOS gating is
-  one device a side above them, with its source on FA or FB, where no bit's switch drop reaches it.
+- Fix: DM's PMOS gating is one device a side above small switches (one finger a bit), with its
+  source on FA or FB, so no bit's switch drop reaches it. A first fix, switches with the bit's
+  2^k fingers, gave 0.37 / 0.88 / 1.28 mV at codes 63 / 64 / 65 but loaded the folding nodes with
+  53 um of switch on each and took the phase margin at ff_hot to 54.1 deg (D22).
 
 ## D19. DN's tail copies of minimum width had no operating point at ss, -40 C
 - Seen: the DN block alone (nfet_01v8 W 0.42 L 20 in threes) gave NaN node voltages at ss,
@@ -210,6 +210,15 @@ the bias cell), which is not kept in the project; the sign-off benches give the 
 - Fix: both half-step switches are standard-Vt devices of L 0.5 (pfet_01v8 for DN and DM,
   nfet_01v8 for DP). The gating bench reads 0.17% of DN's current at the low tap at ff_hot, and
   the fullrange bench at ff_hot gives at most 0.18 mV at the three levels.
+
+## D22. Switches scaled with their bits took the phase margin under the limit
+- Seen: the characteristics run (signoff run, three core blocks extracted) gave a phase margin
+  of 54.1 deg at ff_hot, against 62.8 deg before the three DACs and the 55 deg limit.
+- Cause: with 2^k fingers on each bit's switches (D18's first fix), each folding node carried 53
+  um of switch from each DAC, which lowered the folding nodes' pole.
+- Fix: one finger a switch again, and DM's PMOS gating one device a side (D18): 58.3 deg at
+  ff_hot (openloop, signoff sim, extracted blocks). The margin row at 58 deg holds, with little
+  to spare.
 
 ## Margins read from the operating points
 Each block's operating point was read at tt, ss_cold and ff_hot with a device-by-device dump of
