@@ -5,7 +5,9 @@ Every bench is a plain ngspice deck in ``benches/``. Unless a bench says otherwi
 kohl_rail as a unity-gain follower (INM tied to OUT) with INP through 1 kOhm and the full load,
 10 kOhm || 10 pF returned to VDD/2. Benches that need a DC operating point (DC, AC, ``op``) hold
 the logic's outputs in normal mode at the mid-scale code 64 with kit cells at transistor level
-(``benches/normal_mode.spice``), because ngspice's d_cosim takes part in one transient only.
+(``benches/normal_mode.spice``: normal_mode for DM's code and the phases, full_off for DN's and
+DP's codes, the half steps and the taps), because ngspice's d_cosim takes part in one transient
+only.
 The configuration ``signoff/kohl_rail.toml`` runs them at tt, ss_cold and ff_hot, with every
 drawn block extracted.
 
@@ -26,6 +28,14 @@ Whole-amplifier benches
    * - follower
      - DC sweep of INP from 0.15 V to VDD - 0.15 V in 200 steps.
      - ``error_mv``, the largest \|OUT - INP\|, and the errors at both ends. No mismatch.
+   * - gating
+     - The follower, DC sweep of INP from VDD - 0.05 V down to 0.05 V. Reads each pair's tail
+       current (the PMOS tail less MPSW's) and each DAC's current (DN's and DM's tail copies,
+       DP's gating devices) by device probes, each over its value at VDD/2, so it runs on the
+       schematic netlists only (``signoff/kohl_rail_float.toml``).
+     - ``track_n``, ``track_p``, ``track_m``: the largest gap between a correction's current and
+       its pair's (DM against the product of both); ``gm_rails``, DM's current at the taps over
+       its current at VDD/2; each DAC's unit current; the curves go to ``gating.dat``.
    * - float
      - The follower with its load returned to the input, so that the output devices carry only
        their quiescent current; DC sweep of INP from 0.15 V to VDD - 0.15 V, then an operating
@@ -47,11 +57,30 @@ Whole-amplifier benches
        95%, the search, then the follower at VDD/2, 0.15 V, VDD - 0.15 V and a 0.5 V step.
      - ``error_mv`` (worst of the four levels), ``search_us``, ``code``, ``sat``.
    * - trim
-     - The whole IP with its logic, one mismatch sample a run (the row draws the seeds): the
-       search at VDD/2.
+     - The whole IP with its logic, one mismatch sample a run (the row draws the seeds), FULL
+       low: the search at VDD/2. The supply is on from the operating point at t = 0 and RST_N
+       rises at 4.75 us.
      - ``offset_before_mv`` (signed, at code 64 just before the release), its magnitude
-       ``offset_untrimmed_mv``, and ``offset_mv`` at 119 us, about 14 us after DONE. Both include the follower's
+       ``offset_untrimmed_mv``, and ``offset_mv`` at 99 us, about 14 us after DONE. Both include the follower's
        gain error at VDD/2, where the load carries no current.
+   * - fullrange
+     - The whole IP with its logic, one mismatch sample a run, FULL high and the rated load: the
+       three searches (DN at the high tap, DP at the low tap, DM at VDD/2), then INP at VDD/2,
+       0.15 V and VDD - 0.15 V and every step between them (M, L, H, M, H, L, M), 8 us a level.
+     - ``error_mv``, the worst static \|OUT - INP\| (VDD/2 5 us after DONE, the other two 8 us
+       after their steps); ``step_error_mv``, the worst 2 us after each of the six steps;
+       ``search_us``; the three codes and ``sat``.
+   * - sweep
+     - The analog core with its lines driven from kit cells, one mismatch sample a run. The codes
+       come from a search in the control block by the RTL's rule: for each bit on trial, an
+       operating point in preset with the DAC's compare half step dumped, and the bit is cleared
+       when OUT - REF is positive (the sign that the compare integrates). DN is searched at the
+       high tap, DP at the low tap, DM at VDD/2; then a DC sweep of the follower from VDD - 0.15 V
+       down to 0.15 V in 20 mV steps with the codes held. The single search (DM alone, FULL
+       low's code) follows, with a sweep in 100 mV steps.
+     - ``sweep_error_mv`` (the worst \|OUT - INP\| after the full-range search), ``sweep_single_mv``
+       (printed beside it, judged by no row), the codes. The decisions are operating points, not
+       transients: the compare's dynamics are the fullrange and decision benches' concern.
    * - gain2
      - The whole IP with its logic at a non-inverting gain of 2 (10 kOhm from OUT to INM,
        10 kOhm from INM to VDD/2) and the full load. After DONE, INP steps 0.2 V above VDD/2;
@@ -86,9 +115,10 @@ Trim path benches
        and 2 ns after the falling one, and 2 ns and 10 ns before it), one transient of 8 cases:
        10 us of follower with OUT near a rail, 10 us preset, 5 us compare, then CLK rises and
        the kit flip-flop samples DEC. Residuals are +0.1, -0.1, +0.05 and -0.05 mV, each from
-       the low rail and then the high rail.
-     - ``vres0_mv`` (the balance), ``wrong`` (wrong decisions of the 32), ``move_min_mv`` (the
-       smallest OUT move over a compare). Each case is echoed to the log. No mismatch, no
+       the low rail and then the high rail. Then the same 8 cases at each tap (TAPH, then TAPL),
+       with the balance found again there and the phase lines 2 ns apart.
+     - ``vres0_mv`` (the balance at VDD/2), ``wrong`` (wrong decisions of the 48),
+       ``move_min_mv`` (the smallest OUT move over a compare). Each case is echoed to the log. No mismatch, no
        device noise; the logic is not run (the bench drives the mode lines itself).
 
 Model, drift and logic benches
@@ -113,7 +143,8 @@ Model, drift and logic benches
    * - model
      - A command bench (``benches/model.py``): the whole core's operating point as a follower at
        VDD/2, then block benches at it (``benches/model/``: input_pairs, summing_stage with the
-       floating sources, output_stage, trim_dac), the fit (``scripts/kohl_rail_fit.py``), the
+       floating sources, the pairs and the three DACs as its loads, output_stage, trim_dac (DM),
+       trim_dac_n and trim_dac_p swept over GP), the fit (``scripts/kohl_rail_fit.py``), the
        model's 0.5 V follower step and its open-loop gain in Icarus, and the openloop deck on
        the transistors.
      - ``settle_ns``, ``ugf_error_pct``, ``model_ugf_mhz``, ``transistor_ugf_mhz`` and every
@@ -149,11 +180,14 @@ Block benches (configurations of kind analog)
    * - bench
      - what it runs and prints
    * - input_pairs_gm
-     - Both pairs at VDD/2, tails from ideal 2 uA into diodes of the bias cell's sizes, folding
-       nodes held by sources. ``gm_sum_us``, the NMOS plus the PMOS pair's gm.
+     - Both pairs at VDD/2, tails from ideal 2 uA into diodes of the bias cell's sizes, MPSW's
+       gate from an ideal 1 uA into a diode of MC2's size, folding nodes held by sources.
+       ``gm_sum_us``, the NMOS plus the PMOS pair's gm.
    * - summing_stage_rout
      - The summing stage with ideal bias and folding currents. Its output resistance at NC
        and ND together.
    * - floating_sources_ifloat
-     - The floating source and class-AB control with VPF, VNF, VPAB and VNAB from the bias
-       cell's stacks on ideal currents. ``ifloat_ua``, the current into NA.
+     - The floating source and class-AB control with the bias cell's schematic at the same
+       corner making VPF, VNF, VPAB, VNAB, VCP and VCN, and the folding nodes' currents mirrored
+       from its VBN and VBP as the pairs and DACs draw them at VDD/2. ``ifloat_ua``, the current
+       into NA.

@@ -22,16 +22,26 @@ Block diagram
 
    INP ──S──┐   input_pairs          summing_stage               output_stage
    INM ──S──┼─► NMOS + PMOS pairs ─► folded cascode, mirrors ─► MPO / MNO ──┬──► OUT
-   OUT ─────┘   (lvt)                floating source, class-AB    Cc ─ Rz x2 ─┘
-        trim_switches                        ▲
-        (input mux, loop switch,         trim_dac (7 bits + half step)
-         VMID divider, decision)             ▲
-                 │ DEC                       │ CODE
-                 ▼                           │
-   CLK, RST_N ─► kohl_rail_trim (SAR) ───────┴─► DONE, SAT, CODE[6:0]
+   OUT ─────┘   (lvt, current        floating source, class-AB    Cc ─ Rz x2 ─┘
+        │        switch MPSW)                ▲
+   trim_switches                      trim_dac_n, _p, _m (DN, DP, DM:
+   (input mux, loop switch,           7 bits + half step each, gated by GP)
+    divider with VMID, VTH, VTL,             ▲
+    decision)                                │ CODEN, CODEP, CODEM
+        │ DEC                                │
+        ▼                                    │
+   CLK, RST_N, FULL ─► kohl_rail_trim (SAR) ─┴─► DONE, SAT, codes
 
 The bias cell (a beta multiplier with its start-up) feeds the tails, the cascodes, the two
-translinear stacks and the DAC's reference. The compensation is never switched.
+translinear stacks and the gate lines of the DACs' tail copies (VBND for DN, VBNM for DM, VBP for
+DP). The compensation is never switched.
+
+Each bit of each DAC is a replica of an input pair's half: a scaled copy of the pair's tail under
+a gating device with its gate on GP. DN's bits copy the NMOS pair and sink from the upper folding
+nodes; DP's copy the PMOS pair with its current switch and source into the lower ones; DM's pass
+an NMOS gating device and a PMOS one in series, so DM flows only where both pairs conduct. Only
+the bits' own small nodes move when a pair turns on or off, and each DAC's gate line stays
+constant.
 
 Ports
 -----
@@ -57,16 +67,23 @@ Ports
      - 100 kHz clock for the trim search; it may keep running after DONE
    * - RST_N
      - input
-     - low: normal mode at the mid-scale code 64; its rise starts the search
+     - low: normal mode with every code at the mid-scale 64; its rise starts the search
+   * - FULL
+     - input
+     - read when RST_N rises: low for the single search at VDD/2, high for the full-range
+       search
    * - DONE
      - output
-     - the search has ended and the code is held
+     - the search has ended and the codes are held
    * - SAT
      - output
-     - the search ended at code 0 or 127, so the offset was outside the trim range
-   * - CODE0 to CODE6
+     - a code ended at 0 or 127, so an offset was outside its trim range
+   * - CODEM0 to CODEM6
      - output
-     - the trim code, for test
+     - DM's code, the only code searched with FULL low, for test
+   * - CODEN0 to CODEN6, CODEP0 to CODEP6
+     - output
+     - DN's and DP's codes, for test
 
 Operating conditions
 --------------------
@@ -100,10 +117,30 @@ must order its reset.
 Normal operation and the trim sequence
 --------------------------------------
 
-With RST_N low the amplifier runs in normal mode at code 64. When RST_N rises, the search logic
-takes the amplifier's inputs away from INP and INM for eight clock periods and decides one bit in
-each of the last seven. OUT stays connected to its load throughout. The search logic changes state on CLK's falling edges, and a kit flip-flop
-samples the decision on CLK's rising edges.
+With RST_N low the amplifier runs in normal mode with every code at 64. When RST_N rises, the
+search logic reads FULL, takes the amplifier's inputs away from INP and INM and searches one code
+(FULL low) or three (FULL high). OUT stays connected to its load throughout. The search logic
+changes state on CLK's falling edges, and a kit flip-flop samples the decision on CLK's rising
+edges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 52
+
+   * - mode
+     - how you select it
+     - what the amplifier does
+   * - normal
+     - RST_N low, or after DONE
+     - follows INP and INM with the codes held (64 while RST_N is low)
+   * - trim
+     - RST_N rises with FULL low
+     - 8 clock periods: DM is searched at VDD/2; DN and DP stay at 64. At most 90 us.
+   * - full-range trim
+     - RST_N rises with FULL high
+     - 24 clock periods: DN at the high tap, DP at the low tap, DM at VDD/2. At most 250 us.
+
+Each search has an entry period and seven decisions:
 
 .. list-table::
    :header-rows: 1
@@ -112,26 +149,37 @@ samples the decision on CLK's rising edges.
    * - edge
      - what happens
    * - e0
-     - the first CLK fall with RST_N high: TRIM = 1, and PRESET = 1 for the whole next period
-       (entry). In preset the amplifier is a follower about VMID and the decision inverter
-       stores OUT's value.
+     - the first CLK fall with RST_N high: FULL is read, TRIM = 1, and PRESET = 1 for the whole
+       next period (entry). In preset the amplifier is a follower about the reference REF
+       (VMID, or the high tap VTH while TAPH is high, or the low tap VTL while TAPL is high) and
+       the decision inverter stores OUT's value.
    * - e1
      - the first decision, bit 6 on trial (code 64). In decision states PRESET = CLK and
-       COMPARE = not CLK. In compare the loop is open with both inputs at VMID, one extra half
-       step is steered by the DAC, and OUT integrates the residual offset.
+       COMPARE = not CLK. In compare the loop is open with both inputs at REF, the searched
+       DAC's half step is dumped, and OUT integrates the residual offset.
    * - e2 to e8
      - the bit on trial is cleared if OUT rose in the compare just ended (the code was too
        high), and the next lower bit is put on trial
    * - e8
-     - bit 0 decided: TRIM, PRESET and COMPARE fall, DONE rises, SAT is set if the code is 0 or
-       127. The code is held until RST_N falls.
+     - FULL low: TRIM, PRESET and COMPARE fall, DONE rises, SAT is set if DM's code is 0 or
+       127. FULL high: TAPH falls, TAPL rises, and DP's search starts with its entry period.
+   * - e16
+     - FULL high: TAPL falls and DM's search starts at VDD/2.
+   * - e24
+     - FULL high: TRIM, PRESET and COMPARE fall, DONE rises, SAT is set if any code is 0 or 127.
 
-The search ends 8 periods after e0, at most 90 us after RST_N rises (80.3 us in the system bench
-at every corner). Each compare tests the held code minus half a step, so the search ends at the
-code nearest to balance. In trim_switches, GM's switch to VMID closes before the loop switch opens
-at every change between preset and compare, and TRIM falling opens both. While the search runs,
-OUT moves between the rails and the amplifier does not follow INP, so the system must not use OUT
+The codes are held until RST_N falls. A reset during any search returns every code to 64. The
+search ends 8 periods after e0 with FULL low (at most 90 us after RST_N rises, 80.3 us in the
+system bench) and 24 periods after it with FULL high (at most 250 us, 240.3 us in the fullrange
+bench). Each compare tests the held code minus half a step, so each search ends at the code
+nearest to balance. In trim_switches, GM's switch to REF closes before the loop switch opens at
+every change between preset and compare, and TRIM falling opens both. While the search runs, OUT
+moves between the rails and the amplifier does not follow INP, so the system must not use OUT
 before DONE.
+
+The divider's taps sit one twelfth of the string from each end (VDD/12 and 11 VDD/12, about
+0.15 V from each rail). The load stays on during the search, so the search at a tap trims the
+follower's whole error there, including the gain error from the load current.
 
 Characteristics
 ---------------
@@ -308,14 +356,16 @@ otherwise, and each names its source.
      - source
    * - half a step (rounding to nearest)
      - 0.23 mV
-     - half of the trim step at ff_hot, 0.461 mV (dac bench, nominal, in the characteristics
-       run)
-   * - DAC nonlinearity at the mid-scale transition
-     - 0.06 mV
-     - half of the largest difference between the 63 to 64 step and the mean step over 16
-       samples, 0.123 mV at ss_cold (dac bench, ``signoff sim signoff/kohl_rail.toml dac
-       --samples 16`` at each corner, 2026-12-25, extracted); the 16 samples' worst trimmed
-       offset includes it
+     - half of the largest trim step, DM's at ff_hot (dac bench, nominal, 0.43 to 0.46 mV over
+       the builds of this page's runs)
+   * - DAC nonlinearity at the mid-scale transition (s/2 + DNL, design review F10)
+     - 0.12 mV (0.27 step)
+     - the whole difference between the 63 to 64 step and the mean step, not half of it: the
+       half-step unit shifts each decision by half the mean step, so an offset just under the
+       63/64 level ends on 63 with s/2 + DNL left. 0.123 mV at ss_cold over 16 samples of the
+       single DAC before the full-range trim (``signoff sim signoff/kohl_rail.toml dac
+       --samples 16``, extracted); DM's nominal DNL is 0.04 mV at ss_cold (63/64 step 0.390 mV
+       against a mean of 0.348 mV, dac bench), and its 16-sample figure has not been rerun
    * - decision noise
      - 0.04 mV
      - an estimate from ``.noise``, not a simulated figure: 3 sigma of the input-referred noise
@@ -329,7 +379,7 @@ otherwise, and each names its source.
        10 ns apart and overlapping by 2 and 10 ns, at every corner (0 wrong of 32), so the
        switches' charge moves a decision by less than that
    * - sum at VDD/2, searched at the temperature of use
-     - 0.38 mV
+     - 0.44 mV
      - against the limit of 0.6 mV; the worst sample of the trim bench is 0.230 mV at ff_hot
    * - drift over temperature, code held
      - 0.60 mV
@@ -341,13 +391,59 @@ otherwise, and each names its source.
        0.15 V (drift bench, common-mode sweep). One code trims the sum of both pairs' offsets,
        so the trim holds only near VDD/2 (design review F7).
 
+Error budget of the full-range trim
+-----------------------------------
+
+With FULL high, each of the three searches rounds to nearest, so after the search the follower's
+error at its own common mode is at most half of that DAC's step plus its nonlinearity at the code
+where it ends, plus the decision's noise and charge terms above. The three levels are judged with
+the rated load, and each search ran with it, so the load's gain error at the taps is trimmed out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - term
+     - figure
+     - source
+   * - half a step of DN at the high tap (NMOS pair alone)
+     - @SN@ mV
+     - half of STEP_N at the corner where it is largest (model bench's block fit: DN's unit
+       current over the NMOS pair's gm at the tap, schematic, in the characteristics run)
+   * - half a step of DP at the low tap (PMOS pair alone)
+     - @SP@ mV
+     - half of STEP_P, largest at ss_cold, where the PMOS pair's gm at the low tap is lowest
+   * - half a step of DM at VDD/2, with its DNL at the mid-scale transition
+     - @SM@
+     - F10: s/2 + DNL, with DNL the difference between the 63/64 step and the mean step
+       (dac bench at every corner, nominal)
+   * - decision noise and the switches' charge
+     - 0.04 mV and below 0.05 mV
+     - as in the single search; the decision bench's cases at both taps are decided rightly
+       (0 wrong of 16 at each corner)
+   * - what gating mismatch costs where a pair turns off
+     - @GATE@
+     - the gap between a correction's current and its pair's, each over its value at VDD/2
+       (gating bench, rows gating_n, gating_p, gating_m), times that pair's own error. It acts
+       only in the narrow band where a pair turns off; the sweep row (worst from 0.15 V to
+       VDD - 0.15 V over 8 samples a corner) shows its whole cost.
+   * - lighter load
+     - at most 0.16 mV
+     - the search trims the follower's error with the rated load. With 100 kOhm instead of
+       10 kOhm the error at 0.15 V and at VDD - 0.15 V moves by at most 0.16 mV (operating
+       points, schematic, no mismatch): a search with the lighter load would take it out.
+
+With FULL low, DN and DP stay at code 64, so near each rail the pair that conducts there shows
+its own offset plus one unit of its DAC (about 0.3 mV), as the single search always did.
+
 Offset over common mode
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The search trims the amplifier at VDD/2, where both input pairs conduct, so the held code cancels
-the sum of the two pairs' offsets. Near the rails only one pair conducts, and its own offset
-returns. If you use the amplifier near a rail, expect the offset of the pair that conducts there
-(several mV, see the curve below) and not the trimmed figure.
+With FULL low, the search trims the amplifier at VDD/2, where both input pairs conduct, so the
+held code cancels the sum of the two pairs' offsets. Near the rails only one pair conducts, and
+its own offset returns: expect several mV there. With FULL high, DN and DP trim each pair at its
+own common mode and DM the summing stage's error at VDD/2, so the follower's error stays small
+over the whole range except in the band where the PMOS pair turns off (sweep row, pending).
 
 Curves
 ------
@@ -370,9 +466,19 @@ Real-number model
 
 ``model/kohl_rail_model.sv`` is a real-number SystemVerilog model of the amplifier for the SoC's
 digital simulation. Its ports are those of the IP without the supply and the logic: INP, INM and
-OUT as reals in volts, CODE[6:0], TRIM, PRESET and COMPARE. The load (RL || CL to VDD/2) is inside
-the model. The model routes its inputs as trim_switches does: in normal mode it amplifies INP -
-INM, in preset it is a follower about VDD/2, and in compare both inputs sit at VDD/2.
+OUT as reals in volts, CODEN[6:0], CODEP[6:0], CODEM[6:0], TRIM, PRESET, COMPARE, DUMPN, DUMPP,
+DUMPM, TAPH and TAPL. The load (RL || CL to VDD/2) is inside the model. The model routes its
+inputs as trim_switches does: in normal mode it amplifies INP - INM, in preset it is a follower
+about the reference (VDD/2, or VTAP_HIGH = 11 VDD/12 while TAPH is high, or VTAP_LOW = VDD/12
+while TAPL is high), and in compare both inputs sit at the reference.
+
+Over the common mode cm the model carries each pair's conduction and each correction's gating as
+logistic curves, rN = 1/(1 + exp(-(cm - XN)/WN)) and rP = 1/(1 + exp((cm - XP)/WP)), and gN, gP
+of the same form with XGN, WGN, XGP, WGP (gM = gN gP). The input stage's transconductance is
+rN GN + rP GP, and the offset is the error current rN AN + rP AP + S0 plus each DAC's gated
+units (2c - 126, less one while its half step is dumped) times its unit current, over that
+transconductance. IUN, IUP and IUM follow from STEP_N, STEP_P and STEP, the volts a code moves
+the input where each DAC acts.
 
 The model is two nodes and a Miller branch, stepped forward at a fixed time step:
 
@@ -409,16 +515,22 @@ benches run at the whole amplifier's operating point, with the drawn blocks extr
      - the follower at VDD/2: the bias and node voltages at which the blocks are measured, and
        the reach of node 1
    * - input_pairs
-     - both pairs' gm (AC) and their current fully steered (DC, either sense, the weaker taken)
+     - both pairs' gm (AC) and their current fully steered (DC, either sense, the weaker taken);
+       each pair's gm at its tap; a common-mode sweep of both tails, fitted to XN, WN, XP, WP;
+       GN and GP in the ratio of the pairs' gm at VDD/2
    * - summing_stage
-     - with the floating sources, fed with the pairs' currents: R1 and its part of C1, and the
-       current gain from the pairs to node 1 at 10 kHz and 10 MHz, which gives GM1 and FP1
+     - with the floating sources, loaded by the pairs and the three DACs at the amplifier's
+       codes: R1 and its part of C1, and the current gain from the pairs to node 1 at 10 kHz
+       and 10 MHz, which gives GM1 and FP1
    * - output_stage
      - GM2, GO2, C2 and its part of C1; CC, RZ and CF from the transfer admittance at 10 kHz and
        10 MHz; swing and drive with the gates as far as the first stage takes them
-   * - trim_dac
+   * - trim_dac (DM)
      - the differential current at codes 63, 64 and 65 and in compare: STEP, CODE_ZERO and
        HALF_STEP
+   * - trim_dac_n, trim_dac_p
+     - the unit current at the tap over the pair's gm there (STEP_N, STEP_P), and the whole
+       current swept over GP, fitted to XGN, WGN and XGP, WGP
    * - openloop
      - the whole amplifier's unity-gain frequency, for the comparison only; it never feeds the
        fit

@@ -3,11 +3,13 @@ kohl_rail design review
 
 This table follows each finding of the design review to its fix and to the row, bench case or run
 that covers it. R1 to R9 come from the review of the plan, F1 to F8 from the review of the first
-whole circuit. Severity is the review's: *serious* findings needed a case that fails on the first
-circuit (or on the naive repair) and holds on the repair. Unless a figure names another run, it
-comes from ``signoff run signoff/kohl_rail.toml`` of 2026-12-25 with input_pairs, summing_stage
-and floating_sources extracted from their layouts (C only) and the other blocks from their
-schematics. Figures named *first circuit* come from the same benches run on the circuit as it
+whole circuit, F9 to F11 and G1 to G8 from the review of the built amplifier and of the plan of
+its modes (the last table). Severity is the review's: *serious* findings needed a case that fails on the first
+circuit (or on the naive repair) and holds on the repair. Unless a figure names another run, the
+figures of the first two tables come from ``signoff run signoff/kohl_rail.toml`` at commit ae866c1,
+before the full-range trim was built (README.md gives every row's figure for the present build),
+with input_pairs, summing_stage and floating_sources extracted from their layouts (C only) and the
+other blocks from their schematics. Figures named *first circuit* come from the same benches run on the circuit as it
 stood before these repairs (commit 542ed48), on the schematic, and were recorded while the
 repairs were made.
 
@@ -160,3 +162,102 @@ Review of the first circuit
        SAT low.
      - None inside the specification: the order of RST_N and VDD is a condition of use.
      - The datasheet's operating conditions, which state the order and what happens outside it.
+
+Review of the built amplifier
+-----------------------------
+
+The findings on the amplifier as it stood when every row of the specification was met (F9 to F11),
+and on the plan of the full-range trim (G1 to G7; G5 and G8 belong to the power-down mode, which
+is not built yet). Figures come from ``signoff run signoff/kohl_rail.toml`` and
+``signoff run signoff/kohl_rail_float.toml`` of 2026-12-25 unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 26 26 26
+
+   * - #
+     - finding, severity
+     - failing case
+     - fix
+     - covered by, and figures after the fix
+   * - F9
+     - The floating source's own row stood on ideal currents sized for tt. Moderate.
+     - floating_sources bench with fixed 4, 3.5, 9.8, 5.6 and 1 uA sources: 8.01 / 7.40 /
+       8.35 uA, against 7.94 / 5.04 / 11.4 uA in the whole amplifier.
+     - The bench includes the bias cell's schematic and takes every bias and folding-node
+       current from it at the same corner; the row's window (4.4 to 13.3 uA) comes from the
+       8 uA budget over the bias current's span of 0.65 to 1.45 times tt, widened by 15%.
+     - Row ifloat in signoff/floating_sources.toml (floating_sources extracted): @IFLOAT@ uA.
+       In the whole amplifier (float bench, schematic): @I1516@ uA.
+   * - F10
+     - The error budget counted half the DAC's nonlinearity. Moderate.
+     - The half-step unit shifts each decision by half the mean step, not half the local step.
+     - The budget line is s/2 + DNL, in steps and in mV at the corner where the step is largest
+       (doc/datasheet.rst, error budget).
+     - The datasheet's error budget.
+   * - F11
+     - Sixteen samples understated the spread of the untrimmed offset. Moderate.
+     - 64 samples in the review's run: 3 sigma of 9.75 / 9.91 / 9.50 mV against about 6.3 mV
+       from 16.
+     - ``make datasheet`` runs the trim bench on 64 samples a corner for the datasheet's
+       distribution; the 16-sample rows of CI stay.
+     - @F11@
+   * - G1
+     - A two-point trim of each pair leaves the summing stage's own error twice at VDD/2.
+       Serious.
+     - The naive design, DM with no gating (tests/faults/dm_ungated.patch): DM flows at every
+       common mode, @NAIVE@
+     - A third correction, DM, that flows only where both pairs conduct (an NMOS and a PMOS
+       gating device in series in each bit), searched last at VDD/2.
+     - Rows fullrange_error (at most 0.6 mV at 0.15 V, VDD/2 and VDD - 0.15 V, 8 samples a
+       corner): @FR_ERR@ mV; sweep_error (at most 1.0 mV from 0.15 V to VDD - 0.15 V):
+       @SWEEP@ mV. Row gating_m_rails (DM's current at the taps over its current at VDD/2, at
+       most 0.02): @GMR@; the fault above fails it at every corner.
+   * - G2
+     - Gating a correction at its DAC's reference is slow. Serious.
+     - A reference of tens of pF recharged from the bias current: 20 to 35 us.
+     - Each bit is gated where it enters the summing stage, by its own replica of the pair's
+       input device and tail; the gate lines stay constant. DN's and DM's tail copies have gate
+       lines of their own (VBND, VBNM): on VBN, a correction turning off kicked the tails by
+       48 mV for microseconds (design-notes D20).
+     - Row fullrange_step (at most 0.6 mV 2 us after each step between the three levels):
+       @FR_STEP@ mV.
+   * - G3
+     - A correction that copies only the input device keeps flowing after its pair has
+       stopped. Serious.
+     - The pair's tail leaves saturation 0.15 to 0.2 V before its input device stops.
+     - Each bit has a scaled copy of the tail under its gating device (and, in DP, a copy of
+       the current switch MPSW). The PMOS pair itself gained MPSW (design-notes D17).
+     - Rows gating_n, gating_p (at most 0.12) and gating_m (at most 0.35) of the gating bench:
+       @GATING@; the sweep row above.
+   * - G4
+     - A search at a tap with no load current trims a different error from the one the user
+       sees. Moderate.
+     - At a tap the load returned to VDD/2 carries about 75 uA.
+     - The search and the rows keep the rated load on; the rows judge |OUT - INP|.
+     - fullrange and sweep rows. With 100 kOhm instead of 10 kOhm, the follower's error at
+       0.15 V and VDD - 0.15 V moves by at most 0.16 mV (operating points, schematic, no
+       mismatch, codes 64).
+   * - G5
+     - The power-down budget leaves out the logic. Moderate.
+     - (power-down)
+     - Not built yet: the power-down mode (EN) comes next.
+     - Listed in signoff/pending.
+   * - G6
+     - The planted fault first proposed could not fail the row named for it. Serious.
+     - DM taken from one pair's gating is zeroed by the last search at VDD/2.
+     - The planted fault is the naive design, DM with no gating at all.
+     - tests/faults/dm_ungated.patch fails gating_m_rails at every corner (see G1).
+   * - G7
+     - CI time on a smaller machine. Serious.
+     - About 90 CPU-minutes before the full-range rows; a 2-core machine must end inside 120
+       minutes.
+     - The full-range rows run 8 samples a corner; the sweep by DC operating points with altered
+       sources; KLU; the trim and fullrange runs start from a settled supply; .ci/run prints its
+       CPU time.
+     - @CI@
+   * - G8
+     - Wake-up at codes far from mid-scale (power-down). Serious.
+     - (power-down)
+     - Not built yet.
+     - Listed in signoff/pending.

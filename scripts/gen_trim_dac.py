@@ -21,10 +21,10 @@ DACS = {
     "trim_dac_n": dict(
         title="trim_dac_n: DN, the correction that acts where the NMOS pair conducts",
         kind="sink", tail="VBN", gates=["n"],
-        tail_model="nfet_01v8", tail_w=0.6, tail_l=20, tail_series=3,
+        tail_model="nfet_01v8", tail_w=0.5, tail_l=20, tail_series=3,
         gate_n=dict(model="nfet_01v8_lvt", w=0.42, l=16),
         notes=[
-            "Unit: 16.5 nA at tt (16.1 ss_cold, 23.0 ff_hot), 0.3 mV at the input with the NMOS pair alone.",
+            "Unit: 16.5 nA at tt (16.1 ss_cold, 23.0 ff_hot), 0.24 mV at the input with the NMOS pair alone.",
             "Tail copy: three nfet_01v8 W 0.5 L 20 in series (an L of 60) on VBN, the tail's current",
             "density (MNT W/L 12/2 at 13 uA). W 0.42 gives no operating point at ss, -40 C.",
             "Gating: nfet_01v8_lvt W 0.42 L 16 a unit. L 16 puts its V_GS at the input device's, so the",
@@ -40,7 +40,8 @@ DACS = {
         gate_p=dict(model="pfet_01v8_lvt", w=0.42, l=0.8),
         switch=dict(model="pfet_01v8_lvt", w=0.42, l=5.2),
         notes=[
-            "Unit: 15.7 nA at tt (18.7 ss_cold, 15.3 ff_hot), 0.3 mV at the input with the PMOS pair alone.",
+            "Unit: 15.7 nA at tt (18.7 ss_cold, 15.3 ff_hot), 0.32 mV at the input with the PMOS pair alone",
+            "(0.60 mV at ss_cold, where the PMOS pair's gm at the low tap is lowest).",
             "Tail copy: two pfet_01v8 W 0.42 L 20 in series on VBP.",
             "Current switch copy: pfet_01v8_lvt W 0.42 L 5.2 a unit from the tail copy to VSS, gate VCP,",
             "at MPSW's current density, so the copy's source is clamped where TP is.",
@@ -55,7 +56,7 @@ DACS = {
         gate_n=dict(model="nfet_01v8_lvt", w=0.42, l=7.2),
         gate_p=dict(model="pfet_01v8_lvt", w=0.42, l=0.8),
         notes=[
-            "Unit: 35 nA at tt (29 ss_cold, 44 ff_hot), 0.4 mV at the input with both pairs: the only",
+            "Unit: 51 nA at tt (43 ss_cold, 63 ff_hot), 0.43 mV at the input with both pairs: the only",
             "correction when FULL is low, as the single DAC was.",
             "Tail copy: three nfet_01v8 W 1.35 L 20 in series on VBN (the core's VBNM). Gating: an",
             "nfet_01v8_lvt W 0.42 L 7.2 a unit (the NMOS pair's V_GS) in each bit, and above the switches",

@@ -77,7 +77,9 @@ figure of its own.
 The model rows come from the real-number model fitted at each corner (doc/datasheet.rst); the
 logic and flow rows have no corner. Planted faults, each caught in the same run: the loop
 interlock (gain2_error), a Miller capacitor ten times too large (settling_model), SAT taken from
-the code on trial (logic_bench), and a missing well strap in floating_sources (its LVS). The
+the code on trial (logic_bench), a missing well strap in floating_sources (its LVS), DM built
+without its gating devices (gating_m_rails, in signoff/kohl_rail_float.toml), and the taps
+swapped between the DN and DP searches (logic_bench). The
 datasheet, doc/datasheet.rst, gives these figures with the error budget of the trimmed offset and
 the main curves. What is not met or not built is listed, with its reason, in `signoff/pending`. The crossing
 corners (sf, fs, the supply and temperature crossings, and the passives opposed) are run by
@@ -92,9 +94,9 @@ in netgen, capacitance extraction and one row on the block alone.
 
 | block | size | matching | row (extracted, tt / ss_cold / ff_hot) |
 |---|---|---|---|
-| input_pairs | 25.8 x 61.8 um | both pairs as cross-quads with dummies | gm of both pairs at VDD/2: 240 / 279 / 213 uS (at least 200) |
+| input_pairs | 27.3 x 61.8 um | both pairs as cross-quads with dummies; the current switch MPSW in eight fingers beside the PMOS pair | gm of both pairs at VDD/2: 240 / 257 / 213 uS (at least 200; at ss_cold MPSW already takes a fifth of the PMOS tail) |
 | summing_stage | 41.8 x 50.2 um | MP5/MP6 cross-quad over two rows, cascodes and lower mirror interleaved (ABBA) with dummies | output resistance at NC and ND: 5.29 / 4.61 / 2.72 MOhm (at least 2.4) |
-| floating_sources | 28.6 x 22.3 um | MP15/MN16 at the centre between the halves of MP17/MN18, three n-wells (NC, NA, NC) | floating-source current at VDD/2: 8.01 / 7.40 / 8.35 uA (6.6 to 9.2) |
+| floating_sources | 28.6 x 22.3 um | MP15/MN16 at the centre between the halves of MP17/MN18, three n-wells (NC, NA, NC) | floating-source current at VDD/2, the bias cell's schematic at the same corner feeding it: 7.95 / 5.10 / 11.40 uA (4.4 to 13.3); in the whole amplifier M15 + M16 carry 7.94 / 5.05 / 11.39 uA (schematic operating point) |
 
 ![input pairs](doc/layout_input_pairs.png)
 ![summing stage](doc/layout_summing_stage.png)
@@ -195,7 +197,7 @@ conducts; the DM search takes it out at VDD/2.
 | model/kohl_rail_model.sv | the real-number model for the SoC's digital simulation (doc/datasheet.rst) |
 | flow/ | the search logic's OpenROAD flow: config.mk, constraint.sdc, run_flow.sh |
 | layout/*.tcl | Magic scripts of the drawn blocks; scripts/layout_png.py draws their pictures |
-| benches/*.sp | plain ngspice benches (doc/benches.rst says what each runs and prints) |
+| benches/*.sp | plain ngspice benches (doc/benches.rst says what each runs and prints and what each costs) |
 | benches/model.py, benches/model/ | the model bench: block decks at the operating point, the fit, the model's own bench |
 | benches/logic.sh, benches/logic/ | the logic bench: the self-checking testbench and the reset test |
 | benches/flow.sh | the flow bench: slack and violations of the routed search logic |
@@ -203,6 +205,7 @@ conducts; the DM search takes it out at VDD/2.
 | scripts/kohl_rail_fit.py, scripts/step_response.py | the model fit and the settling measurement of a step, shared by the model bench and the plots; tests/test_*.py test them, the flow's report reader and the plot readers |
 | signoff/ | kohl_rail.toml (the whole circuit), kohl_rail_float.toml (the float rows), one analog configuration a drawn block, crossings/ (make crossings), datasheet/ (make datasheet), kohl_rail.limits.toml (equal copy of the locked limits), pending |
 | tests/faults/ | planted faults, applied by signoff to a copy of the project |
+| scripts/gen_trim_dac.py | types out xschem/trim_dac_n, _p and _m (.sch and .sym); signoff compares the committed copies with fresh ones |
 | tests/cases/ | inputs of the unit tests |
 | doc/datasheet.rst | the datasheet: ports, operating conditions, characteristics, error budget, model, curves |
 | doc/design_review.rst | the review table: R1 to R9 and F1 to F8, their fixes and what covers them |

@@ -183,7 +183,7 @@ the bias cell), which is not kept in the project; the sign-off benches give the 
   -40 C, and every operating point of the amplifier failed there.
 - Cause: the kit's model of that size at that corner is not usable (a negative Pclm is reported
   for W 0.42 L 20 devices at ss).
-- Fix: W 0.5 and then 0.6 a unit (which also sets DN's step); every corner converges.
+- Fix: W 0.5 a unit (which also sets DN's step, 0.23 mV at the high tap); every corner converges.
 
 ## D20. A correction turning off kicked VBN by 48 mV
 - Seen: fullrange bench at tt, 8 samples: the follower's error 2 us after a step from VDD/2 to
