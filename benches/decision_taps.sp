@@ -155,7 +155,9 @@ foreach tap 1 2
   alter @vpreset[pulse] = [ 0 $vdd_v 10e-6 5e-9 5e-9 9.995e-6 26e-6 ]
   alter @vcompare[pulse] = [ 0 $vdd_v 20.002e-6 5e-9 5e-9 4.993e-6 26e-6 ]
   alter @vpresetclk[pulse] = [ 0 $vdd_v 25.002e-6 5e-9 5e-9 0.988e-6 26e-6 ]
-  tran 10n 208u
+  * a largest step of 50 ns, as the fullrange bench takes: at the default 10 ns a run at ss_cold
+  * took more than an hour
+  tran 10n 208u 0 50n
   linearize v(out) v(q) v(vdd)
   let vh = 0.5*v(vdd)[length(v(vdd))-1]
   let vout = v(out)

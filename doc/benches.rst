@@ -191,3 +191,64 @@ Block benches (configurations of kind analog)
        corner making VPF, VNF, VPAB, VNAB, VCP and VCN, and the folding nodes' currents mirrored
        from its VBN and VBP as the pairs and DACs draw them at VDD/2. ``ifloat_ua``, the current
        into NA.
+
+What each bench costs
+---------------------
+
+CI runs every configuration in signoff/, so its CPU time is the sum of the runs below, most of
+them side by side. The figures are the user CPU time of single runs on this machine in this
+build (ngspice on one thread, KLU), rounded; a run on a loaded machine takes longer in wall time,
+not in CPU time. The whole of ``.ci/run`` prints its own wall and CPU time at its end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 16 44
+
+   * - bench (configuration)
+     - runs
+     - CPU-minutes a run
+     - note
+   * - decision (kohl_rail)
+     - 3
+     - about 12 to 20
+     - four transients of 208 us and the balance by DC sweeps; the longest single runs of CI
+   * - decision_taps (kohl_rail)
+     - 3
+     - about 8
+     - the balance at each tap and two transients
+   * - fullrange (kohl_rail)
+     - 24
+     - about 2.5
+     - 293 us of the whole IP with its logic, 50 ns largest step
+   * - trim (kohl_rail)
+     - 48
+     - about 0.8
+     - 100 us of the whole IP with its logic
+   * - sweep (kohl_rail)
+     - 24
+     - about 0.9
+     - 28 operating points and two DC sweeps
+   * - drift (kohl_rail)
+     - 16
+     - about 0.8
+     - eight 10 us transients and a DC sweep
+   * - model (kohl_rail)
+     - 3, and 3 for the Miller fault
+     - about 3
+     - block benches, the fit and the model in Icarus
+   * - system, gain2, startup, follower, openloop, dac, psrr, idle (kohl_rail)
+     - 3 to 6 each, and 3 of gain2 for the interlock fault
+     - about 1 to 1.5
+     - single transients or sweeps without mismatch
+   * - logic, flow (kohl_rail)
+     - 1 each, and 2 logic runs for the logic faults
+     - about 3 and 4
+     - Icarus and the OpenROAD flow
+   * - float, gating (kohl_rail_float)
+     - 3 each, and 3 gating runs for the DM fault
+     - about 1
+     - DC sweeps with device probes
+   * - input_pairs, summing_stage, floating_sources
+     - a few each
+     - below 1
+     - DRC, LVS, extraction and one short bench

@@ -453,6 +453,13 @@ signoff/datasheet/kohl_rail_datasheet.toml and the drift bench, writes their cur
 build/datasheet/ and draws the pictures with scripts/plot_datasheet.py. Each picture names its
 run in its footnote.
 
+The pictures below come from the run of the amplifier before the full-range trim (commit
+ae866c1), with 16 samples a corner in the trim picture. ``make datasheet`` now runs the trim bench
+on 64 samples a corner (design review F11) and the sweep bench on 64 samples at tt, from which it
+draws doc/datasheet_fullrange.png, the follower's error over the common mode after each mode's
+search. That run (about 285 CPU-minutes) has not been made for this build yet, so the full-range
+curve is missing and the trim picture is the earlier one (signoff/pending, datasheet_runs).
+
 .. image:: datasheet_gain_phase.png
 .. image:: datasheet_follower_error.png
 .. image:: datasheet_trim.png

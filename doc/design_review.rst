@@ -201,12 +201,16 @@ is not built yet). Figures come from ``signoff run signoff/kohl_rail.toml`` and
        from 16.
      - ``make datasheet`` runs the trim bench on 64 samples a corner for the datasheet's
        distribution; the 16-sample rows of CI stay.
-     - @F11@
+     - The 64-sample run has not been made for this build (about 285 CPU-minutes for the trim
+       and full-range curves together): signoff/pending, datasheet_runs. The datasheet still shows
+       the earlier 16-sample picture, and says so.
    * - G1
      - A two-point trim of each pair leaves the summing stage's own error twice at VDD/2.
        Serious.
      - The naive design, DM with no gating (tests/faults/dm_ungated.patch): DM flows at every
-       common mode, @NAIVE@
+       common mode, so the last search at VDD/2 zeroes VDD/2 and leaves the summing stage's error at both rails:
+       fullrange at tt, 8 samples, the fault applied to commit ca15d53 (schematic): 0.04 to
+       0.16 mV at VDD/2, up to 7.12 mV at 0.15 V and 4.71 mV at VDD - 0.15 V.
      - A third correction, DM, that flows only where both pairs conduct (an NMOS and a PMOS
        gating device in series in each bit), searched last at VDD/2.
      - Rows fullrange_error (at most 0.6 mV at 0.15 V, VDD/2 and VDD - 0.15 V, 8 samples a
