@@ -184,8 +184,9 @@ follower's whole error there, including the gain error from the load current.
 Characteristics
 ---------------
 
-Unless a row says otherwise, every figure comes from ``signoff run signoff/kohl_rail.toml`` on
-2026-12-25, with input_pairs, summing_stage and floating_sources
+Unless a row says otherwise, every figure comes from ``bash .ci/run`` on a clean clone on
+2026-12-25 (``signoff run signoff/kohl_rail.toml``), with input_pairs, summing_stage and
+floating_sources
 **extracted** from their Magic layouts (wiring capacitance only) and the other four blocks from
 their **schematics**. Corners: tt at 1.8 V and 27 C, ss_cold at 1.7 V and -40 C with resistors and
 capacitors high, ff_hot at 1.9 V and 85 C with both low. Mismatch rows use 16 fixed-seed samples
@@ -203,51 +204,51 @@ at each corner. The bench that made each figure is named in the first column (do
      - source
    * - DC gain, full load (openloop)
      - >= 70 dB
-     - 81.6
-     - 77.8
-     - 77.6
+     - 81.5
+     - 77.7
+     - 77.7
      - extracted
    * - unity-gain frequency, full load (openloop)
      - >= 8 MHz
-     - 13.1
-     - 9.91
-     - 16.7
+     - 12.9
+     - 9.52
+     - 16.1
      - extracted
    * - phase margin, full load (openloop)
      - >= 55 deg
-     - 71.0
-     - 77.6
-     - 62.8
+     - 67.0
+     - 75.3
+     - 58.3
      - extracted
    * - follower error, IN from 0.15 V to VDD - 0.15 V (follower)
      - <= 5 mV
-     - 0.96
-     - 0.89
-     - 0.87
+     - 0.60
+     - 0.75
+     - 1.08
      - extracted
    * - trimmed offset at VDD/2, worst of 16 samples (trim)
      - <= 0.6 mV
-     - 0.200
-     - 0.142
-     - 0.230
+     - 0.183
+     - 0.172
+     - 0.197
      - extracted
    * - untrimmed offset, mean +/- 3 sigma over 16 samples (trim)
      - <= 15 mV
-     - 6.27
-     - 6.68
-     - 6.05
+     - 11.3
+     - 12.1
+     - 10.8
      - extracted
    * - supply current, no signal (idle)
      - <= 250 uA
-     - 141.7
+     - 163.5
      -
      -
      - extracted
    * - whole circuit: power-up, search, follower error (system)
      - <= 5 mV
-     - 0.203
-     - 0.198
-     - 0.344
+     - 0.287
+     - 0.598
+     - 0.234
      - extracted
    * - search time from RST_N rising to DONE (system)
      - <= 100 us
@@ -257,45 +258,45 @@ at each corner. The bench that made each figure is named in the first column (do
      - extracted
    * - PSRR at DC (psrr)
      - >= 60 dB
-     - 98.3
-     - 99.4
-     - 93.2
+     - 88.8
+     - 75.1
+     - 90.1
      - extracted
    * - gain of 2 after DONE and after a reset in a preset (gain2)
      - <= 2 mV
-     - 0.618
-     - 0.518
-     - 0.493
+     - 1.07
+     - 0.350
+     - 0.764
      - extracted
    * - trim step at the input, mid-scale (dac)
      - <= 0.48 mV
-     - 0.401
-     - 0.342
-     - 0.461
+     - 0.350
+     - 0.348
+     - 0.371
      - extracted
    * - trim range at the input, smaller end from code 64 (dac)
      - >= 20 mV
-     - 25.7
-     - 21.9
-     - 29.6
+     - 22.4
+     - 20.4
+     - 25.2
      - extracted
    * - trimmed offset drift, -40 to 85 C, code held, 16 samples (drift)
      - <= 1 mV
-     - 0.595
+     - 0.699
      -
      -
      - extracted
    * - 0.5 V follower step, settling to 0.1%, full load (model)
      - <= 600 ns
-     - 130
-     - 186
-     - 81
+     - 139
+     - 277
+     - 85
      - model
    * - model unity-gain frequency against the transistors' (model)
      - <= 15%
-     - 10.5
-     - 8.5
-     - 12.1
+     - 6.7
+     - 3.5
+     - 8.9
      - model, extracted
    * - quiescent current over the input range, largest over smallest (float)
      - <= 1.25
@@ -391,6 +392,54 @@ otherwise, and each names its source.
        0.15 V (drift bench, common-mode sweep). One code trims the sum of both pairs' offsets,
        so the trim holds only near VDD/2 (design review F7).
 
+Full-range trim: characteristics
+--------------------------------
+
+FULL high, the rated load, 8 fixed-seed samples a corner (5 at ff_hot), from the same clean-clone
+run (schematic of the DACs, the three core blocks extracted); the sweep row from ``signoff sim``
+of the same circuit with DN's tail copies at W 0.6 (now 0.5):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 14 12 12 12 12
+
+   * - characteristic (bench)
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - status
+   * - follower error at 0.15 V, VDD/2 and VDD - 0.15 V after the search (fullrange)
+     - <= 0.6 mV
+     - 0.160
+     - 0.249
+     - 0.178
+     - met
+   * - error 2 us after each step between those levels (fullrange)
+     - <= 0.6 mV
+     - 0.239
+     - 1.94
+     - 0.218
+     - pending
+   * - search time from RST_N rising to DONE (fullrange)
+     - <= 250 us
+     - 240.3
+     - 240.3
+     - 240.3
+     - met
+   * - worst error from 0.15 V to VDD - 0.15 V, codes held (sweep)
+     - <= 1.0 mV
+     - 2.02
+     - 2.18
+     - 2.24
+     - pending
+
+Rows with the status *pending* are unmet and are listed, with the attempts made, in
+signoff/pending. The step row misses at ss_cold because the bias lines and the DACs' tail-copy
+stacks recover in microseconds after a large common-mode step; the sweep row misses in the band
+where the PMOS pair turns off, because DM's PMOS gating device turns off more sharply than the
+PMOS pair does under its current switch.
+
 Error budget of the full-range trim
 -----------------------------------
 
@@ -407,22 +456,22 @@ the rated load, and each search ran with it, so the load's gain error at the tap
      - figure
      - source
    * - half a step of DN at the high tap (NMOS pair alone)
-     - @SN@ mV
-     - half of STEP_N at the corner where it is largest (model bench's block fit: DN's unit
-       current over the NMOS pair's gm at the tap, schematic, in the characteristics run)
+     - 0.11 mV
+     - half of STEP_N at the corner where it is largest, 0.226 mV at ss_cold (model bench's block
+       fit: DN's unit current over the NMOS pair's gm at the tap, extracted blocks)
    * - half a step of DP at the low tap (PMOS pair alone)
-     - @SP@ mV
-     - half of STEP_P, largest at ss_cold, where the PMOS pair's gm at the low tap is lowest
+     - 0.30 mV
+     - half of STEP_P, 0.602 mV at ss_cold, where the PMOS pair's gm at the low tap is lowest
+       (0.32 mV at tt, 0.23 mV at ff_hot)
    * - half a step of DM at VDD/2, with its DNL at the mid-scale transition
-     - @SM@
-     - F10: s/2 + DNL, with DNL the difference between the 63/64 step and the mean step
-       (dac bench at every corner, nominal)
+     - 0.35 mV
+     - F10: s/2 + DNL as in the single search above (0.23 + 0.12 mV)
    * - decision noise and the switches' charge
      - 0.04 mV and below 0.05 mV
      - as in the single search; the decision bench's cases at both taps are decided rightly
        (0 wrong of 16 at each corner)
    * - what gating mismatch costs where a pair turns off
-     - @GATE@
+     - up to 0.31 of the pair's error
      - the gap between a correction's current and its pair's, each over its value at VDD/2
        (gating bench, rows gating_n, gating_p, gating_m), times that pair's own error. It acts
        only in the narrow band where a pair turns off; the sweep row (worst from 0.15 V to

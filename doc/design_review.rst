@@ -168,8 +168,9 @@ Review of the built amplifier
 
 The findings on the amplifier as it stood when every row of the specification was met (F9 to F11),
 and on the plan of the full-range trim (G1 to G7; G5 and G8 belong to the power-down mode, which
-is not built yet). Figures come from ``signoff run signoff/kohl_rail.toml`` and
-``signoff run signoff/kohl_rail_float.toml`` of 2026-12-25 unless a row names another run.
+is not built yet). Figures come from the clean-clone ``.ci/run`` of 2026-12-25 (full-range rows,
+8 samples a corner, 5 at ff_hot) and from ``signoff sim`` runs of the final circuit on the same
+day (float, gating and sweep rows), all on the schematic of the DACs.
 
 .. list-table::
    :header-rows: 1
@@ -187,8 +188,8 @@ is not built yet). Figures come from ``signoff run signoff/kohl_rail.toml`` and
      - The bench includes the bias cell's schematic and takes every bias and folding-node
        current from it at the same corner; the row's window (4.4 to 13.3 uA) comes from the
        8 uA budget over the bias current's span of 0.65 to 1.45 times tt, widened by 15%.
-     - Row ifloat in signoff/floating_sources.toml (floating_sources extracted): @IFLOAT@ uA.
-       In the whole amplifier (float bench, schematic): @I1516@ uA.
+     - Row ifloat in signoff/floating_sources.toml (floating_sources extracted): 7.95 / 5.10 / 11.40 uA.
+       In the whole amplifier (float bench, schematic): 7.69 / 4.78 / 11.13 uA.
    * - F10
      - The error budget counted half the DAC's nonlinearity. Moderate.
      - The half-step unit shifts each decision by half the mean step, not half the local step.
@@ -214,9 +215,9 @@ is not built yet). Figures come from ``signoff run signoff/kohl_rail.toml`` and
      - A third correction, DM, that flows only where both pairs conduct (an NMOS and a PMOS
        gating device in series in each bit), searched last at VDD/2.
      - Rows fullrange_error (at most 0.6 mV at 0.15 V, VDD/2 and VDD - 0.15 V, 8 samples a
-       corner): @FR_ERR@ mV; sweep_error (at most 1.0 mV from 0.15 V to VDD - 0.15 V):
-       @SWEEP@ mV. Row gating_m_rails (DM's current at the taps over its current at VDD/2, at
-       most 0.02): @GMR@; the fault above fails it at every corner.
+       corner): 0.160 / 0.249 / 0.178 (met) mV; sweep_error (at most 1.0 mV from 0.15 V to VDD - 0.15 V):
+       2.02 / 2.18 / 2.24 (pending, see G3) mV. Row gating_m_rails (DM's current at the taps over its current at VDD/2, at
+       most 0.02): 0.0001 / 0.00001 / 0.0015; the fault above fails it at every corner.
    * - G2
      - Gating a correction at its DAC's reference is slow. Serious.
      - A reference of tens of pF recharged from the bias current: 20 to 35 us.
@@ -225,7 +226,7 @@ is not built yet). Figures come from ``signoff run signoff/kohl_rail.toml`` and
        lines of their own (VBND, VBNM): on VBN, a correction turning off kicked the tails by
        48 mV for microseconds (design-notes D20).
      - Row fullrange_step (at most 0.6 mV 2 us after each step between the three levels):
-       @FR_STEP@ mV.
+       0.239 / 1.94 / 0.218 (pending at ss_cold, signoff/pending) mV.
    * - G3
      - A correction that copies only the input device keeps flowing after its pair has
        stopped. Serious.
@@ -233,7 +234,7 @@ is not built yet). Figures come from ``signoff run signoff/kohl_rail.toml`` and
      - Each bit has a scaled copy of the tail under its gating device (and, in DP, a copy of
        the current switch MPSW). The PMOS pair itself gained MPSW (design-notes D17).
      - Rows gating_n, gating_p (at most 0.12) and gating_m (at most 0.35) of the gating bench:
-       @GATING@; the sweep row above.
+       gating_n 0.125 / 0.144 / 0.102 (pending at tt and ss_cold), gating_p 0.023 / 0.056 / 0.053, gating_m 0.198 / 0.312 / 0.236; the sweep row above.
    * - G4
      - A search at a tap with no load current trims a different error from the one the user
        sees. Moderate.
@@ -259,7 +260,7 @@ is not built yet). Figures come from ``signoff run signoff/kohl_rail.toml`` and
      - The full-range rows run 8 samples a corner; the sweep by DC operating points with altered
        sources; KLU; the trim and fullrange runs start from a settled supply; .ci/run prints its
        CPU time.
-     - @CI@
+     - Unmet: with the decision benches (their ss_cold runs take about an hour each) and the full-range rows, .ci/run needs more than 150 CPU-minutes and more than 30 minutes on 8 cores (signoff/pending, ci_time; doc/benches.rst gives each bench's cost).
    * - G8
      - Wake-up at codes far from mid-scale (power-down). Serious.
      - (power-down)

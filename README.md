@@ -36,42 +36,58 @@ make before they break (kit cells inside trim_switches), and leaving trim opens 
 
 ## Results
 
-Every figure below comes from one run, `signoff run signoff/kohl_rail.toml` on 2026-12-25, with
-**input_pairs, summing_stage and floating_sources extracted** from their Magic layouts (wiring
-capacitance only) and output_stage, bias, trim_dac and trim_switches from their schematics.
-signoff prints these rows as "met on the schematic" because four blocks have no layout yet.
-The float rows come from `signoff run signoff/kohl_rail_float.toml` of the same day, on the
-**schematic** of every block, because they read device probes. Corners: tt 1.8 V 27 C; ss_cold
-ss 1.7 V -40 C, res and cap high; ff_hot ff 1.9 V 85 C, res and cap low. Mismatch: 16 fixed-seed
-samples a corner. Project targets are printed beside the limits where the project keeps a tighter
-figure of its own.
+Every figure below comes from one run, `bash .ci/run` (which runs `signoff run` on every
+configuration) on a clean clone on 2026-12-25, with **input_pairs, summing_stage and
+floating_sources extracted** from their Magic layouts (wiring capacitance only) and output_stage,
+bias, trim_dac_n, trim_dac_p, trim_dac_m and trim_switches from their schematics. signoff prints
+these rows as "met on the schematic" because six blocks have no layout yet. The float and gating
+rows come from `signoff run signoff/kohl_rail_float.toml` in the same run, on the **schematic** of
+every block, because they read device probes. Corners: tt 1.8 V 27 C; ss_cold ss 1.7 V -40 C, res
+and cap high; ff_hot ff 1.9 V 85 C, res and cap low. Mismatch: 16 fixed-seed samples a corner for
+the FULL-low rows, 8 for the full-range rows. Project targets are printed beside the limits where
+the project keeps a tighter figure of its own. Rows marked *pending* are unmet and listed with
+their attempts in `signoff/pending`. Two rows come from other runs of the same day: the sweep row
+from `signoff sim signoff/kohl_rail.toml sweep` with DN's tail copies at W 0.6 (now 0.5), and the
+ff_hot full-range figures from 5 of the 8 samples, because the clean-clone run was stopped there
+and rerun for the decision benches' step. The decision benches' ss_cold runs had not finished when
+this page was written (each takes about an hour there). The float and gating rows come from
+`signoff sim signoff/kohl_rail_float.toml` runs of the final circuit on the same day.
 
 | row | limit (project target) | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| DC gain (openloop) | >= 70 dB (75) | 81.6 | 77.8 | 77.6 | met |
-| unity-gain frequency (openloop) | >= 8 MHz (9 at ss_cold) | 13.1 | 9.91 | 16.7 | met |
-| phase margin (openloop; pm_margin at 58) | >= 55 deg (58) | 71.0 | 77.6 | 62.8 | met |
-| follower error, 0.15 V to VDD-0.15 V, code 64 (follower) | <= 5 mV (3) | 0.96 | 0.89 | 0.87 | met |
-| trimmed offset, worst of 16 samples (trim) | <= 0.6 mV (0.45) | 0.200 | 0.142 | 0.230 | met |
-| untrimmed offset, worst of 16 samples (trim, stretch) | <= 25 mV | 3.68 | 3.79 | 3.51 | met |
-| untrimmed offset, larger of mean +/- 3 sigma over 16 samples (trim, F6) | <= 15 mV | 6.27 | 6.68 | 6.05 | met |
-| supply current, no signal (idle) | <= 250 uA (210) | 141.7 | | | met |
-| whole circuit: power-up, search, follower (system) | <= 5 mV | 0.203 | 0.198 | 0.344 | met |
-| search time (system) | <= 100 us | 80.3 | 80.3 | 80.3 | met |
-| start-up, ramps of 1 us and 100 us (startup) | <= 20 us | 0.002, 0 | 0.175, 0 | 0, 0 | met |
-| PSRR at DC (psrr, stretch) | >= 60 dB | 98.3 | 99.4 | 93.2 | met |
-| decision: wrong of 32 cases at four phase skews (decision, R3, F4) | 0 | 0 | 0 | 0 | met |
-| gain of 2 after DONE and after a reset in a preset (gain2, F5) | <= 2 mV | 0.618 | 0.518 | 0.493 | met |
-| trim step at the input (dac, R7, F3) | <= 0.48 mV | 0.401 | 0.342 | 0.461 | met |
-| trim range, smaller end (dac, R7) | >= 20 mV | 25.7 | 21.9 | 29.6 | met |
-| quiescent current over the input range, largest over smallest (float, F1, schematic) | <= 1.25 | 1.175 | 1.122 | 1.217 | met |
-| smaller of M15 and M16 over their sum at VDD/2 (float, F1, schematic) | >= 0.25 | 0.483 | 0.438 | 0.489 | met |
-| trimmed offset drift, -40 to 85 C, code held, 16 samples (drift, stretch) | <= 1 mV | 0.595 | | | met |
-| model: 0.5 V follower step to 0.1% (model) | <= 600 ns | 130 | 186 | 81 | met |
-| model: unity-gain frequency against the transistors' (model) | <= 15% | 10.5 | 8.5 | 12.1 | met |
+| DC gain (openloop) | >= 70 dB (75) | 81.5 | 77.7 | 77.7 | met |
+| unity-gain frequency (openloop) | >= 8 MHz (9 at ss_cold) | 12.9 | 9.52 | 16.1 | met |
+| phase margin (openloop; pm_margin at 58) | >= 55 deg (58) | 67.0 | 75.3 | 58.3 | met |
+| follower error, 0.15 V to VDD-0.15 V, codes 64 (follower) | <= 5 mV (3) | 0.60 | 0.75 | 1.08 | met |
+| trimmed offset, FULL low, worst of 16 samples (trim) | <= 0.6 mV (0.45) | 0.183 | 0.172 | 0.197 | met |
+| untrimmed offset, worst of 16 samples (trim, stretch) | <= 25 mV | 7.17 | 7.56 | 6.96 | met |
+| untrimmed offset, larger of mean +/- 3 sigma over 16 samples (trim, F6) | <= 15 mV | 11.3 | 12.1 | 10.8 | met |
+| supply current, no signal (idle) | <= 250 uA (210) | 163.5 | | | met |
+| whole circuit: power-up, search, follower (system) | <= 5 mV | 0.287 | 0.598 | 0.234 | met |
+| search time, FULL low (system) | <= 100 us | 80.3 | 80.3 | 80.3 | met |
+| start-up, ramps of 1 us and 100 us (startup) | <= 20 us | 0.62, 0 | 2.18, 0 | 0.23, 0 | met |
+| PSRR at DC (psrr, stretch) | >= 60 dB | 88.8 | 75.1 | 90.1 | met |
+| decision: wrong of 32 cases at four phase skews, VDD/2 (decision, R3, F4) | 0 | 0 | not finished | 0 | met at tt, ff_hot |
+| decision: wrong of 16 cases at the two taps (decision_taps) | 0 | 0 | not finished | 0 | met at tt, ff_hot |
+| gain of 2 after DONE and after a reset in a preset (gain2, F5) | <= 2 mV | 1.07 | 0.350 | 0.764 | met |
+| DM's trim step at the input (dac, R7, F3) | <= 0.48 mV | 0.350 | 0.348 | 0.371 | met |
+| DM's trim range, smaller end (dac, R7) | >= 20 mV | 22.4 | 20.4 | 25.2 | met |
+| FULL high: error at 0.15 V, VDD/2, VDD-0.15 V, worst of 8 samples (fullrange, G1, G4) | <= 0.6 mV | 0.160 | 0.249 | 0.178 | met |
+| FULL high: error 2 us after each step between them, worst of 8 (fullrange, G2) | <= 0.6 mV | 0.239 | 1.94 | 0.218 | pending |
+| FULL high: search time (fullrange) | <= 250 us | 240.3 | 240.3 | 240.3 | met |
+| FULL high: worst error from 0.15 V to VDD-0.15 V, codes held, worst of 8 (sweep, G3) | <= 1.0 mV | 2.02 | 2.18 | 2.24 | pending |
+| quiescent current over the input range, largest over smallest (float, F1, schematic) | <= 1.25 | 1.208 | 1.174 | 1.285 | pending (ff_hot) |
+| smaller of M15 and M16 over their sum at VDD/2 (float, F1, schematic) | >= 0.25 | 0.492 | 0.455 | 0.495 | met |
+| DN's current against the NMOS tail's, largest gap over the common mode (gating, G3, schematic) | <= 0.12 | 0.125 | 0.144 | 0.102 | pending (tt, ss_cold) |
+| DP's current against the PMOS tail's (gating, G3, schematic) | <= 0.12 | 0.023 | 0.056 | 0.053 | met |
+| DM's current against both tails' product (gating, G3, schematic) | <= 0.35 | 0.198 | 0.312 | 0.236 | met |
+| DM's current at the taps over its current at VDD/2 (gating, G1, G6, schematic) | <= 0.02 | 0.0001 | 0.00001 | 0.0015 | met |
+| trimmed offset drift, -40 to 85 C, code held, 16 samples (drift, stretch) | <= 1 mV | 0.699 | | | met |
+| model: 0.5 V follower step to 0.1% (model) | <= 600 ns | 139 | 277 | 85 | met |
+| model: unity-gain frequency against the transistors' (model) | <= 15% | 6.7 | 3.5 | 8.9 | met |
 | logic: failed checks of the self-checking testbench (logic) | 0 | 0 | | | met |
 | logic: outputs unknown after reset, RTL and netlist (logic) | 0 | 0 | | | met |
-| logic: worst setup / hold slack, slow and fast corners, 5% derate (flow) | >= 0 ns | 196.3 / 0.196 | | | met |
+| logic: worst setup / hold slack, slow and fast corners, 5% derate (flow) | >= 0 ns | 194.6 / 0.199 | | | met |
 | logic: routing violations and unrouted nets (flow) | 0 | 0 | | | met |
 
 The model rows come from the real-number model fitted at each corner (doc/datasheet.rst); the
@@ -203,11 +219,11 @@ conducts; the DM search takes it out at VDD/2.
 | benches/flow.sh | the flow bench: slack and violations of the routed search logic |
 | benches/datasheet/, scripts/plot_datasheet.py | the datasheet's plotting decks and the script that draws them |
 | scripts/kohl_rail_fit.py, scripts/step_response.py | the model fit and the settling measurement of a step, shared by the model bench and the plots; tests/test_*.py test them, the flow's report reader and the plot readers |
-| signoff/ | kohl_rail.toml (the whole circuit), kohl_rail_float.toml (the float rows), one analog configuration a drawn block, crossings/ (make crossings), datasheet/ (make datasheet), kohl_rail.limits.toml (equal copy of the locked limits), pending |
+| signoff/ | kohl_rail.toml (the whole circuit), kohl_rail_float.toml (the rows read by device probes: float and gating), one analog configuration a drawn block, crossings/ (make crossings), datasheet/ (make datasheet), kohl_rail.limits.toml (equal copy of the locked limits), pending |
 | tests/faults/ | planted faults, applied by signoff to a copy of the project |
 | scripts/gen_trim_dac.py | types out xschem/trim_dac_n, _p and _m (.sch and .sym); signoff compares the committed copies with fresh ones |
 | tests/cases/ | inputs of the unit tests |
 | doc/datasheet.rst | the datasheet: ports, operating conditions, characteristics, error budget, model, curves |
-| doc/design_review.rst | the review table: R1 to R9 and F1 to F8, their fixes and what covers them |
+| doc/design_review.rst | the review table: R1 to R9, F1 to F11 and G1 to G8, their fixes and what covers them |
 | doc/design-notes.md | design failures met, with cause and fix |
 | doc/crossings.md, .csv | the last crossing run's table |

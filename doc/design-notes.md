@@ -231,3 +231,11 @@ low) are as designed. Two margins are thin:
 - At ff_hot, NC sits about 0.2 V below FB, so the cascode MP8 has little more than its V_DSAT
   (0.11 V). This is why the summing stage's output resistance is lowest at ff_hot (2.7 MOhm
   against 5.3 at tt).
+
+The three DACs and the current switch were read at tt, ss_cold and ff_hot over the whole common
+mode by the gating bench (device probes, schematic), and at VDD/2 by operating points of the
+follower: every bit's tail copy carries its share of 16 to 23 nA a unit (DN), 15 to 22 nA (DP)
+and 43 to 63 nA (DM) wherever its pair conducts, and a few pA to nA where it does not; DP's
+current-switch copies carry nothing below the PMOS pair's clamp and the whole bit above it.
+MPSW carries about 5 nA at VDD/2 at tt and 0.5 uA at ss_cold (the PMOS tail loses a few % there, the
+margin noted in D17). VBND and VBNM sit within a few mV of VBN at every corner.
