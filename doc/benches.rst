@@ -197,7 +197,7 @@ What each bench costs
 
 CI runs every configuration in signoff/, so its CPU time is the sum of the runs below, most of
 them side by side. The figures are the user CPU time of single runs on this machine in this
-build (ngspice on one thread, KLU), rounded; a run on a loaded machine takes longer in wall time,
+build (ngspice on one thread), rounded; a run on a loaded machine takes longer in wall time,
 not in CPU time. The whole of ``.ci/run`` prints its own wall and CPU time at its end.
 
 .. list-table::
@@ -210,7 +210,7 @@ not in CPU time. The whole of ``.ci/run`` prints its own wall and CPU time at it
      - note
    * - decision (kohl_rail)
      - 3
-     - about 12 to 20
+     - about 5 to 12
      - four transients of 208 us and the balance by DC sweeps; the longest single runs of CI
    * - decision_taps (kohl_rail)
      - 3

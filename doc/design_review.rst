@@ -258,9 +258,9 @@ day (float, gating and sweep rows), all on the schematic of the DACs.
      - About 90 CPU-minutes before the full-range rows; a 2-core machine must end inside 120
        minutes.
      - The full-range rows run 8 samples a corner; the sweep by DC operating points with altered
-       sources; KLU; the trim and fullrange runs start from a settled supply; .ci/run prints its
+       sources; the trim and fullrange runs start from a settled supply; .ci/run prints its
        CPU time.
-     - Unmet: with the decision benches (their ss_cold runs take about an hour each) and the full-range rows, .ci/run needs more than 150 CPU-minutes and more than 30 minutes on 8 cores (signoff/pending, ci_time; doc/benches.rst gives each bench's cost).
+     - Unmet: with the decision benches and the full-range rows, .ci/run needs more than 150 CPU-minutes and more than 30 minutes on 8 cores (signoff/pending, ci_time; doc/benches.rst gives each bench's cost).
    * - G8
      - Wake-up at codes far from mid-scale (power-down). Serious.
      - (power-down)

@@ -48,9 +48,9 @@ the FULL-low rows, 8 for the full-range rows. Project targets are printed beside
 the project keeps a tighter figure of its own. Rows marked *pending* are unmet and listed with
 their attempts in `signoff/pending`. Two rows come from other runs of the same day: the sweep row
 from `signoff sim signoff/kohl_rail.toml sweep` with DN's tail copies at W 0.6 (now 0.5), and the
-ff_hot full-range figures from 5 of the 8 samples, because the clean-clone run was stopped there
-and rerun for the decision benches' step. The decision benches' ss_cold runs had not finished when
-this page was written (each takes about an hour there). The float and gating rows come from
+ff_hot full-range figures from 5 of the 8 samples, because the clean-clone run was stopped there.
+The decision benches' ss_cold runs had not finished in that run, because of the solver (design
+notes, D23). The float and gating rows come from
 `signoff sim signoff/kohl_rail_float.toml` runs of the final circuit on the same day.
 
 | row | limit (project target) | tt | ss_cold | ff_hot | status |

@@ -220,6 +220,13 @@ the bias cell), which is not kept in the project; the sign-off benches give the 
   ff_hot (openloop, signoff sim, extracted blocks). The margin row at 58 deg holds, with little
   to spare.
 
+## D23. KLU made the decision bench crawl at ss_cold
+- Seen: the decision bench at ss_cold had not finished one 208 us transient in 15 minutes, where
+  tt and ff_hot finished all four in a few minutes; the clean-clone run timed out on it.
+- Cause: ngspice's KLU solver, set for the whole configuration to save time: 26 us of the same
+  deck at ss_cold took 7.7 s of CPU with the default solver and more than 150 s with KLU.
+- Fix: the default solver again. The trim and fullrange runs take about a quarter longer.
+
 ## Margins read from the operating points
 Each block's operating point was read at tt, ss_cold and ff_hot with a device-by-device dump of
 the follower at VDD/2 (a scratch deck, not kept). Every device of the signal path and the bias
