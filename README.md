@@ -50,7 +50,7 @@ their attempts in `signoff/pending`. Two rows come from other runs of the same d
 from `signoff sim signoff/kohl_rail.toml sweep` with DN's tail copies at W 0.6 (now 0.5), and the
 ff_hot full-range figures from 5 of the 8 samples, because the clean-clone run was stopped there.
 The decision benches' ss_cold runs had not finished in that run, because of the solver (design
-notes, D23). The float and gating rows come from
+notes, D23); their ss_cold figures come from `signoff sim` with the default solver. The float and gating rows come from
 `signoff sim signoff/kohl_rail_float.toml` runs of the final circuit on the same day.
 
 | row | limit (project target) | tt | ss_cold | ff_hot | status |
@@ -67,8 +67,8 @@ notes, D23). The float and gating rows come from
 | search time, FULL low (system) | <= 100 us | 80.3 | 80.3 | 80.3 | met |
 | start-up, ramps of 1 us and 100 us (startup) | <= 20 us | 0.62, 0 | 2.18, 0 | 0.23, 0 | met |
 | PSRR at DC (psrr, stretch) | >= 60 dB | 88.8 | 75.1 | 90.1 | met |
-| decision: wrong of 32 cases at four phase skews, VDD/2 (decision, R3, F4) | 0 | 0 | not finished | 0 | met at tt, ff_hot |
-| decision: wrong of 16 cases at the two taps (decision_taps) | 0 | 0 | not finished | 0 | met at tt, ff_hot |
+| decision: wrong of 32 cases at four phase skews, VDD/2 (decision, R3, F4) | 0 | 0 | 0 | 0 | met |
+| decision: wrong of 16 cases at the two taps (decision_taps) | 0 | 0 | 0 | 0 | met |
 | gain of 2 after DONE and after a reset in a preset (gain2, F5) | <= 2 mV | 1.07 | 0.350 | 0.764 | met |
 | DM's trim step at the input (dac, R7, F3) | <= 0.48 mV | 0.350 | 0.348 | 0.371 | met |
 | DM's trim range, smaller end (dac, R7) | >= 20 mV | 22.4 | 20.4 | 25.2 | met |
