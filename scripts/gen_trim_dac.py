@@ -14,9 +14,9 @@ NBITS = 7
 # Each bit is a replica of an input pair's half: a scaled copy of the pair's tail (gate on VBN or
 # VBP) under a gating device with its gate on GP, scaled from the pair's input device. The bit's
 # current therefore stops where its pair's tail current does, and only the bit's own small nodes
-# move. Steering switches above (DN, DM) or below (DP) send it to IA or IB. Every device of bit k
-# has 2^k fingers of the unit's width, so all bits run at one current density; the kit's mismatch
-# scales with the whole area, as 2^k repeated units would.
+# move. Steering switches above (DN, DM) or below (DP) send it to IA or IB. The tail copy and the
+# gating device of bit k have 2^k fingers of the unit's width, so all bits run at one current
+# density; the kit's mismatch scales with the whole area, as 2^k repeated units would.
 DACS = {
     "trim_dac_n": dict(
         title="trim_dac_n: DN, the correction that acts where the NMOS pair conducts",
@@ -28,7 +28,7 @@ DACS = {
             "Tail copy: three nfet_01v8 W 0.5 L 20 in series (an L of 60) on VBN, the tail's current",
             "density (MNT W/L 12/2 at 13 uA). W 0.42 gives no operating point at ss, -40 C.",
             "Gating: nfet_01v8_lvt W 0.42 L 16 a unit. L 16 puts its V_GS at the input device's, so the",
-            "tail copy leaves saturation at the common mode where MNT does (50% points 15 mV apart at tt).",
+            "tail copy leaves saturation near the common mode where MNT does (about 20 mV lower at ss_cold).",
             "Switches: pfet_01v8_lvt W/L 0.42/0.35 from FB (IA) or FA (IB), gate low to conduct.",
             "Half step: to IA, or to VDD, through two pfet_01v8 W/L 0.42/0.5. While it is dumped its node",
             "sits at VDD, and an lvt switch to IA leaked about 0.1 uA there at ff, 85 C (two units).",
