@@ -17,10 +17,10 @@ $(BUILD)/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(XSCHEMRC)
 	  -o $(abspath $(@D)) -N $(@F) $< > $(BUILD)/netlist/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see $(BUILD)/netlist/$*.log)"; exit 1; }
 
-# The trim DACs' schematics are typed out by a script; sign-off compares the committed copies
+# The trim DAC's and dividers' schematics are typed out by a script; sign-off compares the committed copies
 # with fresh ones ([[rebuilt]] in signoff/kohl_rail.toml).
-generated: $(BUILD)/generated/trim_dac_n.sch
-$(BUILD)/generated/trim_dac_n.sch: scripts/gen_trim_dac.py
+generated: $(BUILD)/generated/trim_dac.sch
+$(BUILD)/generated/trim_dac.sch: scripts/gen_trim_dac.py
 	@mkdir -p $(@D)
 	python3 $< $(@D)
 

@@ -8,10 +8,11 @@ Vcm cm 0 {vdd/2}
 * Its schematic (make netlists) is a part of the bench, as the hand-written devices are: as a cell of
 * the configuration, with no layout, it would keep the row on the schematic. The ports are those of
 * the netlist's first line.
-.subckt bias VDD VSS VBN VBP VCN VCP VNAB VPAB VPF VNF VBND VBNM
+.subckt bias VDD VSS VBN VBP VCN VCP VNAB VPAB VPF VNF IDAC
 .include ../build/netlist/bias.spice
 .ends bias
-Xbias vdd 0 vbn vbp vcn vcp vnab vpab vpf vnf vbnd vbnm bias
+Xbias vdd 0 vbn vbp vcn vcp vnab vpab vpf vnf idac bias
+Vidac idac 0 {vdd/2}
 
 * hold NA and NB with the summing stage's left branch (MP5/MP7 and MN9/MN11)
 XMP5 fa na_s vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.0036 nrs=0.0036
@@ -19,18 +20,18 @@ XMP7 na_s vcp fa vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=80 nf=8 ad=11.6 as=14.5 p
 XMN11 nb_s vcn ga 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029
 XMN9 ga nb_s 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=12 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 nrd=0.0242 nrs=0.0242
 
-* FA: the NMOS pair's half (MN2 on one of MNT's two fingers, gate at VDD/2) and the trim DAC's
-* share at mid-code, 1.5 bias units (the amplifier's operating point has 3.0 / 2.3 / 4.0 uA at
-* tt / ss_cold / ff_hot)
-XMN2 fa_p cm tn 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029
-XMNT tn vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483
-XMDAC fa_d vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967
+* FA: the NMOS pair's half (MN2 on three of MNT's eight fingers, gate at VDD/2), and the NMOS
+* slice's and the ungated DAC's halves at mid-code, 1.2 bias units (the amplifier's operating point
+* has about 2.4 uA at tt)
+XMN2 fa_p cm tn 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=5 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029
+XMNT tn vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=6 nf=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483
+XMDAC fa_d vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2.4 nf=1 ad=0.7 as=0.7 pd=5.38 ps=5.38 nrd=0.12 nrs=0.12
 Vfap fa fa_p 0
 Vfad fa fa_d 0
 
-* GA: the PMOS pair's half (MP2 on two of MPT's four fingers, gate at VDD/2) and half of MPSW,
-* the tail's current switch on VCP
-XMPT tp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=36 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16 nrd=0.00806 nrs=0.00806
+* GA: the PMOS pair's half with the PMOS slice's half (MP2 on four of MPT's eight fingers, gate
+* at VDD/2) and half of MPSW, the tail's current switch on VCP
+XMPT tp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=48 nf=4 ad=5.22 as=10.44 pd=36.58 ps=73.16 nrd=0.00806 nrs=0.00806
 XMP2 ga_p cm tp vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.00725 nrs=0.00725
 XMPSW 0 vcp tp vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=22 nf=2 ad=3.19 as=6.38 pd=22.58 ps=45.16 nrd=0.0132 nrs=0.0132
 Vgap ga_p ga 0

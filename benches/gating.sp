@@ -1,15 +1,14 @@
-* gating: each correction's current against its input pair's tail current over the common mode
+* gating: each slice's code step against its input pair's conduction over the common mode
 .include ../spice/kohl_rail.spice
-.include normal_mode.spice
-Xdut vdd 0 inp out out d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6 trim trimb preset presetb compare compareb dec
-+ cn0 cn1 cn2 cn3 cn4 cn5 cn6 cnb0 cnb1 cnb2 cnb3 cnb4 cnb5 cnb6 cp0 cp1 cp2 cp3 cp4 cp5 cp6 cpb0 cpb1 cpb2 cpb3 cpb4 cpb5 cpb6 hn hnb hp hpb hm hmb taph tapl kohl_rail_core
-Xlog vdd 0 d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6 trim trimb preset presetb compare compareb normal_mode
-Xfull vdd 0 cn0 cn1 cn2 cn3 cn4 cn5 cn6 cnb0 cnb1 cnb2 cnb3 cnb4 cnb5 cnb6 cp0 cp1 cp2 cp3 cp4 cp5 cp6 cpb0 cpb1 cpb2 cpb3 cpb4 cpb5 cpb6 hn hnb hp hpb hm hmb taph tapl full_off
+.include code_lines.spice
+Xdut vdd 0 inp out out u0 u1 u2 u3 u4 u5 u6 u7 ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7 n0 n1 n2 n3 n4 n5 n6
++ nb0 nb1 nb2 nb3 nb4 nb5 nb6 hn hnb p0 p1 p2 p3 p4 p5 p6 pb0 pb1 pb2 pb3 pb4 pb5 pb6 hp hpb trim
++ trimb preset presetb compare compareb dec taph tapl kohl_rail_core
 Xff 0 dec 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
 Vdd vdd 0 {vdd}
 
-* follower over the whole input range, load returned to VDD/2: vx from 1 down to 0 takes the
-* input from VDD - 0.05 V to 0.05 V
+* follower over the whole input range, rated load: vx from 0 to 1 takes the input from 0.05 V to
+* VDD - 0.05 V
 Vx x 0 0
 Bin inp_s 0 V=0.05 + v(x)*(v(vdd)-0.1)
 Rin inp_s inp 1k
@@ -18,92 +17,107 @@ CL out vl 10p
 Vl vl 0 {vdd/2}
 
 .control
-save v(inp) v(vdd) @m.xdut.xpairs.xmnt.msky130_fd_pr__nfet_01v8[id] @m.xdut.xpairs.xmpt.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xpairs.xmpsw.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xdut.xdacn.xmt0_2.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xdacp.xmgp0.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xdut.xdacm.xmt0_2.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xdacn.xmt1_2.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xdacp.xmgp1.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xdut.xdacm.xmt1_2.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xdacn.xmt2_2.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xdacp.xmgp2.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xdut.xdacm.xmt2_2.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xdacn.xmt3_2.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xdacp.xmgp3.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xdut.xdacm.xmt3_2.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xdacn.xmt4_2.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xdacp.xmgp4.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xdut.xdacm.xmt4_2.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xdacn.xmt5_2.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xdacp.xmgp5.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xdut.xdacm.xmt5_2.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xdacn.xmt6_2.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xdacp.xmgp6.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xdut.xdacm.xmt6_2.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xdacn.xmtH_2.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xdacp.xmgpH.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xdut.xdacm.xmtH_2.msky130_fd_pr__nfet_01v8[id]
+save v(inp) v(vdd) v(xdut.dtn) v(xdut.dtp) v(xdut.xpairs.tn) v(xdut.xpairs.tp) v(xdut.fa) v(xdut.fb) v(xdut.ga) v(xdut.gb) @m.xdut.xpairs.xmnt.msky130_fd_pr__nfet_01v8[id] @m.xdut.xpairs.xmpt.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpairs.xmpsw.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xdivn.xmd0.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xdut.xdivn.xmd1.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xdut.xdivn.xmd2.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xdut.xdivn.xmd3.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xdut.xdivn.xmd4.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xdut.xdivn.xmd5.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xdut.xdivn.xmd6.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xdut.xdivn.xmdh.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xdut.xdivp.xmd0.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xdivp.xmd1.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xdivp.xmd2.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xdivp.xmd3.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xdivp.xmd4.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xdivp.xmd5.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xdivp.xmd6.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xdivp.xmdh.msky130_fd_pr__pfet_01v8_lvt[id]
+let top = @vdd[dc]
+let vth = top*11/12
+let vtl = top/12
 
-* sweep the input from the top down: the operating point converges there at every corner
-dc vx 1 0 -0.0125
+* both slices at code 64
+dc vx 0 1 0.005
+let in = v(inp)
+let itn = abs(@m.xdut.xpairs.xmnt.msky130_fd_pr__nfet_01v8[id])
+let ipp = abs(@m.xdut.xpairs.xmpt.msky130_fd_pr__pfet_01v8[id]) - abs(@m.xdut.xpairs.xmpsw.msky130_fd_pr__pfet_01v8_lvt[id])
+let sn = abs(@m.xdut.xdivn.xmd0.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xdivn.xmd1.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xdivn.xmd2.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xdivn.xmd3.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xdivn.xmd4.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xdivn.xmd5.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xdivn.xmd6.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xdivn.xmdh.msky130_fd_pr__nfet_01v8_lvt[id])
+let sp = abs(@m.xdut.xdivp.xmd0.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xdivp.xmd1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xdivp.xmd2.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xdivp.xmd3.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xdivp.xmd4.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xdivp.xmd5.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xdivp.xmd6.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xdivp.xmdh.msky130_fd_pr__pfet_01v8_lvt[id])
+let an64 = abs(@m.xdut.xdivn.xmd6.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xdivn.xmdh.msky130_fd_pr__nfet_01v8_lvt[id])
+let ap64 = abs(@m.xdut.xdivp.xmd6.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xdivp.xmdh.msky130_fd_pr__pfet_01v8_lvt[id])
+let dn64 = 2*an64 - sn
+let dp64 = 2*ap64 - sp
+let kn = sn/(itn + 1e-12)
+let kp = sp/(abs(@m.xdut.xpairs.xmpt.msky130_fd_pr__pfet_01v8[id]) + 1e-12)
 
-* conduction of each pair against its value at VDD/2
-let mid = length(v(inp))/2
-let tn = @m.xdut.xpairs.xmnt.msky130_fd_pr__nfet_01v8[id]
-let tp = -@m.xdut.xpairs.xmpt.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xpairs.xmpsw.msky130_fd_pr__pfet_01v8_lvt[id]
-let rn = tn/tn[mid]
-let rp = tp/tp[mid]
+* both slices at code 80 (bit 4 moved from IB to IA)
+alter vn4 dc = $&top
+alter vp4 dc = $&top
+dc vx 0 1 0.005
+let an80 = abs(@m.xdut.xdivn.xmd4.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xdivn.xmd6.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xdivn.xmdh.msky130_fd_pr__nfet_01v8_lvt[id])
+let ap80 = abs(@m.xdut.xdivp.xmd4.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xdivp.xmd6.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xdivp.xmdh.msky130_fd_pr__pfet_01v8_lvt[id])
+let sn80 = abs(@m.xdut.xdivn.xmd0.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xdivn.xmd1.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xdivn.xmd2.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xdivn.xmd3.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xdivn.xmd4.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xdivn.xmd5.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xdivn.xmd6.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xdivn.xmdh.msky130_fd_pr__nfet_01v8_lvt[id])
+let sp80 = abs(@m.xdut.xdivp.xmd0.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xdivp.xmd1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xdivp.xmd2.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xdivp.xmd3.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xdivp.xmd4.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xdivp.xmd5.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xdivp.xmd6.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xdivp.xmdh.msky130_fd_pr__pfet_01v8_lvt[id])
+let stepn = 2*an80 - sn80 - dc1.dn64
+let stepp = 2*ap80 - sp80 - dc1.dp64
 
-* each correction's whole current against its value at VDD/2: DN's and DM's tail copies, DP's
-* gating devices (DP's tail copies also feed its current-switch copies)
-let in = @m.xdut.xdacn.xmt0_2.msky130_fd_pr__nfet_01v8[id] +
-+ @m.xdut.xdacn.xmt1_2.msky130_fd_pr__nfet_01v8[id] +
-+ @m.xdut.xdacn.xmt2_2.msky130_fd_pr__nfet_01v8[id] +
-+ @m.xdut.xdacn.xmt3_2.msky130_fd_pr__nfet_01v8[id] +
-+ @m.xdut.xdacn.xmt4_2.msky130_fd_pr__nfet_01v8[id] +
-+ @m.xdut.xdacn.xmt5_2.msky130_fd_pr__nfet_01v8[id] +
-+ @m.xdut.xdacn.xmt6_2.msky130_fd_pr__nfet_01v8[id] +
-+ @m.xdut.xdacn.xmtH_2.msky130_fd_pr__nfet_01v8[id]
-let ip = -(@m.xdut.xdacp.xmgp0.msky130_fd_pr__pfet_01v8_lvt[id] +
-+ @m.xdut.xdacp.xmgp1.msky130_fd_pr__pfet_01v8_lvt[id] +
-+ @m.xdut.xdacp.xmgp2.msky130_fd_pr__pfet_01v8_lvt[id] +
-+ @m.xdut.xdacp.xmgp3.msky130_fd_pr__pfet_01v8_lvt[id] +
-+ @m.xdut.xdacp.xmgp4.msky130_fd_pr__pfet_01v8_lvt[id] +
-+ @m.xdut.xdacp.xmgp5.msky130_fd_pr__pfet_01v8_lvt[id] +
-+ @m.xdut.xdacp.xmgp6.msky130_fd_pr__pfet_01v8_lvt[id] +
-+ @m.xdut.xdacp.xmgpH.msky130_fd_pr__pfet_01v8_lvt[id])
-let im = @m.xdut.xdacm.xmt0_2.msky130_fd_pr__nfet_01v8[id] +
-+ @m.xdut.xdacm.xmt1_2.msky130_fd_pr__nfet_01v8[id] +
-+ @m.xdut.xdacm.xmt2_2.msky130_fd_pr__nfet_01v8[id] +
-+ @m.xdut.xdacm.xmt3_2.msky130_fd_pr__nfet_01v8[id] +
-+ @m.xdut.xdacm.xmt4_2.msky130_fd_pr__nfet_01v8[id] +
-+ @m.xdut.xdacm.xmt5_2.msky130_fd_pr__nfet_01v8[id] +
-+ @m.xdut.xdacm.xmt6_2.msky130_fd_pr__nfet_01v8[id] +
-+ @m.xdut.xdacm.xmtH_2.msky130_fd_pr__nfet_01v8[id]
-let gn = in/in[mid]
-let gp = ip/ip[mid]
-let gm = im/im[mid]
-
-* largest gap between a correction and its pair over the sweep
+* each step and each pair's conduction over their values at VDD/2 (vx = 0.5, point 100)
+let rn = dc1.itn/dc1.itn[100]
+let rp = dc1.ipp/dc1.ipp[100]
+let gn = stepn/(stepn[100] + 1e-12)
+let gp = stepp/(stepp[100] + 1e-12)
 let track_n = vecmax(abs(gn - rn))
 let track_p = vecmax(abs(gp - rp))
-let track_m = vecmax(abs(gm - rn*rp))
-let unit_n_na = in[mid]*1e9/128
-let unit_p_na = ip[mid]*1e9/128
-let unit_m_na = im[mid]*1e9/128
+let unit_step_n_na = stepn[100]/32*1e9
+let unit_step_p_na = stepp[100]/32*1e9
+print track_n track_p unit_step_n_na unit_step_p_na
 
-* what each correction keeps where its pair is off: at the taps
-let tap_lo = 0.15
-let tap_hi = v(vdd)[0] - 0.15
-meas dc gn_at_low find gn when v(inp)=$&tap_lo
-meas dc gp_at_high find gp when v(inp)=$&tap_hi
-meas dc gm_at_low find gm when v(inp)=$&tap_lo
-meas dc gm_at_high find gm when v(inp)=$&tap_hi
-meas dc rn_at_low find rn when v(inp)=$&tap_lo
-meas dc rp_at_high find rp when v(inp)=$&tap_hi
-let gm_rails = max(abs(gm_at_low), abs(gm_at_high))
-print track_n track_p track_m gm_rails unit_n_na unit_p_na unit_m_na
-wrdata gating.dat rn gn rp gp gm
+* each slice's share of its pair's tail where the pair conducts fully
+let kn = dc1.kn
+let kp = dc1.kp
+let kn_on = kn*(rn gt 0.9) + kn[100]*(rn le 0.9)
+let kp_on = kp*(rp gt 0.9) + kp[100]*(rp le 0.9)
+let share_n_min = vecmin(kn_on)
+let share_n_max = vecmax(kn_on)
+let share_p_min = vecmin(kp_on)
+let share_p_max = vecmax(kp_on)
+print share_n_min share_n_max share_p_min share_p_max
+set wr_singlescale
+set wr_vecnames
+let in = dc1.in
+wrdata gating.dat in rn rp gn gp kn kp
+
+* back to code 64, then the taps: margins, the other pair's share and the units
+alter vn4 dc = 0
+alter vp4 dc = 0
+alter vx dc = 0.5
+op
+let itn_mid = abs(@m.xdut.xpairs.xmnt.msky130_fd_pr__nfet_01v8[id])
+let ipp_mid = abs(@m.xdut.xpairs.xmpt.msky130_fd_pr__pfet_01v8[id]) - abs(@m.xdut.xpairs.xmpsw.msky130_fd_pr__pfet_01v8_lvt[id])
+let ug_na = abs(@m.xdut.xbias.xmdac.msky130_fd_pr__pfet_01v8[id])/14*1e9
+set ipp_mid = $&ipp_mid
+set itn_mid = $&itn_mid
+set ug_na = $&ug_na
+alter vx dc = (vth - 0.05)/(top - 0.1)
+op
+let p_share_high = (abs(@m.xdut.xpairs.xmpt.msky130_fd_pr__pfet_01v8[id]) - abs(@m.xdut.xpairs.xmpsw.msky130_fd_pr__pfet_01v8_lvt[id]))/$ipp_mid
+let n_slice_vds_high = v(xdut.dtn) - v(xdut.xpairs.tn)
+let n_divider_vds_high = min(v(xdut.fa), v(xdut.fb)) - v(xdut.dtn)
+let un_na = (abs(@m.xdut.xdivn.xmd0.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xdivn.xmd1.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xdivn.xmd2.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xdivn.xmd3.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xdivn.xmd4.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xdivn.xmd5.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xdivn.xmd6.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xdivn.xmdh.msky130_fd_pr__nfet_01v8_lvt[id]))/127.5*1e9
+print p_share_high n_slice_vds_high n_divider_vds_high
+set un_na = $&un_na
+alter vx dc = (vtl - 0.05)/(top - 0.1)
+op
+let n_share_low = abs(@m.xdut.xpairs.xmnt.msky130_fd_pr__nfet_01v8[id])/$itn_mid
+let p_slice_vds_low = v(xdut.xpairs.tp) - v(xdut.dtp)
+let p_divider_vds_low = v(xdut.dtp) - max(v(xdut.ga), v(xdut.gb))
+let up_na = (abs(@m.xdut.xdivp.xmd0.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xdivp.xmd1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xdivp.xmd2.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xdivp.xmd3.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xdivp.xmd4.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xdivp.xmd5.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xdivp.xmd6.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xdivp.xmdh.msky130_fd_pr__pfet_01v8_lvt[id]))/127.5*1e9
+let un_na = $un_na
+let ug_na = $ug_na
+let unit_spread = max(max(un_na, up_na), ug_na)/min(min(un_na, up_na), ug_na)
+print n_share_low p_slice_vds_low p_divider_vds_low
+print un_na up_na ug_na unit_spread
 .endc
 .end

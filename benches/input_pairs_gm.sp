@@ -1,5 +1,5 @@
 * input_pairs gm: both pairs' transconductance at VDD/2 common mode
-Xdut vdd 0 gp gm vbn vbp fa fb ga gb vcp input_pairs
+Xdut vdd 0 gp gm vbn vbp fa fb ga gb vcp dtn dtp input_pairs
 Vdd vdd 0 {vdd}
 
 * bias the tails
@@ -22,6 +22,10 @@ Vfb fb 0 {vdd-0.25}
 Vga ga 0 0.25
 Vgb gb 0 0.25
 
+* hold the slices' tied drains where the dividers hold them (about 1.2 V and 0.5 V at tt)
+Vdtn dtn 0 {vdd-0.6}
+Vdtp dtp 0 0.5
+
 * drive the gates differentially about VDD/2
 Vcm cm 0 {vdd/2}
 Vdp gps cm dc 0 ac 0.5
@@ -36,9 +40,13 @@ let id_mn1_ua = -i(vfb)*1e6
 let id_mn2_ua = -i(vfa)*1e6
 let id_mp1_ua = i(vgb)*1e6
 let id_mp2_ua = i(vga)*1e6
-let id_mnt_ua = id_mn1_ua + id_mn2_ua
-let id_mpt_ua = id_mp1_ua + id_mp2_ua
-print id_mn1_ua id_mn2_ua id_mnt_ua id_mp1_ua id_mp2_ua id_mpt_ua
+let id_slice_n_ua = -i(vdtn)*1e6
+let id_slice_p_ua = i(vdtp)*1e6
+let id_mnt_ua = id_mn1_ua + id_mn2_ua + id_slice_n_ua
+let id_mpt_ua = id_mp1_ua + id_mp2_ua + id_slice_p_ua
+let share_n = id_slice_n_ua/id_mnt_ua
+let share_p = id_slice_p_ua/id_mpt_ua
+print id_mn1_ua id_mn2_ua id_mnt_ua id_mp1_ua id_mp2_ua id_mpt_ua id_slice_n_ua id_slice_p_ua share_n share_p
 
 * take gm from a 1 V differential signal at 100 Hz
 * A rise of GP draws more current from FB (NMOS) and sends less into GB (PMOS).

@@ -3,7 +3,7 @@
 .param tr95 = 4.75u
 .param trst = {tr95 + 20u}
 Xdut vdd 0 inp out out clk rst_n done sat c0 c1 c2 c3 c4 c5 c6 full
-+ cn0 cn1 cn2 cn3 cn4 cn5 cn6 cp0 cp1 cp2 cp3 cp4 cp5 cp6 kohl_rail
++ cn0 cn1 cn2 cn3 cn4 cn5 cn6 cp0 cp1 cp2 cp3 cp4 cp5 cp6 cu0 cu1 cu2 cu3 cu4 cu5 cu6 cu7 kohl_rail
 Vdd vdd 0 pwl(0 0 5u {vdd})
 * FULL low: the single search at VDD/2
 Vfull full 0 0

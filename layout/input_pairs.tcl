@@ -1,120 +1,145 @@
 # input_pairs layout
 
 set cell input_pairs
-set ports {VDD VSS GP GM VBN VBP FA FB GA GB VCP}
+set ports {VDD VSS GP GM VBN VBP FA FB GA GB VCP DTN DTP}
 source [file join [file dirname [info script]] draw.tcl]
 
-# draw the units: pair gates contacted on top (GP) or below (GM), fingers as wide as the schematic's
+# draw the units: one finger each, as wide as the schematic's, pair gates contacted on top (GP) or below (GM)
+# The slices are one finger of their pair, so MN3/MN4 and MP3/MP4 are drawn with the pairs' own units.
 puts "input_pairs: drawing the kit devices"
-unit ntop sky130_fd_pr__nfet_01v8_lvt nmoslvt 5 0.5 1 top
-unit nbot sky130_fd_pr__nfet_01v8_lvt nmoslvt 5 0.5 1 bottom
-unit ntail sky130_fd_pr__nfet_01v8 nmos 6 2 1 top
-unit ptop sky130_fd_pr__pfet_01v8_lvt pmoslvt 10 0.5 2 top
-unit pbot sky130_fd_pr__pfet_01v8_lvt pmoslvt 10 0.5 2 bottom
-unit ptail sky130_fd_pr__pfet_01v8 pmos 18 2 2 top
-unit psw sky130_fd_pr__pfet_01v8_lvt pmoslvt 5.5 1 4 bottom
+unit ntop sky130_fd_pr__nfet_01v8_lvt nmoslvt 2 0.5 1 top
+unit nbot sky130_fd_pr__nfet_01v8_lvt nmoslvt 2 0.5 1 bottom
+unit ntail sky130_fd_pr__nfet_01v8 nmos 2 2 8 top
+unit ptop sky130_fd_pr__pfet_01v8_lvt pmoslvt 10 0.5 1 top
+unit pbot sky130_fd_pr__pfet_01v8_lvt pmoslvt 10 0.5 1 bottom
+unit ptail sky130_fd_pr__pfet_01v8 pmos 12 2 8 top
+unit psw sky130_fd_pr__pfet_01v8_lvt pmoslvt 11 1 4 top
+
+# each pair finger: its unit, its drain's net and its gate's net
+foreach {device unit drain gate} {
+    MN1 ntop FB GP  MN2 nbot FA GM  MN3 ntop DTN GP  MN4 nbot DTN GM
+    MP1 ptop GB GP  MP2 pbot GA GM  MP3 ptop DTP GP  MP4 pbot DTP GM
+} {
+    set finger($device) [list $unit $drain $gate]
+}
+
+# one pair row: a dummy at either end, fingers 1.6 um apart, every drain on the left strip
+# All fingers keep one orientation, so no half of a pair differs from the other by its drain side.
+proc pairs {order y ytap source dummy} {
+    global finger
+    dummy $dummy 0.0 $y $ytap
+    set x 0.0
+    foreach device $order {
+        set x [expr {$x + 1.6}]
+        if {$device eq "-"} {
+            dummy $dummy $x $y $ytap
+        } else {
+            lassign $finger($device) unit drain gate
+            device $unit $x $y [list $drain $source] $gate
+        }
+    }
+    dummy $dummy [expr {$x + 1.6}] $y $ytap
+}
+
+# tail in one unit of eight fingers: the outer and every other strip on the rail, the rest on the tail node
+proc tail {name x y ytap node gate} {
+    device $name $x $y [list - $node - $node - $node - $node -] $gate
+    foreach {xrail xnode} [strips $name $x] { rail $xrail $y $ytap }
+}
 
 load input_pairs
 puts "input_pairs: placing the NMOS and PMOS rows"
 
-# columns: gates on the left; drains, tails and bias on the right (NMOS and PMOS share x)
-# MPSW's gate (VCP) has a column of its own on the right; its drain (VSS) has one between the
-# pairs and the tails, down to the top substrate tap of the NMOS rows.
-# A pitch of 1.5 um keeps the coupling between the folding nodes' columns to a few fF.
+# columns: gates on the left; drains, tails, slices and bias on the right (NMOS and PMOS share x)
+# MPSW's drain (VSS) and gate (VCP) share the last column, VSS below VCP; VSS runs down to the
+# top substrate tap. A pitch of 1.5 um keeps the coupling between the folding nodes' columns to a few fF.
 set xcol(GM) -3.5
 set xcol(GP) -2.0
-foreach {nmos pmos x} {TN TP 16.0 FA GA 17.5 FB GB 19.0 VBN VBP 20.5} {
+foreach {nmos pmos x} {TN TP 25.5 FA GA 27.0 FB GB 28.5 DTN DTP 30.0 VBN VBP 31.5 VSS VCP 33.0} {
     set xcol($nmos) $x
     set xcol($pmos) $x
 }
-set xcol(VCP) 22.0
-set xcol(VSS) 9.1
 
-# NMOS rows: dummy, cross-quad pair (units of W 5), dummy, tail (W 6 a row)
-# The drains of each pair face outward, the sources (TN) meet in the middle.
-foreach row {0 1} order {{MN1 MN2} {MN2 MN1}} {
-    set y [expr {$row * 8.6}]
-    set ytap [expr {$y - 1.3}]
-    set ytrack(FA) [expr {$y + 0.8}]
-    set ytrack(FB) [expr {$y + 2.5}]
-    set ytrack(TN) [expr {$y + 4.2}]
-    dummy ntop 0.0 $y $ytap
-    foreach device $order x {1.6 3.2} {
-        set drain [expr {$device eq "MN1" ? "FB" : "FA"}]
-        set nets [expr {$x < 2 ? [list $drain TN] : [list TN $drain]}]
-        if {$device eq "MN1"} {
-            device ntop $x $y $nets GP
-        } else {
-            device nbot $x $y $nets GM
-        }
-    }
-    dummy ntop 4.8 $y $ytap
-    device ntail 7.4 $y {TN -} VBN
-    rail [lindex [strips ntail 7.4] end] $y $ytap
-    keep GP GM FA FB TN VBN
-}
+# NMOS tail MNT: eight fingers of W/L 2/2, each the size of the bias diode it copies
+set ytrack(TN) 1.0
+tail ntail 8.8 0.0 -1.3 TN VBN
+keep TN VBN
+
+# NMOS pair row: MN1 (A), MN2 (B), MN3 (C), MN4 (D) as A B B C A A - B B D A A B
+# Five fingers a half, an odd count, leave a common centroid in one row only with a unit at the
+# centre, so a dummy sits there. The row reads the same with A and B exchanged, and C and D sit 3
+# fingers either side of the centre, so a gradient along the row leaves the slice's share of the
+# tail as it is. The tracks mirror each other about the row's middle, each folding node beside its
+# own gate's track.
+set y 4.7
+set ytrack(FA) [expr {$y + 0.25}]
+set ytrack(TN) [expr {$y + 0.75}]
+set ytrack(DTN) [expr {$y + 1.25}]
+set ytrack(FB) [expr {$y + 1.75}]
+pairs {MN1 MN2 MN2 MN3 MN1 MN1 - MN2 MN2 MN4 MN1 MN1 MN2} $y [expr {$y - 1.3}] TN ntop
+keep GP GM FA FB TN DTN
+set ynmos(GP) $ytrack(GP)
+set ynmos(GM) $ytrack(GM)
 
 # substrate taps (VSS) below, between and above the NMOS rows, joined on the left
-foreach y {-1.3 7.3 15.9} {
-    tap psd psc -4.5 9.5 $y
+# The top one reaches the last column, where MPSW's drains come down.
+foreach y {-1.3 3.4} {
+    tap psd psc -4.5 23.5 $y
 }
-rect metal1 -4.5 -1.445 -4.0 16.045
+tap psd psc -4.5 33.5 8.1
+rect metal1 -4.5 -1.445 -4.0 8.245
 
-# PMOS rows: dummy, cross-quad pair (units of W 20), dummy, tail (W 36 a row)
-foreach row {0 1} order {{MP1 MP2} {MP2 MP1}} {
-    set y [expr {19.35 + $row * 20.7}]
-    set ytap [expr {$y - 1.35}]
-    set ytrack(GA) [expr {$y + 2.0}]
-    set ytrack(GB) [expr {$y + 5.0}]
-    set ytrack(TP) [expr {$y + 8.0}]
-    dummy ptop 0.0 $y $ytap
-    foreach device $order x {2.6 5.2} {
-        if {$device eq "MP1"} {
-            device ptop $x $y {TP GB TP} GP
-        } else {
-            device pbot $x $y {TP GA TP} GM
-        }
-    }
-    dummy ptop 7.8 $y $ytap
-    device ptail 11.9 $y {TP - TP} VBP
-    rail 11.9 $y $ytap
-    keep GP GM GA GB TP VBP
-}
+# PMOS pair row: MP1 (A), MP2 (B), MP3 (C), MP4 (D) as A B C B A B A D A B
+# Four fingers a half need no centre unit. The row again reads the same with A and B exchanged,
+# C and D sit 2.5 fingers either side of the centre, and the tracks mirror each other.
+set y 11.55
+set ytrack(GA) [expr {$y + 1.5}]
+set ytrack(TP) [expr {$y + 3.5}]
+set ytrack(DTP) [expr {$y + 6.5}]
+set ytrack(GB) [expr {$y + 8.5}]
+set ytrack(VSS) [expr {$y + 9.75}]
+pairs {MP1 MP2 MP3 MP2 MP1 MP2 MP1 MP4 MP1 MP2} $y [expr {$y - 1.35}] TP ptop
 
-# current switch MPSW above each PMOS pair: W 22 a row in fingers of 5.5 um (the schematic's 44),
-# gates contacted below, TP on the inner strips
-foreach row {0 1} {
-    set y [expr {19.35 + $row * 20.7 + 11.7}]
-    set ytrack(VSS) [expr {$y + 1.8}]
-    set ytrack(TP) [expr {$y + 3.8}]
-    device psw 3.9 $y {VSS TP VSS TP VSS} VCP
-    keep TP VSS VCP
-}
+# current switch MPSW beside the PMOS pair: four fingers of W 11, as in the schematic, TP on the inner strips
+device psw 21.5 $y {VSS TP VSS TP VSS} VCP
+keep GP GM GA GB TP DTP VSS VCP
+
+# PMOS tail MPT: eight fingers of W/L 12/2, each the size of the bias diode it copies
+set y 25.25
+set ytrack(TP) [expr {$y + 6.0}]
+tail ptail 8.8 $y [expr {$y - 1.35}] TP VBP
+keep TP VBP
 
 # well taps (VDD) below, between and above the PMOS rows, joined on the left, in one n-well
-foreach y {18.0 38.7 59.4} {
-    tap nsd nsc -4.5 15.0 $y
+foreach y {10.2 23.9 38.6} {
+    tap nsd nsc -4.5 24.7 $y
 }
-rect metal1 -4.5 17.855 -4.0 59.545
-rect nwell -5.0 17.0 15.5 60.2
+rect metal1 -4.5 10.055 -4.0 38.745
+rect nwell -5.0 9.2 25.2 39.4
 
 # tracks to the columns
+# The NMOS pair row is three units longer than the PMOS one, so its gate tracks go on to its far end.
 puts "input_pairs: wiring the columns and labelling the ports"
-connect GP 6.0
-connect GM 6.0
+connect GP 16.4
+connect GM 16.4
+foreach net {GP GM} { track $ynmos($net) 16.0 21.2 }
 foreach net {FA FB GA GB} { connect $net 1.0 }
-foreach net {TN TP} { connect $net 1.2 }
-foreach net {VBN VBP} { connect $net 6.0 }
-connect VCP 1.6
-connect VSS 1.2
-via1 $xcol(VSS) 15.9
-via2 $xcol(VSS) 15.9
-column $xcol(VSS) 15.6 [lindex [lsort -real $levels(VSS)] 0]
+foreach net {TN TP} { connect $net 1.7 }
+connect DTN 5.8
+connect DTP 4.2
+foreach net {VBN VBP} { connect $net 0.5 }
+connect VCP 19.3
+connect VSS 18.7
+
+# bring MPSW's drains down to the top substrate tap
+via1 $xcol(VSS) 8.1
+via2 $xcol(VSS) 8.1
+column $xcol(VSS) 7.8 [lindex [lsort -real $levels(VSS)] 0]
 
 # label the ports on metal
-pin VDD metal1 -4.5 40.0 -4.0 40.5
+pin VDD metal1 -4.5 30.0 -4.0 30.5
 pin VSS metal1 -4.5 3.0 -4.0 3.5
-foreach name {GP GM VBN VBP FA FB GA GB VCP} {
+foreach name {GP GM VBN VBP FA FB GA GB VCP DTN DTP} {
     pin $name metal3 [expr {$xcol($name) - 0.25}] [expr {$middle($name) - 0.25}] \
         [expr {$xcol($name) + 0.25}] [expr {$middle($name) + 0.25}]
 }

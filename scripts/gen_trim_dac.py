@@ -1,98 +1,87 @@
 #!/usr/bin/env python3
-"""Gated trim DAC schematics
+"""Trim DAC and slice divider schematics
 
-Types out the three regular trim DAC leaves of kohl_rail as xschem schematics and symbols:
-trim_dac_n (DN), trim_dac_p (DP) and trim_dac_m (DM).
+Types out the three regular trim leaves of kohl_rail as xschem schematics and symbols:
+trim_dac (the ungated 8-bit DAC), trim_div_n (DN, the NMOS slice's divider) and trim_div_p
+(DP, the PMOS slice's divider).
 
 Usage: python3 scripts/gen_trim_dac.py [FOLDER]   (default: xschem/)
 """
 import os
 import sys
 
-NBITS = 7
+NBITS_DAC = 8
+NBITS_DIV = 7
 
-# Each bit is a replica of an input pair's half: a scaled copy of the pair's tail (gate on VBN or
-# VBP) under a gating device with its gate on GP, scaled from the pair's input device. The bit's
-# current therefore stops where its pair's tail current does, and only the bit's own small nodes
-# move. Steering switches above (DN, DM) or below (DP) send it to IA or IB. The tail copy and the
-# gating device of bit k have 2^k fingers of the unit's width, so all bits run at one current
-# density; the kit's mismatch scales with the whole area, as 2^k repeated units would.
-DACS = {
-    "trim_dac_n": dict(
-        title="trim_dac_n: DN, the correction that acts where the NMOS pair conducts",
-        kind="sink", tail="VBN", gates=["n"],
-        tail_model="nfet_01v8", tail_w=0.5, tail_l=20, tail_series=3,
-        gate_n=dict(model="nfet_01v8_lvt", w=0.42, l=16),
-        notes=[
-            "Unit: 16.5 nA at tt (16.1 ss_cold, 23.0 ff_hot), 0.24 mV at the input with the NMOS pair alone.",
-            "Tail copy: three nfet_01v8 W 0.5 L 20 in series (an L of 60) on VBN, the tail's current",
-            "density (MNT W/L 12/2 at 13 uA). W 0.42 gives no operating point at ss, -40 C.",
-            "Gating: nfet_01v8_lvt W 0.42 L 16 a unit. L 16 puts its V_GS at the input device's, so the",
-            "tail copy leaves saturation near the common mode where MNT does (about 20 mV lower at ss_cold).",
-            "Switches: pfet_01v8_lvt W/L 0.42/0.35 from FB (IA) or FA (IB), gate low to conduct.",
-            "Half step: to IA, or to VDD, through two pfet_01v8 W/L 0.42/0.5. While it is dumped its node",
-            "sits at VDD, and an lvt switch to IA leaked about 0.1 uA there at ff, 85 C (two units).",
-        ]),
-    "trim_dac_p": dict(
-        title="trim_dac_p: DP, the correction that acts where the PMOS pair conducts",
-        kind="source", tail="VBP", gates=["p"],
-        tail_model="pfet_01v8", tail_w=0.42, tail_l=20, tail_series=2,
-        gate_p=dict(model="pfet_01v8_lvt", w=0.42, l=0.8),
-        switch=dict(model="pfet_01v8_lvt", w=0.42, l=5.2),
-        notes=[
-            "Unit: 15.7 nA at tt (18.7 ss_cold, 15.3 ff_hot), 0.32 mV at the input with the PMOS pair alone",
-            "(0.60 mV at ss_cold, where the PMOS pair's gm at the low tap is lowest).",
-            "Tail copy: two pfet_01v8 W 0.42 L 20 in series on VBP.",
-            "Current switch copy: pfet_01v8_lvt W 0.42 L 5.2 a unit from the tail copy to VSS, gate VCP,",
-            "at MPSW's current density, so the copy's source is clamped where TP is.",
-            "Gating: pfet_01v8_lvt W 0.42 L 0.8 a unit; its 50% point lies within 11 mV of the PMOS pair's.",
-            "Switches: nfet_01v8_lvt W/L 0.42/0.15 into GA (IA) or GB (IB).",
-            "Half step: to IA, or to VSS, through two nfet_01v8 W/L 0.42/0.5 (low leakage while dumped).",
-        ]),
-    "trim_dac_m": dict(
-        title="trim_dac_m: DM, the correction that acts only where both pairs conduct",
-        kind="sink", tail="VBN", gates=["p", "n"],
-        tail_model="nfet_01v8", tail_w=1.35, tail_l=20, tail_series=3,
-        gate_n=dict(model="nfet_01v8_lvt", w=0.42, l=7.2),
-        gate_p=dict(model="pfet_01v8_lvt", w=0.42, l=0.8),
-        notes=[
-            "Unit: 51 nA at tt (43 ss_cold, 63 ff_hot), 0.43 mV at the input with both pairs: the only",
-            "correction when FULL is low, as the single DAC was.",
-            "Tail copy: three nfet_01v8 W 1.35 L 20 in series on VBN (the core's VBNM). Gating: an",
-            "nfet_01v8_lvt W 0.42 L 7.2 a unit (the NMOS pair's V_GS) in each bit, and above the switches",
-            "one pfet_01v8_lvt a side (W 0.42 L 0.8 a unit, 64 units) with its gate on GP and its source on",
-            "FA or FB. FA sits at VCP plus MP7's V_SG, the level at which MPSW clamps the PMOS pair's tail,",
-            "so the series pair stops where either input pair does. On its own node the PMOS device's",
-            "source does not move with the bit's switch drop (bit 6's drop took it to its turn-off at",
-            "ss, -40 C, when each bit had its own).",
-            "Switches: pfet_01v8_lvt W/L 0.42/0.35 from FB (IA) or FA (IB), gate low to conduct.",
-            "Half step: to IA, or to VDD, through two pfet_01v8 W/L 0.42/0.5 (low leakage while dumped).",
-        ]),
-}
-
-# sink DACs: switches from the folding nodes (pfet, gate low = on); source DAC: into them (nfet)
-# One small size for every bit: the switches sit on the folding nodes, and switches scaled with
-# their bits (bit 6 at 64 fingers, 53 um of each kind on each node) took the phase margin at
-# ff_hot from 62.8 to 54.1 deg (openloop, characteristics run).
-SINK_SWITCH = dict(model="pfet_01v8_lvt", w=0.42, l=0.35)
-SOURCE_SWITCH = dict(model="nfet_01v8_lvt", w=0.42, l=0.15)
-SINK_DUMP = dict(model="pfet_01v8", w=0.42, l=0.5)
-SOURCE_DUMP = dict(model="nfet_01v8", w=0.42, l=0.5)
+# steering switches: one small size for every bit, so the folding nodes see few, equal loads
+N_SWITCH = dict(model="nfet_01v8_lvt", w=0.42, l=0.15)
+P_SWITCH = dict(model="pfet_01v8_lvt", w=0.42, l=0.35)
 
 # estimated wire loads (no layout drawn): about 0.1 fF/um of metal
-CW_BIT = "3f"       # a bit's local nodes
+CW_BIT = "3f"       # a bit's local node
 CW_OUT = "10f"      # IA and IB, about 100 um to the folding nodes
-CW_GP = "20f"       # the gating gate line
-CW_TAIL = "20f"     # the tail copies' gate line
+CW_REF = "20f"      # a gate line across the unit array
+CW_SLICE = "20f"    # the slice's tied drains, from the input pairs
+
+LEAVES = {
+    "trim_dac": dict(
+        title="trim_dac: the ungated 8-bit DAC, sinking from IA (FB) or IB (FA) at every common mode",
+        kind="dac",
+        notes=[
+            "Unit u: nfet_01v8 W 1 L 20 a unit (bit k: 2^k fingers), 19.0 nA at tt (13.8 ss_cold, 26.0 ff_hot).",
+            "FULL low searches bits 7 to 1 (2u, 0.35 mV at the input with both pairs); bit 0 is its half step.",
+            "With FULL high it carries 192 - DM, so that DM taken off here cancels DM added on both slices",
+            "wherever one pair alone conducts.",
+            "Reference: 14 units (MR, W 14 L 20) under the diode-connected cascode MCR, fed IREF from the",
+            "bias cell's MDAC (pfet_01v8 W 12 L 12, the tails' finger width, so u follows the tails over the corners).",
+            "Cascodes: nfet_01v8_lvt L 0.5, 0.42 um of width a unit, so every unit's drain sits at the",
+            "reference's V_DS whatever its bit (without them the switch drop differs from bit 0 to bit 7).",
+            "Switches: nfet_01v8_lvt W/L 0.42/0.15 into IA (gate Dk) or IB (gate DBk), one size for every bit.",
+            "u sigma(I)/I about 1.7% a unit (kit Vt mismatch over 20 um2, near weak inversion).",
+        ]),
+    "trim_div_n": dict(
+        title="trim_div_n: DN, the NMOS slice's divider, sinking from IA (FB) or IB (FA)",
+        kind="div_n",
+        notes=[
+            "Common-gate nfet_01v8_lvt devices with their sources on the slice's tied drains DTN and their",
+            "gates on VDD, in weak inversion, so the slice's current divides by width: bit k takes 2^k units",
+            "(W 1 L 8 a unit, 2^k fingers), the half step half a unit (W 1 L 16). Sum: 127.5 units.",
+            "Gate on VDD: DTN sits 1.19 V at tt (1.06 ss_cold, 1.31 ff_hot), at least 0.19 V above the tail",
+            "node TN at VDD - 0.15 V and 0.3 V below the folding nodes, so the slice and the divider both stay",
+            "in saturation over the whole input range (op runs at every corner).",
+            "u = 18.7 nA at tt (12.4 ss_cold, 27.3 ff_hot) where the NMOS pair alone conducts.",
+            "Switches: pfet_01v8_lvt W/L 0.42/0.35 from IA (gate DBk) or IB (gate Dk); the half unit to",
+            "IA while H is high, to IB in the compares that dump it.",
+            "Unit sigma(I)/I about 6% (lvt Vt mismatch over 8 um2 in weak inversion): larger units would",
+            "load DTN beyond its recovery after the NMOS pair turns back on.",
+        ]),
+    "trim_div_p": dict(
+        title="trim_div_p: DP, the PMOS slice's divider, sourcing into IA (GA) or IB (GB)",
+        kind="div_p",
+        notes=[
+            "Common-gate pfet_01v8_lvt devices with their sources and bodies on the slice's tied drains DTP",
+            "and their gates on VSS, in weak inversion: bit k takes 2^k units (W 0.5 L 16 a unit), the half",
+            "step half a unit (two units in series). Body on source keeps DTP low enough for the slice at",
+            "0.15 V at ss, -40 C; the units' high current density (W/L 1/32) keeps it high enough above",
+            "GA and GB at ff, 85 C, where a divider at W/L 1/4 fell into triode (DTP 0.07 V over GA) and",
+            "its resistive path between GA and GB cost 9 dB of gain and 13 deg of phase margin.",
+            "u = 20.3 nA at tt (11.4 ss_cold, 32.5 ff_hot) where the PMOS pair alone conducts.",
+            "Switches: nfet_01v8_lvt W/L 0.42/0.15 into IA (gate Dk) or IB (gate DBk); the half unit into",
+            "IA while H is high.",
+        ]),
+}
 
 PIN_OFFSETS = dict(D=(20, -30), G=(-20, 0), S=(20, 30), B=(20, 0))
 CAP_PINS = dict(p=(0, -30), m=(0, 30))
 
 
 def ports(spec):
-    bias = ["VBP", "VCP"] if spec["kind"] == "source" else ["VBN"]
-    return (["VDD", "VSS", "IA", "IB", "GP"] + bias
-            + ["D%d" % k for k in range(NBITS)] + ["DB%d" % k for k in range(NBITS)] + ["H", "HB"])
+    if spec["kind"] == "dac":
+        return (["VDD", "VSS", "IA", "IB", "IREF"] + ["D%d" % k for k in range(NBITS_DAC)]
+                + ["DB%d" % k for k in range(NBITS_DAC)])
+    slice_node = "DTN" if spec["kind"] == "div_n" else "DTP"
+    return (["VDD", "VSS", "IA", "IB", slice_node] + ["D%d" % k for k in range(NBITS_DIV)]
+            + ["DB%d" % k for k in range(NBITS_DIV)] + ["H", "HB"])
 
 
 class Sheet:
@@ -127,78 +116,78 @@ class Sheet:
 
 def schematic(name, spec):
     sheet = Sheet()
-    y = -1600
+    y = -1200
     for line in ["Generated by scripts/gen_trim_dac.py; not edited by hand.", spec["title"] + "."] + spec["notes"]:
         sheet.text(line, -400, y)
         y += 30
     y0 = y + 80
     for i, port in enumerate(ports(spec)):
-        sym = "ipin.sym" if port[0] in "DHG" or port[:2] == "VB" or port == "VCP" else "iopin.sym"
+        sym = "iopin.sym" if port in ("VDD", "VSS", "IA", "IB", "DTN", "DTP") else "ipin.sym"
         sheet.lines.append("C {%s} %d %d 0 0 {name=p%d lab=%s}" % (sym, -700, y0 + 30 * i, i + 1, port))
+    if spec["kind"] == "dac":
+        dac(sheet, y0)
+    else:
+        divider(sheet, y0, spec["kind"] == "div_n")
+    return "\n".join(sheet.lines) + "\n"
 
-    sink = spec["kind"] == "sink"
-    rail, ground = ("VDD", "VSS") if sink else ("VSS", "VDD")
-    switch = SINK_SWITCH if sink else SOURCE_SWITCH
-    dump = SINK_DUMP if sink else SOURCE_DUMP
-    tail = dict(model=spec["tail_model"], w=spec["tail_w"], l=spec["tail_l"])
-    bits = [(str(k), 2 ** k, "D%d" % k, "DB%d" % k) for k in range(NBITS)] + [("H", 1, "H", "HB")]
-    for row, (bit, fingers, on, off) in enumerate(bits):
-        y = y0 + 200 * row
-        sheet.text("Bit %s: %d unit%s." % (bit, fingers, "" if fingers == 1 else "s"), -400, y - 90)
-        steer = "Y" + bit
-        # steer to IA or IB: pfet switches conduct with the gate low, nfet ones with it high
-        gate_a, gate_b = (off, on) if sink else (on, off)
-        top_a, top_b = ("ZA", "ZB") if "p" in spec["gates"] and sink else ("IA", "IB")
-        other = top_b if bit != "H" else rail
-        sheet.fet("MSA" + bit, dump if bit == "H" else switch, 1, -400, y, top_a if sink else steer, gate_a,
-                  steer if sink else "IA", rail if sink else "VSS")
-        sheet.fet("MSB" + bit, dump if bit == "H" else switch, 1, -400, y + 100,
-                  other if sink else steer, gate_b, steer if sink else other, rail if sink else "VSS")
-        sheet.cap("Cw_Y" + bit, CW_BIT, -300, y, steer, "VSS")
-        node = steer
-        x = -200
-        for kind in spec["gates"]:
-            if kind == "p" and sink:
-                continue
-            gate = spec["gate_" + kind]
-            lower = ("Z" + bit) if (kind == "p" and len(spec["gates"]) > 1) else ("S" + bit)
-            if kind == "p" and sink:
-                sheet.fet("MGP" + bit, gate, fingers, x, y, lower, "GP", node, "VDD")
-            elif kind == "p":
-                sheet.fet("MGP" + bit, gate, fingers, x, y, node, "GP", lower, "VDD")
-            else:
-                sheet.fet("MGN" + bit, gate, fingers, x, y, node, "GP", lower, "VSS")
-            node = lower
-            x += 150
-        if not sink:
-            sheet.fet("MW" + bit, spec["switch"], fingers, x, y, "VSS", "VCP", node, "VDD")
-            x += 150
-        sheet.cap("Cw_S" + bit, CW_BIT, x, y + 60, node, "VSS")
-        x += 100
-        chain = [node] + ["T%s_%d" % (bit, j) for j in range(spec["tail_series"] - 1)] + [ground if sink else "VDD"]
-        for j in range(spec["tail_series"]):
-            upper, lower = chain[j], chain[j + 1]
-            if sink:
-                sheet.fet("MT%s_%d" % (bit, j), tail, fingers, x, y, upper, spec["tail"], lower, "VSS")
-            else:
-                sheet.fet("MT%s_%d" % (bit, j), tail, fingers, x, y, upper, spec["tail"], lower, "VDD")
-            x += 150
-    y = y0 + 200 * len(bits)
-    if "p" in spec["gates"] and sink:
-        # one PMOS gating device a side, above the switches, with its source on the folding node
-        side = dict(spec["gate_p"])
-        sheet.text("PMOS gating, one a side, sized for 64 units at the bits' density.", -400, y - 90)
-        sheet.fet("MGPA", side, 64, -400, y, "ZA", "GP", "IA", "VDD")
-        sheet.fet("MGPB", side, 64, -250, y, "ZB", "GP", "IB", "VDD")
-        sheet.cap("Cw_ZA", CW_BIT, -100, y, "ZA", "VSS")
-        sheet.cap("Cw_ZB", CW_BIT, 50, y, "ZB", "VSS")
-        y += 200
+
+def dac(sheet, y0):
+    unit = dict(model="nfet_01v8", w=1, l=20)
+    cascode = dict(model="nfet_01v8_lvt", w=0.42, l=0.5)
+    sheet.text("Reference: 14 units and their cascode, both diode-connected.", -400, y0 - 90)
+    sheet.fet("MR", unit, 14, -400, y0, "NG", "NG", "VSS", "VSS")
+    sheet.fet("MCR", cascode, 14, -250, y0, "IREF", "IREF", "NG", "VSS")
+    for k in range(NBITS_DAC):
+        y = y0 + 200 * (k + 1)
+        sheet.text("Bit %d: %d unit%s." % (k, 2 ** k, "" if k == 0 else "s"), -400, y - 90)
+        sheet.fet("MSA%d" % k, N_SWITCH, 1, -400, y, "IA", "D%d" % k, "N%d" % k, "VSS")
+        sheet.fet("MSB%d" % k, N_SWITCH, 1, -400, y + 100, "IB", "DB%d" % k, "N%d" % k, "VSS")
+        sheet.cap("Cw_N%d" % k, CW_BIT, -300, y, "N%d" % k, "VSS")
+        sheet.fet("MC%d" % k, cascode, 2 ** k, -200, y, "N%d" % k, "IREF", "U%d" % k, "VSS")
+        sheet.cap("Cw_U%d" % k, CW_BIT, -100, y + 60, "U%d" % k, "VSS")
+        sheet.fet("MU%d" % k, unit, 2 ** k, 0, y, "U%d" % k, "NG", "VSS", "VSS")
+    y = y0 + 200 * (NBITS_DAC + 1)
     sheet.text("Estimated wire loads (no layout drawn).", -400, y - 60)
     sheet.cap("Cw_IA", CW_OUT, -400, y, "IA", "VSS")
     sheet.cap("Cw_IB", CW_OUT, -250, y, "IB", "VSS")
-    sheet.cap("Cw_GP", CW_GP, -100, y, "GP", "VSS")
-    sheet.cap("Cw_T", CW_TAIL, 50, y, spec["tail"], "VSS")
-    return "\n".join(sheet.lines) + "\n"
+    sheet.cap("Cw_NG", CW_REF, -100, y, "NG", "VSS")
+    sheet.cap("Cw_IREF", CW_REF, 50, y, "IREF", "VSS")
+
+
+def divider(sheet, y0, sink):
+    if sink:
+        unit = dict(model="nfet_01v8_lvt", w=1, l=8)
+        half = dict(model="nfet_01v8_lvt", w=1, l=16)
+        switch, node, gate, body, rail = P_SWITCH, "DTN", "VDD", "VSS", "VDD"
+    else:
+        unit = dict(model="pfet_01v8_lvt", w=0.5, l=16)
+        half = dict(model="pfet_01v8_lvt", w=0.5, l=16)
+        switch, node, gate, body, rail = N_SWITCH, "DTP", "VSS", "DTP", "VSS"
+    bits = [(str(k), 2 ** k, unit, "D%d" % k, "DB%d" % k) for k in range(NBITS_DIV)] + [("H", 1, half, "H", "HB")]
+    for row, (bit, fingers, device, on, off) in enumerate(bits):
+        y = y0 + 200 * row
+        label = "half a unit" if bit == "H" else "%d unit%s" % (fingers, "" if fingers == 1 else "s")
+        sheet.text("Bit %s: %s." % (bit, label), -400, y - 90)
+        steer = "Y" + bit
+        # steer to IA or IB: pfet switches conduct with the gate low, nfet ones with it high
+        gate_a, gate_b = (off, on) if sink else (on, off)
+        sheet.fet("MSA" + bit, switch, 1, -400, y, "IA" if sink else steer, gate_a, steer if sink else "IA", rail)
+        sheet.fet("MSB" + bit, switch, 1, -400, y + 100, "IB" if sink else steer, gate_b, steer if sink else "IB", rail)
+        sheet.cap("Cw_Y" + bit, CW_BIT, -300, y, steer, "VSS")
+        # the kit's pfet symbol has its source at the top pin: DTP goes there
+        if sink:
+            sheet.fet("MD" + bit, device, fingers, -200, y, steer, gate, node, body)
+        elif bit == "H":
+            # half a unit: two units in series, as long as the kit's longest binned device allows
+            sheet.fet("MDH", device, 1, -200, y, node, gate, "ZH", body)
+            sheet.fet("MDHB", device, 1, -50, y, "ZH", gate, steer, body)
+        else:
+            sheet.fet("MD" + bit, device, fingers, -200, y, node, gate, steer, body)
+    y = y0 + 200 * len(bits)
+    sheet.text("Estimated wire loads (no layout drawn).", -400, y - 60)
+    sheet.cap("Cw_IA", CW_OUT, -400, y, "IA", "VSS")
+    sheet.cap("Cw_IB", CW_OUT, -250, y, "IB", "VSS")
+    sheet.cap("Cw_" + node, CW_SLICE, -100, y, node, "VSS")
 
 
 def symbol(name, spec):
@@ -219,7 +208,9 @@ def symbol(name, spec):
             lines.append("T {%s} 115 %d 0 1 0.2 0.2 {}" % (port, y - 6))
         else:
             y = 20 * left.index(port) - 20
-            lines.append("B 5 -142.5 %.1f -137.5 %.1f {name=%s dir=in pinnumber=%d}" % (y - 2.5, y + 2.5, port, number))
+            direction = "inout" if port in ("DTN", "DTP") else "in"
+            lines.append("B 5 -142.5 %.1f -137.5 %.1f {name=%s dir=%s pinnumber=%d}"
+                         % (y - 2.5, y + 2.5, port, direction, number))
             lines.append("L 4 -140 %d -120 %d {}" % (y, y))
             lines.append("T {%s} -115 %d 0 0 0.2 0.2 {}" % (port, y - 6))
     return "\n".join(lines) + "\n"
@@ -229,7 +220,7 @@ def main():
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     folder = sys.argv[1] if len(sys.argv) > 1 else os.path.join(root, "xschem")
     os.makedirs(folder, exist_ok=True)
-    for name, spec in DACS.items():
+    for name, spec in LEAVES.items():
         print("gen_trim_dac: writing %s.sch and %s.sym" % (name, name))
         with open(os.path.join(folder, name + ".sch"), "w") as f:
             f.write(schematic(name, spec))

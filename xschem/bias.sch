@@ -132,8 +132,11 @@ C {lab_pin.sym} 1020 770 0 0 {name=l77 lab=VPAB}
 C {lab_pin.sym} 980 800 0 0 {name=l78 lab=VBN}
 C {lab_pin.sym} 1020 830 0 0 {name=l79 lab=VSS}
 C {lab_pin.sym} 1020 800 0 0 {name=l80 lab=VSS}
-T {Floating-source stacks, 4 uA each (2 units): VPF under MFP2 (= MP15)
-on MFP1 (a quarter of MP5); VNF over MFN2 (= MN16) on MFN1 (a quarter of MN9).} -40 940 0 0 0.2 0.2 {}
+T {Floating-source stacks, 5.2 uA each (2.6 units): VPF under MFP2 (= MP15)
+on MFP1 (a quarter of MP5); VNF over MFN2 (= MN16) on MFN1 (a quarter of MN9).
+1.3 times the first build's 4 uA: the tails grew by the slices, and each tail's current
+reaches the folding nodes only where its pair conducts; with 4 uA the output's quiescent
+current moved by 1.294 over the input range at ff, 85 C, with 5.2 uA by 1.241.} -40 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1100 0 0 {name=MFP1 W=20 L=2 nf=2}
 C {lab_pin.sym} 20 1070 0 0 {name=l81 lab=VDD}
 C {lab_pin.sym} -20 1100 0 0 {name=l82 lab=SF}
@@ -144,12 +147,12 @@ C {lab_pin.sym} 220 1070 0 0 {name=l85 lab=SF}
 C {lab_pin.sym} 180 1100 0 0 {name=l86 lab=VPF}
 C {lab_pin.sym} 220 1130 0 0 {name=l87 lab=VPF}
 C {lab_pin.sym} 220 1100 0 0 {name=l88 lab=SF}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1100 0 0 {name=MFPS W=4 L=2 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1100 0 0 {name=MFPS W=5.2 L=2 nf=1}
 C {lab_pin.sym} 420 1070 0 0 {name=l89 lab=VPF}
 C {lab_pin.sym} 380 1100 0 0 {name=l90 lab=VBN}
 C {lab_pin.sym} 420 1130 0 0 {name=l91 lab=VSS}
 C {lab_pin.sym} 420 1100 0 0 {name=l92 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1100 0 0 {name=MFNS W=24 L=2 nf=2}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1100 0 0 {name=MFNS W=31.2 L=2 nf=2}
 C {lab_pin.sym} 620 1070 0 0 {name=l93 lab=VDD}
 C {lab_pin.sym} 580 1100 0 0 {name=l94 lab=VBP}
 C {lab_pin.sym} 620 1130 0 0 {name=l95 lab=VNF}
@@ -174,31 +177,13 @@ C {opin.sym} 1300 80 0 0 {name=p7 lab=VNAB}
 C {opin.sym} 1300 110 0 0 {name=p8 lab=VPAB}
 C {opin.sym} 1300 140 0 0 {name=p9 lab=VPF}
 C {opin.sym} 1300 170 0 0 {name=p10 lab=VNF}
-T {MDN/MDNS and MDM/MDMS: the gate lines of DN's and DM's tail copies, VBND and VBNM, each a
-diode of MB1's current density (nfet W/L 10/2) on 10 uA from a PMOS of five units. The tail
-copies' gates are 30 to 90 pF, and their channels pass charge to the line when a correction
-turns off or on: on VBN itself that moved the tails by 48 mV for microseconds (fullrange run, tt).
-On a line of their own, driven from 10 uA, the kick settles within about 0.5 us and the tails
-never see it.} -40 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1450 0 0 {name=MDNS W=60 L=2 nf=1}
-C {lab_pin.sym} 20 1420 0 0 {name=l300 lab=VBND}
+T {MDAC: the ungated DAC's reference, 0.27 uA at tt into its IREF (14 units: 19 nA a unit).
+pfet_01v8 W/L 12/12: the bias diode's and the tails' finger width, so the unit follows the tail
+currents over the corners (0.74 and 1.36 of tt at ss_cold and ff_hot; a narrow W/L 0.9/2 gave
+0.86 and 1.23).} -40 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1450 0 0 {name=MDAC W=12 L=12 nf=1}
+C {lab_pin.sym} 20 1420 0 0 {name=l300 lab=VDD}
 C {lab_pin.sym} -20 1450 0 0 {name=l301 lab=VBP}
-C {lab_pin.sym} 20 1480 0 0 {name=l302 lab=VDD}
+C {lab_pin.sym} 20 1480 0 0 {name=l302 lab=IDAC}
 C {lab_pin.sym} 20 1450 0 0 {name=l303 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MDN W=10 L=2 nf=1}
-C {lab_pin.sym} 20 1570 0 0 {name=l304 lab=VBND}
-C {lab_pin.sym} -20 1600 0 0 {name=l305 lab=VBND}
-C {lab_pin.sym} 20 1630 0 0 {name=l306 lab=VSS}
-C {lab_pin.sym} 20 1600 0 0 {name=l307 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1450 0 0 {name=MDMS W=60 L=2 nf=1}
-C {lab_pin.sym} 320 1420 0 0 {name=l308 lab=VBNM}
-C {lab_pin.sym} 280 1450 0 0 {name=l309 lab=VBP}
-C {lab_pin.sym} 320 1480 0 0 {name=l310 lab=VDD}
-C {lab_pin.sym} 320 1450 0 0 {name=l311 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1600 0 0 {name=MDM W=10 L=2 nf=1}
-C {lab_pin.sym} 320 1570 0 0 {name=l312 lab=VBNM}
-C {lab_pin.sym} 280 1600 0 0 {name=l313 lab=VBNM}
-C {lab_pin.sym} 320 1630 0 0 {name=l314 lab=VSS}
-C {lab_pin.sym} 320 1600 0 0 {name=l315 lab=VSS}
-C {opin.sym} 1300 200 0 0 {name=p11 lab=VBND}
-C {opin.sym} 1300 230 0 0 {name=p12 lab=VBNM}
+C {opin.sym} 1300 200 0 0 {name=p11 lab=IDAC}

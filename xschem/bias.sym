@@ -42,9 +42,6 @@ T {VPF} -95 154 0 0 0.2 0.2 {}
 B 5 -122.5 177.5 -117.5 182.5 {name=VNF dir=out pinnumber=10}
 L 4 -120 180 -100 180 {}
 T {VNF} -95 174 0 0 0.2 0.2 {}
-B 5 -122.5 197.5 -117.5 202.5 {name=VBND dir=out pinnumber=11}
+B 5 -122.5 197.5 -117.5 202.5 {name=IDAC dir=out pinnumber=11}
 L 4 -120 200 -100 200 {}
-T {VBND} -95 194 0 0 0.2 0.2 {}
-B 5 -122.5 217.5 -117.5 222.5 {name=VBNM dir=out pinnumber=12}
-L 4 -120 220 -100 220 {}
-T {VBNM} -95 214 0 0 0.2 0.2 {}
+T {IDAC} -95 194 0 0 0.2 0.2 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -20 100 -20 {}
-L 4 -100 240 100 240 {}
-L 4 -100 -20 -100 240 {}
-L 4 100 -20 100 240 {}
+L 4 -100 260 100 260 {}
+L 4 -100 -20 -100 260 {}
+L 4 100 -20 100 260 {}
 T {input_pairs} -60 -45 0 0 0.3 0.3 {}
 B 5 -122.5 -3.5 -117.5 2.5 {name=VDD dir=inout pinnumber=1}
 L 4 -120 0 -100 0 {}
@@ -45,3 +45,9 @@ T {GB} -95 174 0 0 0.2 0.2 {}
 B 5 -122.5 197.5 -117.5 202.5 {name=VCP dir=in pinnumber=11}
 L 4 -120 200 -100 200 {}
 T {VCP} -95 194 0 0 0.2 0.2 {}
+B 5 -122.5 217.5 -117.5 222.5 {name=DTN dir=inout pinnumber=12}
+L 4 -120 220 -100 220 {}
+T {DTN} -95 214 0 0 0.2 0.2 {}
+B 5 -122.5 237.5 -117.5 242.5 {name=DTP dir=inout pinnumber=13}
+L 4 -120 240 -100 240 {}
+T {DTP} -95 234 0 0 0.2 0.2 {}
