@@ -3,19 +3,23 @@
 .include normal_mode.spice
 
 * the analog leaves, wired as in kohl_rail_core, with Vres0 + Vresid in the GP line
-Xbias vdd 0 vbn vbp vcn vcp vnab vpab vpf vnf vbnd vbnm bias
-Xpairs vdd 0 gp gm vbn vbp fa fb ga gb vcp input_pairs
+Xbias vdd 0 vbn vbp vcn vcp vnab vpab vpf vnf idac bias
+Xpairs vdd 0 gp gm vbn vbp fa fb ga gb vcp dtn dtp input_pairs
 Xsum vdd 0 vcp vcn fa fb ga gb na nb nc nd summing_stage
 Xfloat 0 na nb nc nd vpab vnab vpf vnf floating_sources
 Xout vdd 0 nc nd out output_stage
-Xdacn vdd 0 fb fa gp vbnd cn0 cn1 cn2 cn3 cn4 cn5 cn6 cnb0 cnb1 cnb2 cnb3 cnb4 cnb5 cnb6 hn hnb trim_dac_n
-Xdacp vdd 0 ga gb gp vbp vcp cp0 cp1 cp2 cp3 cp4 cp5 cp6 cpb0 cpb1 cpb2 cpb3 cpb4 cpb5 cpb6 hp hpb trim_dac_p
-Xdacm vdd 0 fb fa gp vbnm d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6 compareb compare trim_dac_m
+* the ungated DAC's bit 0 is the compare's half step: it follows COMPARE, as in a FULL-low search
+Xdac vdd 0 fb fa idac compareb u1 u2 u3 u4 u5 u6 u7 compare ub1 ub2 ub3 ub4 ub5 ub6 ub7 trim_dac
+Xdivn vdd 0 fb fa dtn n0 n1 n2 n3 n4 n5 n6 nb0 nb1 nb2 nb3 nb4 nb5 nb6 hn hnb trim_div_n
+Xdivp vdd 0 ga gb dtp p0 p1 p2 p3 p4 p5 p6 pb0 pb1 pb2 pb3 pb4 pb5 pb6 hp hpb trim_div_p
 Xsw vdd 0 inp out out gp_sw gm trim trimb preset presetb compare compareb dec taph tapl trim_switches
-* DN and DP at code 64 with their half steps added, taps off
-Xfull vdd 0 cn0 cn1 cn2 cn3 cn4 cn5 cn6 cnb0 cnb1 cnb2 cnb3 cnb4 cnb5 cnb6 cp0 cp1 cp2 cp3 cp4 cp5 cp6
-+ cpb0 cpb1 cpb2 cpb3 cpb4 cpb5 cpb6 hn hnb hp hpb hm_held hmb_held taph_held tapl_held full_off
-* the taps, off in the first four transients, then each on for one (kit cells A VGND VNB VPB VPWR X)
+* the ungated DAC at 129 (bit 0 aside), both slices at 64 with their half units added; the phases
+* and the taps come from the sources below
+Xhold vdd 0 u0_held u1 u2 u3 u4 u5 u6 u7 ub0_held ub1 ub2 ub3 ub4 ub5 ub6 ub7 n0 n1 n2 n3 n4 n5 n6
++ nb0 nb1 nb2 nb3 nb4 nb5 nb6 hn hnb p0 p1 p2 p3 p4 p5 p6 pb0 pb1 pb2 pb3 pb4 pb5 pb6 hp hpb
++ trim_held trimb_held preset_held presetb_held compare_held compareb_held taph_held tapl_held
++ normal_mode
+* the taps, off in every transient (kit cells A VGND VNB VPB VPWR X)
 Vtaph taph_s 0 0
 Rtaph taph_s taph_a 1k
 Xbuf_taph taph_a 0 0 vdd vdd taph sky130_fd_sc_hd__buf_2
@@ -36,6 +40,7 @@ Cw_preset preset 0 10f
 Cw_compare compare 0 20f
 Cw_bias_n vbn 0 20f
 Cw_bias_p vbp 0 20f
+Cw_idac idac 0 10f
 
 * supply and load
 Vdd vdd 0 {vdd}
@@ -69,31 +74,6 @@ Vcomparedc compare_s compare_p dc {vdd}
 Rcompare compare_s compare_a 1k
 Xbuf_compare compare_a 0 0 vdd vdd compare sky130_fd_sc_hd__buf_2
 Xinv_compare compare_a 0 0 vdd vdd compareb sky130_fd_sc_hd__inv_2
-
-* code 64: D6 high, D0..D5 low; one kit buffer and one kit inverter a level drive the static
-* lines, each through 10 Ohm of wire
-Vhi hi_s 0 {vdd}
-Rhi hi_s hi_a 1k
-Vlo lo_s 0 0
-Rlo lo_s lo_a 1k
-Xbuf_lo lo_a 0 0 vdd vdd code_lo sky130_fd_sc_hd__buf_2
-Xbuf_hi hi_a 0 0 vdd vdd code_hi sky130_fd_sc_hd__buf_2
-Xinv_lo lo_a 0 0 vdd vdd code_lob sky130_fd_sc_hd__inv_2
-Xinv_hi hi_a 0 0 vdd vdd code_hib sky130_fd_sc_hd__inv_2
-Rw_d0 d0 code_lo 10
-Rw_d1 d1 code_lo 10
-Rw_d2 d2 code_lo 10
-Rw_d3 d3 code_lo 10
-Rw_d4 d4 code_lo 10
-Rw_d5 d5 code_lo 10
-Rw_d6 d6 code_hi 10
-Rw_db0 db0 code_lob 10
-Rw_db1 db1 code_lob 10
-Rw_db2 db2 code_lob 10
-Rw_db3 db3 code_lob 10
-Rw_db4 db4 code_lob 10
-Rw_db5 db5 code_lob 10
-Rw_db6 db6 code_hib 10
 
 * decision flip-flop, as in the logic wrapper: DEC sampled on CLK rising (25 us into each case),
 * the clock through the kit clock buffer (A VGND VNB VPB VPWR X)

@@ -1,15 +1,19 @@
 * drift: trimmed offset of kohl_rail over temperature and common mode, searched in the control block by the RTL's rule
-.param c0=0 c1=0 c2=0 c3=0 c4=0 c5=0 c6=1 trim=0 preset=0 compare=0
+.param u1=0 u2=0 u3=0 u4=0 u5=0 u6=0 u7=1 trim=0 preset=0 compare=0
 
 .include ../spice/kohl_rail.spice
 .include normal_mode.spice
-* the whole analog core of the IP, as a follower (INM tied to OUT)
-Xdut vdd 0 inp out out d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6 trim trimb preset presetb
-+ compare compareb dec
-+ cn0 cn1 cn2 cn3 cn4 cn5 cn6 cnb0 cnb1 cnb2 cnb3 cnb4 cnb5 cnb6 cp0 cp1 cp2 cp3 cp4 cp5 cp6 cpb0 cpb1 cpb2 cpb3 cpb4 cpb5 cpb6 hn hnb hp hpb compareb compare taph tapl kohl_rail_core
-* full-range lines held off (DN, DP at 64, their half steps added, taps off); DM's half step
-* follows COMPARE as kohl_rail_logic makes it in a search
-Xfull vdd 0 cn0 cn1 cn2 cn3 cn4 cn5 cn6 cnb0 cnb1 cnb2 cnb3 cnb4 cnb5 cnb6 cp0 cp1 cp2 cp3 cp4 cp5 cp6 cpb0 cpb1 cpb2 cpb3 cpb4 cpb5 cpb6 hn hnb hp hpb hm_held hmb_held taph tapl full_off
+* the whole analog core of the IP, as a follower (INM tied to OUT); the ungated DAC's bit 0 is the
+* compare's half step and follows COMPARE, as kohl_rail_logic makes it in a FULL-low search
+Xdut vdd 0 inp out out compareb u1 u2 u3 u4 u5 u6 u7 compare ub1 ub2 ub3 ub4 ub5 ub6 ub7
++ n0 n1 n2 n3 n4 n5 n6 nb0 nb1 nb2 nb3 nb4 nb5 nb6 hn hnb p0 p1 p2 p3 p4 p5 p6 pb0 pb1 pb2 pb3 pb4
++ pb5 pb6 hp hpb trim trimb preset presetb compare compareb dec taph tapl kohl_rail_core
+* both slices held at 64 with their half units added, taps off; the ungated DAC and the phases
+* come from the sources below
+Xhold vdd 0 u0_held u1_held u2_held u3_held u4_held u5_held u6_held u7_held ub0_held ub1_held
++ ub2_held ub3_held ub4_held ub5_held ub6_held ub7_held n0 n1 n2 n3 n4 n5 n6 nb0 nb1 nb2 nb3 nb4 nb5
++ nb6 hn hnb p0 p1 p2 p3 p4 p5 p6 pb0 pb1 pb2 pb3 pb4 pb5 pb6 hp hpb trim_held trimb_held
++ preset_held presetb_held compare_held compareb_held taph tapl normal_mode
 * the decision output drives the kit flip-flop, as in the IP; wire loads of the logic lines
 Xff 0 dec 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
 Cw_dec dec 0 5f
@@ -37,74 +41,75 @@ Vcompare compare_s 0 pwl(0 0 5.005u 0 5.01u {compare*vdd})
 Rcompare compare_s compare_a 1k
 Xbuf_compare compare_a 0 0 vdd vdd compare sky130_fd_sc_hd__buf_2
 Xinv_compare compare_a 0 0 vdd vdd compareb sky130_fd_sc_hd__inv_2
-Vd0 d0_s 0 {c0*vdd}
-Rd0 d0_s d0_a 1k
-Xbuf_d0 d0_a 0 0 vdd vdd d0 sky130_fd_sc_hd__buf_2
-Xinv_d0 d0_a 0 0 vdd vdd db0 sky130_fd_sc_hd__inv_2
-Vd1 d1_s 0 {c1*vdd}
-Rd1 d1_s d1_a 1k
-Xbuf_d1 d1_a 0 0 vdd vdd d1 sky130_fd_sc_hd__buf_2
-Xinv_d1 d1_a 0 0 vdd vdd db1 sky130_fd_sc_hd__inv_2
-Vd2 d2_s 0 {c2*vdd}
-Rd2 d2_s d2_a 1k
-Xbuf_d2 d2_a 0 0 vdd vdd d2 sky130_fd_sc_hd__buf_2
-Xinv_d2 d2_a 0 0 vdd vdd db2 sky130_fd_sc_hd__inv_2
-Vd3 d3_s 0 {c3*vdd}
-Rd3 d3_s d3_a 1k
-Xbuf_d3 d3_a 0 0 vdd vdd d3 sky130_fd_sc_hd__buf_2
-Xinv_d3 d3_a 0 0 vdd vdd db3 sky130_fd_sc_hd__inv_2
-Vd4 d4_s 0 {c4*vdd}
-Rd4 d4_s d4_a 1k
-Xbuf_d4 d4_a 0 0 vdd vdd d4 sky130_fd_sc_hd__buf_2
-Xinv_d4 d4_a 0 0 vdd vdd db4 sky130_fd_sc_hd__inv_2
-Vd5 d5_s 0 {c5*vdd}
-Rd5 d5_s d5_a 1k
-Xbuf_d5 d5_a 0 0 vdd vdd d5 sky130_fd_sc_hd__buf_2
-Xinv_d5 d5_a 0 0 vdd vdd db5 sky130_fd_sc_hd__inv_2
-Vd6 d6_s 0 {c6*vdd}
-Rd6 d6_s d6_a 1k
-Xbuf_d6 d6_a 0 0 vdd vdd d6 sky130_fd_sc_hd__buf_2
-Xinv_d6 d6_a 0 0 vdd vdd db6 sky130_fd_sc_hd__inv_2
+Vu1 u1_s 0 {u1*vdd}
+Ru1 u1_s u1_a 1k
+Xbuf_u1 u1_a 0 0 vdd vdd u1 sky130_fd_sc_hd__buf_2
+Xinv_u1 u1_a 0 0 vdd vdd ub1 sky130_fd_sc_hd__inv_2
+Vu2 u2_s 0 {u2*vdd}
+Ru2 u2_s u2_a 1k
+Xbuf_u2 u2_a 0 0 vdd vdd u2 sky130_fd_sc_hd__buf_2
+Xinv_u2 u2_a 0 0 vdd vdd ub2 sky130_fd_sc_hd__inv_2
+Vu3 u3_s 0 {u3*vdd}
+Ru3 u3_s u3_a 1k
+Xbuf_u3 u3_a 0 0 vdd vdd u3 sky130_fd_sc_hd__buf_2
+Xinv_u3 u3_a 0 0 vdd vdd ub3 sky130_fd_sc_hd__inv_2
+Vu4 u4_s 0 {u4*vdd}
+Ru4 u4_s u4_a 1k
+Xbuf_u4 u4_a 0 0 vdd vdd u4 sky130_fd_sc_hd__buf_2
+Xinv_u4 u4_a 0 0 vdd vdd ub4 sky130_fd_sc_hd__inv_2
+Vu5 u5_s 0 {u5*vdd}
+Ru5 u5_s u5_a 1k
+Xbuf_u5 u5_a 0 0 vdd vdd u5 sky130_fd_sc_hd__buf_2
+Xinv_u5 u5_a 0 0 vdd vdd ub5 sky130_fd_sc_hd__inv_2
+Vu6 u6_s 0 {u6*vdd}
+Ru6 u6_s u6_a 1k
+Xbuf_u6 u6_a 0 0 vdd vdd u6 sky130_fd_sc_hd__buf_2
+Xinv_u6 u6_a 0 0 vdd vdd ub6 sky130_fd_sc_hd__inv_2
+Vu7 u7_s 0 {u7*vdd}
+Ru7 u7_s u7_a 1k
+Xbuf_u7 u7_a 0 0 vdd vdd u7 sky130_fd_sc_hd__buf_2
+Xinv_u7 u7_a 0 0 vdd vdd ub7 sky130_fd_sc_hd__inv_2
 
 .control
 save v(out) v(inp)
 option temp=27
 
-* search at 27 C as rtl/kohl_rail_trim.sv does
-* The eighth pass only puts the final code on the lines. Each decision is one preset and one compare of 5 us, as at 100 kHz: OUT's move in compare
-* from its preset value, with the compare's half step on. A rise means that the code is too
-* high, and the bit on trial is cleared.
+* search at 27 C as rtl/kohl_rail_trim.sv does with FULL low
+* The 7-bit code sits on U7..U1, and U0 (the half step) is low in compare only. Each decision is
+* one preset and one compare of 5 us, as at 100 kHz: OUT's move in compare from its preset value.
+* A rise means that the code is too high, and the bit on trial is cleared. The eighth pass only
+* puts the final code on the lines.
 set code = 64
 set weight = 64
 repeat 8
   let q = $code
   let b = q - 2*floor(q/2)
   set bit = "$&b"
-  alterparam c0=$bit
+  alterparam u1=$bit
   let q = floor(q/2)
   let b = q - 2*floor(q/2)
   set bit = "$&b"
-  alterparam c1=$bit
+  alterparam u2=$bit
   let q = floor(q/2)
   let b = q - 2*floor(q/2)
   set bit = "$&b"
-  alterparam c2=$bit
+  alterparam u3=$bit
   let q = floor(q/2)
   let b = q - 2*floor(q/2)
   set bit = "$&b"
-  alterparam c3=$bit
+  alterparam u4=$bit
   let q = floor(q/2)
   let b = q - 2*floor(q/2)
   set bit = "$&b"
-  alterparam c4=$bit
+  alterparam u5=$bit
   let q = floor(q/2)
   let b = q - 2*floor(q/2)
   set bit = "$&b"
-  alterparam c5=$bit
+  alterparam u6=$bit
   let q = floor(q/2)
   let b = q - 2*floor(q/2)
   set bit = "$&b"
-  alterparam c6=$bit
+  alterparam u7=$bit
   if $weight < 1
     break
   end

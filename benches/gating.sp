@@ -96,7 +96,7 @@ alter vx dc = 0.5
 op
 let itn_mid = abs(@m.xdut.xpairs.xmnt.msky130_fd_pr__nfet_01v8[id])
 let ipp_mid = abs(@m.xdut.xpairs.xmpt.msky130_fd_pr__pfet_01v8[id]) - abs(@m.xdut.xpairs.xmpsw.msky130_fd_pr__pfet_01v8_lvt[id])
-let ug_na = abs(@m.xdut.xbias.xmdac.msky130_fd_pr__pfet_01v8[id])/14*1e9
+let ug_na = abs(@m.xdut.xbias.xmdac.msky130_fd_pr__pfet_01v8[id])/11*1e9
 set ipp_mid = $&ipp_mid
 set itn_mid = $&itn_mid
 set ug_na = $&ug_na

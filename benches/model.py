@@ -90,9 +90,7 @@ def main():
     # the amplifier's operating point, then each block at it
     op = figures(simulate(work, "operating_point", "benches/model/operating_point.sp", {}, extra), "op_")
     pairs, pair_sweep = swept(work, "pairs", "benches/model/input_pairs.sp", op, extra, ["pairs_in", "pairs_ip"])
-    dac = figures(simulate(work, "trim_dac", "benches/model/trim_dac.sp", op, extra), "dac_")
-    dn, dn_sweep = swept(work, "dn", "benches/model/trim_dac_n.sp", op, extra, ["dn_total"])
-    dp, dp_sweep = swept(work, "dp", "benches/model/trim_dac_p.sp", op, extra, ["dp_total"])
+    units = figures(simulate(work, "dac_units", "benches/model/dac_units.sp", op, extra), "units_")
 
     # the summing stage with the pairs and the DACs on its folding nodes, fed with the pairs' signal
     feed = dict(op, pairs_gmn=pairs["pairs_gmn"], pairs_gmp=pairs["pairs_gmp"])
@@ -102,10 +100,10 @@ def main():
     output = figures(simulate(work, "output_stage", "benches/model/output_stage.sp", op, extra), "out_")
 
     # fit the model, then the full-range trim
-    params = fit.fit(op, pairs, summing, output, dac, vdd)
-    full, misses = fit.fit_full_range(pairs, pair_sweep, dn, dn_sweep, dp, dp_sweep, params["GM1"], vdd)
+    params = fit.fit(op, pairs, summing, output, vdd)
+    full, misses = fit.fit_full_range(pairs, pair_sweep, units, params["GM1"], vdd)
     params.update(full)
-    for name, label in (("N", "NMOS pair"), ("P", "PMOS pair"), ("GN", "DN's gate"), ("GP", "DP's gate")):
+    for name, label in (("N", "NMOS pair"), ("P", "PMOS pair")):
         print(f"model: {label} follows its logistic within {misses[name]:.3f} of its current at VDD/2")
 
     # check the time step against the fastest pole

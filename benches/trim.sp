@@ -21,19 +21,20 @@ Rrst rst_s rst_n 1k
 Berr err_mv 0 V=(v(out)-v(inp))*1000
 .control
 save v(err_mv) v(vdd) v(done) v(rst_n) v(sat) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6)
-tran 10n 100u 0 50n
+* end 5 us after DONE (about 85 us), when the follower has settled on the code kept
+tran 10n 90.5u 0 50n
 let vh = 0.5*v(vdd)[length(v(vdd))-1]
 meas tran os_pre find v(err_mv) at=4.5u
 meas tran t_done when v(done)=$&vh rise=1
-meas tran os_post find v(err_mv) at=99u
-meas tran sat_end find v(sat) at=99u
-meas tran b0 find v(c0) at=99u
-meas tran b1 find v(c1) at=99u
-meas tran b2 find v(c2) at=99u
-meas tran b3 find v(c3) at=99u
-meas tran b4 find v(c4) at=99u
-meas tran b5 find v(c5) at=99u
-meas tran b6 find v(c6) at=99u
+meas tran os_post find v(err_mv) at=90u
+meas tran sat_end find v(sat) at=90u
+meas tran b0 find v(c0) at=90u
+meas tran b1 find v(c1) at=90u
+meas tran b2 find v(c2) at=90u
+meas tran b3 find v(c3) at=90u
+meas tran b4 find v(c4) at=90u
+meas tran b5 find v(c5) at=90u
+meas tran b6 find v(c6) at=90u
 let offset_untrimmed_mv = abs(os_pre)
 let offset_before_mv = os_pre
 let offset_mv = abs(os_post)

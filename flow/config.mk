@@ -20,7 +20,7 @@ export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # repair hold 0.1 ns past zero so that the final extraction keeps it positive
 export HOLD_SLACK_MARGIN = 0.1
 
-# fit the 194 synthesised cells (1850 um2, 34% of the core), their buffers and taps in a 74 um
+# fit the 311 synthesised cells (3160 um2, 58% of the core), their buffers and taps in a 74 um
 # square core
 export DIE_AREA  = 0 0 85 85
 export CORE_AREA = 5.52 5.44 79.58 78.88

@@ -26,15 +26,15 @@ set_input_delay -clock CLK -max 0.5 [get_ports CMP]
 set_input_delay -clock CLK -min 0.0 [get_ports CMP]
 
 # time the reset release from CLK rise
-# The first fall after the release (e0) moves state[0] and loads TAPH and middle from FULL, so
-# the release must meet the recovery and removal checks of that fall, and this delay leaves them
-# about half a period of slack.
+# The first fall after the release (e0) moves state[0] and loads FULL's latch and the flags that
+# name the search, so the release must meet the recovery and removal checks of that fall, and
+# this delay leaves them about half a period of slack.
 set_input_delay -clock CLK -max 2.0 [get_ports RST_N]
 set_input_delay -clock CLK -min 0.2 [get_ports RST_N]
 
 # time FULL as the release
-# FULL is set before RST_N rises and only TAPH and middle read it, at e0, so a change after e0
-# reaches no output until the next reset.
+# FULL is set before RST_N rises and read only at e0, into its latch, the search flags and the
+# applied codes, so a change after e0 reaches no output until the next reset.
 set_input_delay -clock CLK -max 2.0 [get_ports FULL]
 set_input_delay -clock CLK -min 0.2 [get_ports FULL]
 

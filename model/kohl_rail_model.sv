@@ -32,13 +32,8 @@ module kohl_rail_model #(
     parameter real VOH       = 1.78,      // V, highest OUT into RL
     parameter real VOL       = 0.008,     // V, lowest OUT into RL
 
-    // offset and trim DACs, referred to the input (positive moves OUT up)
+    // offset, referred to the input (positive moves OUT up)
     parameter real VOS       = 0.0,       // V, before trim, at every common mode
-    parameter real STEP      = 0.4e-3,    // V a code of DM at VDD/2
-    parameter real STEP_N    = 0.3e-3,    // V a code of DN at the high tap, NMOS pair alone
-    parameter real STEP_P    = 0.3e-3,    // V a code of DP at the low tap, PMOS pair alone
-    parameter real CODE_ZERO = 63.0,      // code at which a held DAC adds nothing
-    parameter real HALF_STEP = 0.5,       // steps taken off by a DAC's dump
 
     // divider taps of the searches at the rails
     parameter real VTAP_HIGH = VDD * 11.0 / 12.0,  // V, NMOS pair alone
@@ -50,12 +45,6 @@ module kohl_rail_model #(
     parameter real XP        = 1.22,      // V, PMOS pair half on
     parameter real WP        = 0.05,      // V
 
-    // gating of the corrections: the gating devices copy their pair's tail
-    parameter real XGN       = XN,        // V, DN and DM half passed by the NMOS gate
-    parameter real WGN       = WN,        // V
-    parameter real XGP       = XP,        // V, DP and DM half passed by the PMOS gate
-    parameter real WGP       = WP,        // V
-
     // each pair's transconductance when fully on
     parameter real GN        = GM1 / 2.0, // S
     parameter real GP        = GM1 / 2.0, // S
@@ -65,11 +54,11 @@ module kohl_rail_model #(
     parameter real AP        = 0.0,       // A, the PMOS pair's own
     parameter real S0        = 0.0,       // A, the summing stage's, at every common mode
 
-    // one DAC unit, half a code: a code moves the input by its step at its own common mode
-    parameter real IUN       = STEP_N * share(VTAP_HIGH) / (2.0 * rising(VTAP_HIGH, XGN, WGN)),
-    parameter real IUP       = STEP_P * share(VTAP_LOW) / (2.0 * falling(VTAP_LOW, XGP, WGP)),
-    parameter real IUM       = STEP * share(VDD / 2.0) /
-                               (2.0 * rising(VDD / 2.0, XGN, WGN) * falling(VDD / 2.0, XGP, WGP)),
+    // trim units, half the differential current of one code step: the N and P slices carry a
+    // share of their own pair's current, the ungated DAC acts at every common mode
+    parameter real IUN       = 21e-9,     // A
+    parameter real IUP       = 21e-9,     // A
+    parameter real IUU       = 21e-9,     // A
 
     // time step: a tenth of the fastest time constant at every corner or less
     parameter real DT        = 0.1        // ns
@@ -79,13 +68,12 @@ module kohl_rail_model #(
     output real        OUT,
     input  logic [6:0] CODEN,
     input  logic [6:0] CODEP,
-    input  logic [6:0] CODEM,
+    input  logic [7:0] CODEU,
+    input  logic       HN,
+    input  logic       HP,
     input  logic       TRIM,
     input  logic       PRESET,
     input  logic       COMPARE,
-    input  logic       DUMPN,
-    input  logic       DUMPP,
-    input  logic       DUMPM,
     input  logic       TAPH,
     input  logic       TAPL
 );
@@ -99,7 +87,6 @@ module kohl_rail_model #(
 
   real tap, cm;           // divider tap in trim, GP's level (the common mode)
   real rn, rp;            // conduction of the NMOS and PMOS pairs
-  real gate_n, gate_p;    // gating of DN and DP, both in series for DM
   real error;             // error current into the summing stage
   real scale;             // input stage transconductance over its value with both pairs on
   real offset;            // input-referred offset at the common mode
@@ -137,24 +124,28 @@ module kohl_rail_model #(
     share = rising(level, XN, WN) * GN + falling(level, XP, WP) * GP;
   endfunction
 
-  // units of a DAC: 2c - 126 held, one less while its half step is dumped
-  function automatic real units(input logic [6:0] code, input logic dump);
-    units = 2.0 * ($itor(code) - CODE_ZERO - (dump ? HALF_STEP : 0.0));
+  // units of a slice: 2c - 127, and its half unit to IA (h high) or to IB
+  function automatic real slice_units(input logic [6:0] code, input logic half);
+    slice_units = 2.0 * $itor(code) - 127.0 + (half ? 0.5 : -0.5);
+  endfunction
+
+  // units of the ungated DAC: 2U - 255
+  function automatic real ungated_units(input logic [7:0] code);
+    ungated_units = 2.0 * $itor(code) - 255.0;
   endfunction
 
   // place GP at the tap of the search in trim, at INP otherwise
   assign tap = TAPH ? VTAP_HIGH : (TAPL ? VTAP_LOW : VMID);
   assign cm = TRIM ? tap : INP;
 
-  // weigh the pairs and the gates by the common mode
+  // weigh the pairs by the common mode
   assign rn = rising(cm, XN, WN);
   assign rp = falling(cm, XP, WP);
-  assign gate_n = rising(cm, XGN, WGN);
-  assign gate_p = falling(cm, XGP, WGP);
 
-  // sum the errors and the three corrections, then refer them through both pairs
-  assign error = rn * AN + rp * AP + S0 + gate_n * IUN * units(CODEN, DUMPN) +
-                 gate_p * IUP * units(CODEP, DUMPP) + gate_n * gate_p * IUM * units(CODEM, DUMPM);
+  // sum the errors, each slice with its own pair, and the ungated DAC, then refer them through
+  // both pairs
+  assign error = rn * (AN + IUN * slice_units(CODEN, HN)) +
+                 rp * (AP + IUP * slice_units(CODEP, HP)) + S0 + IUU * ungated_units(CODEU);
   assign offset = VOS + error / share(cm);
   assign scale = share(cm) / (GN + GP);
 

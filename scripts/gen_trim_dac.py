@@ -134,9 +134,9 @@ def schematic(name, spec):
 def dac(sheet, y0):
     unit = dict(model="nfet_01v8", w=1, l=20)
     cascode = dict(model="nfet_01v8_lvt", w=0.42, l=0.5)
-    sheet.text("Reference: 14 units and their cascode, both diode-connected.", -400, y0 - 90)
-    sheet.fet("MR", unit, 14, -400, y0, "NG", "NG", "VSS", "VSS")
-    sheet.fet("MCR", cascode, 14, -250, y0, "IREF", "IREF", "NG", "VSS")
+    sheet.text("Reference: 11 units and their cascode, both diode-connected.", -400, y0 - 90)
+    sheet.fet("MR", unit, 11, -400, y0, "NG", "NG", "VSS", "VSS")
+    sheet.fet("MCR", cascode, 11, -250, y0, "IREF", "IREF", "NG", "VSS")
     for k in range(NBITS_DAC):
         y = y0 + 200 * (k + 1)
         sheet.text("Bit %d: %d unit%s." % (k, 2 ** k, "" if k == 0 else "s"), -400, y - 90)

@@ -67,20 +67,18 @@ def fit_pole(low_re, high_re, high_im, f_high=F_HIGH):
     return low_re, f_high / math.tan(lag)
 
 
-def fit_dac(i63, i64, i64_compare, i65, gm1):
-    """Step referred to the input, the code of zero DAC current, and the compare half step."""
-    unit = (i65 - i63) / 2
-    if unit <= 0 or gm1 <= 0:
-        raise FitError(f"DAC current does not rise with the code: {unit:.3e} A a code")
-    return unit / gm1, 64 - i64 / unit, (i64 - i64_compare) / unit
-
-
-def code_step(i63, i65, gm):
-    """Voltage at the input of one code: half the differential current of two codes over gm."""
-    unit = (i65 - i63) / 2
-    if unit <= 0 or gm <= 0:
-        raise FitError(f"{unit:.3e} A a code over gm {gm:.3e} S: the step is not positive")
-    return unit / gm
+def trim_units(units):
+    """IUN, IUP and IUU from the unit deck's figures, each half the differential-current change
+    of one code step at its own common mode; a unit that is not positive steers the wrong way."""
+    params = {}
+    for name, figure in (("IUN", "units_iun"), ("IUP", "units_iup"), ("IUU", "units_iuu")):
+        if figure not in units:
+            raise FitError(f"not measured: {figure}")
+        value = units[figure]
+        if not math.isfinite(value) or value <= 0:
+            raise FitError(f"{figure} = {value:.3e} A: the unit is not positive")
+        params[name] = value
+    return params
 
 
 def read_sweep(text, names):
@@ -165,8 +163,8 @@ def weaker(a, b):
     return min(abs(a), abs(b))
 
 
-def fit(op, pairs, summing, output, dac, vdd):
-    """Model parameters from the operating point and the four block benches."""
+def fit(op, pairs, summing, output, vdd):
+    """Model parameters from the operating point and the three block benches."""
     alpha, fp1 = fit_pole(summing["sum_gm_lo_re"], summing["sum_gm_hi_re"], summing["sum_gm_hi_im"])
     gm_pairs = pairs["pairs_gmn"] + pairs["pairs_gmp"]
     cc, rz, cf = fit_miller(output["out_y12_lo_im"], output["out_y12_hi_re"], output["out_y12_hi_im"])
@@ -174,8 +172,6 @@ def fit(op, pairs, summing, output, dac, vdd):
     w_low = 2 * math.pi * F_LOW
     if summing["sum_g1"] <= 0:
         raise FitError("summing stage output conductance is not positive")
-    step, code_zero, half = fit_dac(dac["dac_i63"], dac["dac_i64"], dac["dac_i64_compare"],
-                                    dac["dac_i65"], gm_pairs)
     params = {
         "VDD": vdd,
         "GM1": alpha,
@@ -195,9 +191,6 @@ def fit(op, pairs, summing, output, dac, vdd):
         "ISINK": output["out_isink"],
         "VOH": output["out_voh"],
         "VOL": output["out_vol"],
-        "STEP": step,
-        "CODE_ZERO": code_zero,
-        "HALF_STEP": half,
     }
     for name in ("GM1", "ISLEW", "R1", "C1", "CC", "RZ", "GM2", "GO2", "C2", "ISOURCE", "ISINK"):
         if params[name] <= 0:
@@ -207,39 +200,34 @@ def fit(op, pairs, summing, output, dac, vdd):
     return params
 
 
-def fit_full_range(pairs, pair_sweep, dn, dn_sweep, dp, dp_sweep, gm1, vdd):
-    """Parameters of the full-range trim from the input pairs' and DN's and DP's benches: the
-    conduction of each pair and each gate over the common mode, each pair's share of GM1, and a
-    code of DN at the high tap and of DP at the low one. Also the largest miss of each turn-on."""
-    # check that every figure is there and every sweep runs rail to rail
-    for source, names in ((pairs, ["pairs_gmn", "pairs_gmp", "pairs_gmn_tap", "pairs_gmp_tap"]),
-                          (pair_sweep, ["level", "pairs_in", "pairs_ip"]), (dn, ["dn_i63", "dn_i65"]),
-                          (dn_sweep, ["level", "dn_total"]), (dp, ["dp_i63", "dp_i65"]),
-                          (dp_sweep, ["level", "dp_total"])):
+def fit_full_range(pairs, pair_sweep, units, gm1, vdd):
+    """Parameters of the full-range trim from the input pairs' bench and the unit deck: the
+    conduction of each pair over the common mode, each pair's share of GM1 and the three trim
+    units. Also the largest miss of each turn-on."""
+    # check that every figure is there and the sweep runs rail to rail
+    for source, names in ((pairs, ["pairs_gmn", "pairs_gmp"]),
+                          (pair_sweep, ["level", "pairs_in", "pairs_ip"])):
         missing = [name for name in names if name not in source]
         if missing:
             raise FitError("not measured: " + ", ".join(missing))
-        levels = source.get("level")
-        if levels is not None and not (abs(levels[0]) < 1e-3 and abs(levels[-1] - vdd) < 1e-3):
-            raise FitError(f"a sweep runs from {levels[0]:.3f} to {levels[-1]:.3f} V, not 0 to {vdd:.3f} V")
+    levels = pair_sweep["level"]
+    if not (abs(levels[0]) < 1e-3 and abs(levels[-1] - vdd) < 1e-3):
+        raise FitError(f"the sweep runs from {levels[0]:.3f} to {levels[-1]:.3f} V, not 0 to {vdd:.3f} V")
 
-    # fit each turn-on, normalised at VDD/2
+    # fit each pair's turn-on, normalised at VDD/2
     mid = vdd / 2
     turn_on = {
-        "N": fit_turn_on(pair_sweep["level"], pair_sweep["pairs_in"], mid, rising=True),
-        "P": fit_turn_on(pair_sweep["level"], pair_sweep["pairs_ip"], mid, rising=False),
-        "GN": fit_turn_on(dn_sweep["level"], dn_sweep["dn_total"], mid, rising=True),
-        "GP": fit_turn_on(dp_sweep["level"], dp_sweep["dp_total"], mid, rising=False),
+        "N": fit_turn_on(levels, pair_sweep["pairs_in"], mid, rising=True),
+        "P": fit_turn_on(levels, pair_sweep["pairs_ip"], mid, rising=False),
     }
     params = {}
     for name, (centre, width, _) in turn_on.items():
         params["X" + name] = centre
         params["W" + name] = width
 
-    # share GM1, and refer a code of DN and DP through its own pair at its tap
+    # share GM1, and take the units as measured
     params["GN"], params["GP"] = split_gm(gm1, pairs["pairs_gmn"], pairs["pairs_gmp"])
-    params["STEP_N"] = code_step(dn["dn_i63"], dn["dn_i65"], pairs["pairs_gmn_tap"])
-    params["STEP_P"] = code_step(dp["dp_i63"], dp["dp_i65"], pairs["pairs_gmp_tap"])
+    params.update(trim_units(units))
     return params, {name: miss for name, (_, _, miss) in turn_on.items()}
 
 

@@ -9,12 +9,12 @@ module kohl_rail_trim_cosim (
     output logic [6:0] CODEN,
     output logic [6:0] CODEP,
     output logic [6:0] CODEM,
+    output logic [7:0] CODEU,
+    output logic       HN,
+    output logic       HP,
     output logic       TRIM,
     output logic       PRESET,
     output logic       COMPARE,
-    output logic       DUMPN,
-    output logic       DUMPP,
-    output logic       DUMPM,
     output logic       TAPH,
     output logic       TAPL,
     output logic       DONE,
@@ -29,8 +29,8 @@ module kohl_rail_trim_cosim (
 
   kohl_rail_trim search (
       .CLK(CLK), .RST_N(RST_N | start), .CMP(CMP), .FULL(FULL), .CODEN(CODEN), .CODEP(CODEP),
-      .CODEM(CODEM), .TRIM(TRIM), .PRESET(PRESET), .COMPARE(COMPARE), .DUMPN(DUMPN),
-      .DUMPP(DUMPP), .DUMPM(DUMPM), .TAPH(TAPH), .TAPL(TAPL), .DONE(DONE), .SAT(SAT)
+      .CODEM(CODEM), .CODEU(CODEU), .HN(HN), .HP(HP), .TRIM(TRIM), .PRESET(PRESET),
+      .COMPARE(COMPARE), .TAPH(TAPH), .TAPL(TAPL), .DONE(DONE), .SAT(SAT)
   );
 
 endmodule

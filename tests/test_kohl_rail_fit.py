@@ -1,6 +1,7 @@
 """kohl_rail model fit tests"""
 import cmath
 import math
+import re
 import sys
 import unittest
 from pathlib import Path
@@ -98,35 +99,37 @@ class Pole(unittest.TestCase):
             fit.fit_pole(225e-6, value.real, value.imag)
 
 
-class Dac(unittest.TestCase):
-    def test_known_dac(self):
-        unit, gm = 95e-9, 235e-6
-        step, zero, half = fit.fit_dac(0.0, unit, 0.5 * unit, 2 * unit, gm)
-        self.assertAlmostEqual(step / (unit / gm), 1)
-        self.assertAlmostEqual(zero, 63.0)
-        self.assertAlmostEqual(half, 0.5)
+class TrimUnits(unittest.TestCase):
+    def test_reads_unit_deck(self):
+        units = fit.read_figures((CASES / "model_dac_units.log").read_text(), ["units_iun", "units_iup", "units_iuu"])
+        p = fit.trim_units(units)
+        self.assertEqual(set(p), {"IUN", "IUP", "IUU"})
+        self.assertAlmostEqual(p["IUN"] / 2.113852e-08, 1, delta=1e-9)
+        self.assertAlmostEqual(p["IUP"] / 2.071406e-08, 1, delta=1e-9)
+        self.assertAlmostEqual(p["IUU"] / 2.096215e-08, 1, delta=1e-9)
 
-    def test_offset_zero_code(self):
-        unit = 100e-9
-        _, zero, _ = fit.fit_dac(-2 * unit, -unit, -1.5 * unit, 0.0, 1e-4)
-        self.assertAlmostEqual(zero, 65.0)
+    def test_unequal_units_either_order(self):
+        a = fit.trim_units({"units_iun": 21e-9, "units_iup": 42e-9, "units_iuu": 10.5e-9})
+        b = fit.trim_units({"units_iun": 42e-9, "units_iup": 10.5e-9, "units_iuu": 21e-9})
+        self.assertEqual((a["IUN"], a["IUP"], a["IUU"]), (21e-9, 42e-9, 10.5e-9))
+        self.assertEqual((b["IUN"], b["IUP"], b["IUU"]), (42e-9, 10.5e-9, 21e-9))
 
-    def test_falling_dac_fails(self):
+    def test_missing_unit_fails(self):
         with self.assertRaises(fit.FitError):
-            fit.fit_dac(0.0, -1e-7, -0.5e-7, -2e-7, 1e-4)
-
-
-class CodeStep(unittest.TestCase):
-    def test_known_step(self):
-        self.assertAlmostEqual(fit.code_step(-10e-9, 60e-9, 140e-6) / (35e-9 / 140e-6), 1, delta=1e-12)
-
-    def test_falling_code_fails(self):
+            fit.trim_units({"units_iun": 21e-9, "units_iup": 21e-9})
         with self.assertRaises(fit.FitError):
-            fit.code_step(60e-9, -10e-9, 140e-6)
+            fit.read_figures("units_iun = 2.1e-08\nunits_iup = 2.1e-08\n", ["units_iun", "units_iup", "units_iuu"])
 
-    def test_no_gm_fails(self):
+    def test_reversed_or_dead_unit_fails(self):
+        for value in (-21e-9, 0.0, math.nan, math.inf):
+            with self.assertRaises(fit.FitError, msg=repr(value)):
+                fit.trim_units({"units_iun": 21e-9, "units_iup": value, "units_iuu": 21e-9})
+
+    def test_garbled_unit_fails(self):
         with self.assertRaises(fit.FitError):
-            fit.code_step(0.0, 70e-9, 0.0)
+            fit.read_figures("units_iun = 2.1e-08A\n", ["units_iun"])
+        with self.assertRaises(fit.FitError):
+            fit.read_figures("units_iun = 2.1e-08\nunits_iun = 2.2e-08\n", ["units_iun"])
 
 
 class Sweep(unittest.TestCase):
@@ -219,47 +222,47 @@ class SplitGm(unittest.TestCase):
 class FullRange(unittest.TestCase):
     def figures(self):
         levels = np.linspace(0, 1.8, 121)
-        pairs = {"pairs_gmn": 140e-6, "pairs_gmp": 95e-6, "pairs_gmn_tap": 150e-6, "pairs_gmp_tap": 100e-6}
+        pairs = {"pairs_gmn": 140e-6, "pairs_gmp": 95e-6}
         pair_sweep = {"level": levels, "pairs_in": 13e-6 * fit.logistic(levels, 0.53, 0.045),
                       "pairs_ip": 11e-6 * fit.logistic(levels, 1.22, 0.05, rising=False)}
-        dn = {"dn_i63": 0.0, "dn_i65": 70e-9}
-        dn_sweep = {"level": levels, "dn_total": 2e-6 * fit.logistic(levels, 0.51, 0.052)}
-        dp = {"dp_i63": 0.0, "dp_i65": 64e-9}
-        dp_sweep = {"level": levels, "dp_total": 2e-6 * fit.logistic(levels, 1.24, 0.055, rising=False)}
-        return pairs, pair_sweep, dn, dn_sweep, dp, dp_sweep
+        units = {"units_iun": 22e-9, "units_iup": 19e-9, "units_iuu": 21e-9}
+        return pairs, pair_sweep, units
 
     def test_known_parameters(self):
         p, misses = fit.fit_full_range(*self.figures(), 225e-6, 1.8)
-        expected = {"XN": 0.53, "WN": 0.045, "XP": 1.22, "WP": 0.05, "XGN": 0.51, "WGN": 0.052,
-                    "XGP": 1.24, "WGP": 0.055, "GN": 225e-6 * 140 / 235, "GP": 225e-6 * 95 / 235,
-                    "STEP_N": 35e-9 / 150e-6, "STEP_P": 32e-9 / 100e-6}
+        expected = {"XN": 0.53, "WN": 0.045, "XP": 1.22, "WP": 0.05, "GN": 225e-6 * 140 / 235,
+                    "GP": 225e-6 * 95 / 235, "IUN": 22e-9, "IUP": 19e-9, "IUU": 21e-9}
         self.assertEqual(set(p), set(expected))
         for name, value in expected.items():
             self.assertAlmostEqual(p[name] / value, 1, delta=1e-2, msg=name)
-        self.assertEqual(set(misses), {"N", "P", "GN", "GP"})
+        self.assertEqual(set(misses), {"N", "P"})
 
     def test_missing_figure_fails(self):
         figures = self.figures()
-        del figures[0]["pairs_gmn_tap"]
+        del figures[0]["pairs_gmp"]
         with self.assertRaises(fit.FitError):
             fit.fit_full_range(*figures, 225e-6, 1.8)
         figures = self.figures()
-        del figures[5]["dp_total"]
+        del figures[1]["pairs_ip"]
+        with self.assertRaises(fit.FitError):
+            fit.fit_full_range(*figures, 225e-6, 1.8)
+        figures = self.figures()
+        del figures[2]["units_iuu"]
         with self.assertRaises(fit.FitError):
             fit.fit_full_range(*figures, 225e-6, 1.8)
 
     def test_short_sweep_fails(self):
         figures = self.figures()
-        figures[3]["level"] = figures[3]["level"][:100]
-        figures[3]["dn_total"] = figures[3]["dn_total"][:100]
+        for name in ("level", "pairs_in", "pairs_ip"):
+            figures[1][name] = figures[1][name][:100]
         with self.assertRaises(fit.FitError):
             fit.fit_full_range(*figures, 225e-6, 1.8)
 
     def test_swapped_pairs_fail(self):
-        pairs, pair_sweep, dn, dn_sweep, dp, dp_sweep = self.figures()
+        pairs, pair_sweep, units = self.figures()
         pair_sweep["pairs_in"], pair_sweep["pairs_ip"] = pair_sweep["pairs_ip"], pair_sweep["pairs_in"]
         with self.assertRaises(fit.FitError):
-            fit.fit_full_range(pairs, pair_sweep, dn, dn_sweep, dp, dp_sweep, 225e-6, 1.8)
+            fit.fit_full_range(pairs, pair_sweep, units, 225e-6, 1.8)
 
 
 class Worst(unittest.TestCase):
@@ -375,8 +378,7 @@ class WholeFit(unittest.TestCase):
                   "out_y11_lo_im": low.imag + w_low * 1.0e-12, "out_y21_lo_re": -1.9e-3,
                   "out_y22_lo_re": 20e-6, "out_y22_lo_im": low.imag + w_low * 0.08e-12,
                   "out_isource": 1.4e-3, "out_isink": 3.5e-3, "out_voh": 1.78, "out_vol": 0.008}
-        dac = {"dac_i63": 0.0, "dac_i64": 94e-9, "dac_i64_compare": 47e-9, "dac_i65": 188e-9}
-        return op, pairs, summing, output, dac
+        return op, pairs, summing, output
 
     def test_known_parameters(self):
         p = fit.fit(*self.figures(), 1.8)
@@ -387,22 +389,27 @@ class WholeFit(unittest.TestCase):
         self.assertAlmostEqual(p["CC"] / 2.6e-12, 1, delta=2e-3)
         self.assertAlmostEqual(p["GM2"], 1.9e-3)
         self.assertAlmostEqual(p["ISLEW"] / (24e-6 * 225 / 235), 1, delta=1e-9)
-        self.assertAlmostEqual(p["STEP"] / (94e-9 / 235e-6), 1, delta=1e-9)
-        self.assertAlmostEqual(p["CODE_ZERO"], 63.0)
         self.assertAlmostEqual(p["V1_LOW"], -0.54)
         self.assertAlmostEqual(p["V1_HIGH"], 1.8 - 1.17)
 
+    def test_every_parameter_is_the_model_s(self):
+        declared = set(re.findall(r"^\s*parameter real (\w+)\s*=", (ROOT / "model/kohl_rail_model.sv").read_text(), re.M))
+        p = fit.fit(*self.figures(), 1.8)
+        p.update(fit.fit_full_range(*FullRange().figures(), p["GM1"], 1.8)[0])
+        self.assertEqual(set(p) - declared, set())
+        self.assertTrue({"IUN", "IUP", "IUU"} <= set(p))
+
     def test_negative_resistance_fails(self):
-        op, pairs, summing, output, dac = self.figures()
+        op, pairs, summing, output = self.figures()
         summing["sum_g1"] = -2e-7
         with self.assertRaises(fit.FitError):
-            fit.fit(op, pairs, summing, output, dac, 1.8)
+            fit.fit(op, pairs, summing, output, 1.8)
 
     def test_swing_missing_mid_supply_fails(self):
-        op, pairs, summing, output, dac = self.figures()
+        op, pairs, summing, output = self.figures()
         output["out_voh"] = 0.8
         with self.assertRaises(fit.FitError):
-            fit.fit(op, pairs, summing, output, dac, 1.8)
+            fit.fit(op, pairs, summing, output, 1.8)
 
 
 if __name__ == "__main__":

@@ -10,21 +10,21 @@ nodes FB (NMOS) and GB (PMOS), which feed the output side of the summing stage.
 Both pairs run in weak inversion at VDD/2, so gm_n + gm_p is about 240 uS at tt.
 Each pair's slice (one device on GP, one on GM, drains tied) carries a fixed share of its
 pair's current to the trim dividers (DTN, DTP), and nothing of the signal.} -40 -300 0 0 0.3 0.3 {}
-T {MN1/MN2: lvt, W/L 10/0.5 in 2 um fingers, 6.7 uA each.
+T {MN1/MN2: lvt, W/L 10/0.5 in 2.5 um fingers, 6.4 uA each.
 lvt: V_GS about 0.45 V leaves the tail
 0.3 V at a common mode of 0.85 V (ss, -40 C).
 L = 0.5 for matching and output resistance.} -40 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MN1 W=10 L=0.5 nf=5}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MN1 W=10 L=0.5 nf=4}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=FB}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=GP}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=TN}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=MN2 W=10 L=0.5 nf=5}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=MN2 W=10 L=0.5 nf=4}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=FA}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=GM}
 C {lab_pin.sym} 220 30 0 0 {name=l7 lab=TN}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=VSS}
-T {MNT: tail, 16 uA: eight fingers of the
+T {MNT: tail, 15 uA: eight fingers of the
 bias diode (nfet_01v8 W/L 2/2 at 2 uA), so it
 follows the PMOS tail over the corners;
 L = 2 for output resistance.} 380 -120 0 0 0.2 0.2 {}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 220 270 0 0 {name=l17 lab=TP}
 C {lab_pin.sym} 180 300 0 0 {name=l18 lab=GM}
 C {lab_pin.sym} 220 330 0 0 {name=l19 lab=GA}
 C {lab_pin.sym} 220 300 0 0 {name=l20 lab=VDD}
-T {MPT: tail, 15.5 uA: eight fingers of the
+T {MPT: tail, 15 uA: eight fingers of the
 bias diode (pfet_01v8 W/L 12/2 at 2 uA).} 380 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=MPT W=96 L=2 nf=8}
 C {lab_pin.sym} 420 270 0 0 {name=l21 lab=VDD}
@@ -77,29 +77,31 @@ C {lab_pin.sym} 380 560 0 0 {name=l26 lab=VCP}
 C {lab_pin.sym} 420 590 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 420 560 0 0 {name=l28 lab=VDD}
 C {ipin.sym} 900 200 0 0 {name=p11 lab=VCP}
-T {MN3/MN4: the NMOS slice, lvt W/L 2/0.5 each: one
-finger of the pair's, so it takes 15% of the tail
-(2.4 uA at tt) where the NMOS pair conducts and
+T {MN3/MN4: the NMOS slice, lvt W/L 2.5/0.5 each: one
+finger of the pair's, so it takes 18% of the tail
+(2.8 uA at tt) where the NMOS pair conducts and
 stops exactly where the pair stops.} -40 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -560 0 0 {name=MN3 W=2 L=0.5 nf=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -560 0 0 {name=MN3 W=2.5 L=0.5 nf=1}
 C {lab_pin.sym} 20 -590 0 0 {name=l29 lab=DTN}
 C {lab_pin.sym} -20 -560 0 0 {name=l30 lab=GP}
 C {lab_pin.sym} 20 -530 0 0 {name=l31 lab=TN}
 C {lab_pin.sym} 20 -560 0 0 {name=l32 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -560 0 0 {name=MN4 W=2 L=0.5 nf=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -560 0 0 {name=MN4 W=2.5 L=0.5 nf=1}
 C {lab_pin.sym} 220 -590 0 0 {name=l33 lab=DTN}
 C {lab_pin.sym} 180 -560 0 0 {name=l34 lab=GM}
 C {lab_pin.sym} 220 -530 0 0 {name=l35 lab=TN}
 C {lab_pin.sym} 220 -560 0 0 {name=l36 lab=VSS}
-T {MP3/MP4: the PMOS slice, lvt W/L 10/0.5 each: one
-finger of the pair's, 17% of the tail (2.6 uA at tt
-where the PMOS pair alone conducts).} -40 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=MP3 W=10 L=0.5 nf=1}
+T {MP3/MP4: the PMOS slice, lvt W/L 13/0.5 each, a
+finger of the pair's made 1.3 times wider so that its
+unit matches the NMOS slice's and the ungated DAC's:
+20% of the tail at VDD/2 (2.6 uA at the low tap at tt,
+where its drains have less V_SD than the pair's).} -40 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=MP3 W=13 L=0.5 nf=1}
 C {lab_pin.sym} 20 770 0 0 {name=l37 lab=TP}
 C {lab_pin.sym} -20 800 0 0 {name=l38 lab=GP}
 C {lab_pin.sym} 20 830 0 0 {name=l39 lab=DTP}
 C {lab_pin.sym} 20 800 0 0 {name=l40 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 800 0 0 {name=MP4 W=10 L=0.5 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 800 0 0 {name=MP4 W=13 L=0.5 nf=1}
 C {lab_pin.sym} 220 770 0 0 {name=l41 lab=TP}
 C {lab_pin.sym} 180 800 0 0 {name=l42 lab=GM}
 C {lab_pin.sym} 220 830 0 0 {name=l43 lab=DTP}

@@ -4,19 +4,20 @@
 module kohl_rail_trim_reset_tb;
 
   localparam real PERIOD = 10000.0;  // ns, 100 kHz
-  localparam int  OUTPUTS = 31;
+  localparam int  OUTPUTS = 38;
 
   logic       CLK = 1'b0;
   logic       RST_N;
   logic       CMP = 1'b0;
   logic       FULL = 1'b1;
   wire  [6:0] CODEN, CODEP, CODEM;
-  wire        TRIM, PRESET, COMPARE, DUMPN, DUMPP, DUMPM, TAPH, TAPL, DONE, SAT;
+  wire  [7:0] CODEU;
+  wire        HN, HP, TRIM, PRESET, COMPARE, TAPH, TAPL, DONE, SAT;
 
   kohl_rail_trim dut (
       .CLK(CLK), .RST_N(RST_N), .CMP(CMP), .FULL(FULL), .CODEN(CODEN), .CODEP(CODEP),
-      .CODEM(CODEM), .TRIM(TRIM), .PRESET(PRESET), .COMPARE(COMPARE), .DUMPN(DUMPN),
-      .DUMPP(DUMPP), .DUMPM(DUMPM), .TAPH(TAPH), .TAPL(TAPL), .DONE(DONE), .SAT(SAT)
+      .CODEM(CODEM), .CODEU(CODEU), .HN(HN), .HP(HP), .TRIM(TRIM), .PRESET(PRESET),
+      .COMPARE(COMPARE), .TAPH(TAPH), .TAPL(TAPL), .DONE(DONE), .SAT(SAT)
   );
 
   always #(PERIOD / 2.0) CLK = ~CLK;
@@ -24,19 +25,19 @@ module kohl_rail_trim_reset_tb;
   // alternate the decisions, sampled on CLK rising as the decision flip-flop does
   always @(posedge CLK) CMP <= ~CMP;
 
-  wire [OUTPUTS-1:0] outputs = {CODEN, CODEP, CODEM, TRIM, PRESET, COMPARE, DUMPN, DUMPP, DUMPM,
-                                TAPH, TAPL, DONE, SAT};
+  wire [OUTPUTS-1:0] outputs = {CODEN, CODEP, CODEM, CODEU, HN, HP, TRIM, PRESET, COMPARE, TAPH,
+                                TAPL, DONE, SAT};
   bit [OUTPUTS-1:0] unknown = '0;
   int samples = 0;
 
   // name an output bit, most significant first as in outputs
   function automatic string name_of(int index);
-    string lines[10] = '{"TRIM", "PRESET", "COMPARE", "DUMPN", "DUMPP", "DUMPM", "TAPH", "TAPL",
-                         "DONE", "SAT"};
+    string lines[9] = '{"HN", "HP", "TRIM", "PRESET", "COMPARE", "TAPH", "TAPL", "DONE", "SAT"};
     if (index < 7) return $sformatf("CODEN[%0d]", 6 - index);
     if (index < 14) return $sformatf("CODEP[%0d]", 13 - index);
     if (index < 21) return $sformatf("CODEM[%0d]", 20 - index);
-    return lines[index-21];
+    if (index < 29) return $sformatf("CODEU[%0d]", 28 - index);
+    return lines[index-29];
   endfunction
 
   // flag every output bit that is x or z; each is printed the first time only
@@ -70,8 +71,8 @@ module kohl_rail_trim_reset_tb;
       check("after RST_N rose, FULL high");
       #(PERIOD / 2.0);
     end
-    $display("in the hold: CODEN %b CODEP %b CODEM %b DONE %b SAT %b", CODEN, CODEP, CODEM, DONE,
-             SAT);
+    $display("in the hold: CODEN %b CODEP %b CODEM %b CODEU %b DONE %b SAT %b", CODEN, CODEP,
+             CODEM, CODEU, DONE, SAT);
 
     // reset from the hold with FULL low, then follow the single search
     RST_N = 1'b0;
@@ -87,8 +88,8 @@ module kohl_rail_trim_reset_tb;
       check("after RST_N rose, FULL low");
     end
 
-    $display("end of the run: CODEN %b CODEP %b CODEM %b DONE %b SAT %b", CODEN, CODEP, CODEM,
-             DONE, SAT);
+    $display("end of the run: CODEN %b CODEP %b CODEM %b CODEU %b DONE %b SAT %b", CODEN, CODEP,
+             CODEM, CODEU, DONE, SAT);
     $display("%0d samples of %0d outputs", samples, OUTPUTS);
     $display("unknown_outputs = %0d", $countones(unknown));
     $finish(0);

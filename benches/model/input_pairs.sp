@@ -1,5 +1,5 @@
 * input_pairs for the model: gm, steering current and conduction over the common mode
-Xdut vdd 0 gp gm vbn vbp fa fb ga gb vcp input_pairs
+Xdut vdd 0 gp gm vbn vbp fa fb ga gb vcp dtn dtp input_pairs
 Vdd vdd 0 {vdd}
 
 * bias, current switch and folding nodes at the amplifier's operating point
@@ -10,6 +10,10 @@ Vfa fa 0 {op_fa}
 Vfb fb 0 {op_fb}
 Vga ga 0 {op_ga}
 Vgb gb 0 {op_gb}
+* the slices' drains held at the folding nodes' levels: they return there through their dividers,
+* and a drain held at DTN's VDD/2 level would starve the slice above the input range's top
+Vdtn dtn 0 {op_fa}
+Vdtp dtp 0 {op_ga}
 
 * drive the gates differentially about VDD/2
 Vcm cm 0 {vdd/2}
@@ -50,7 +54,7 @@ op
 let pairs_isteer_neg = (i(vfa) - i(vfb)) + (i(vga) - i(vgb))
 print pairs_isteer_neg
 
-* sweep the common mode rail to rail: each pair's whole current
+* sweep the common mode rail to rail: each pair's whole current, its slice's included
 alter vdp dc = 0
 alter vdm dc = 0
 let top = @vdd[dc]
@@ -58,8 +62,8 @@ let stride = top/120
 * End half a step past VDD: with the end at VDD, the rounded step stopped one point short at 1.7 V.
 let end = top + stride/2
 dc vcm 0 $&end $&stride
-let pairs_in = -(i(vfa) + i(vfb))
-let pairs_ip = i(vga) + i(vgb)
+let pairs_in = -(i(vfa) + i(vfb) + i(vdtn))
+let pairs_ip = i(vga) + i(vgb) + i(vdtp)
 set wr_singlescale
 set wr_vecnames
 wrdata pairs_sweep.dat pairs_in pairs_ip

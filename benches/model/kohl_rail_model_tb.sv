@@ -21,19 +21,10 @@ module kohl_rail_model_tb;
   parameter real ISINK = 3.6e-3;
   parameter real VOH = 1.78;
   parameter real VOL = 0.008;
-  parameter real STEP = 0.4e-3;
-  parameter real CODE_ZERO = 63.0;
-  parameter real HALF_STEP = 0.5;
-  parameter real STEP_N = 0.3e-3;
-  parameter real STEP_P = 0.3e-3;
   parameter real XN = 0.53;
   parameter real WN = 0.045;
   parameter real XP = 1.22;
   parameter real WP = 0.05;
-  parameter real XGN = 0.53;
-  parameter real WGN = 0.045;
-  parameter real XGP = 1.22;
-  parameter real WGP = 0.05;
   parameter real GN = 112.5e-6;
   parameter real GP = 112.5e-6;
 
@@ -42,16 +33,16 @@ module kohl_rail_model_tb;
   integer file, cycles, settle_cycles;
   string mode, path;
 
+  // Hold the trim at codes that cancel with the model's equal units: each slice's half unit
+  // against one unit of the ungated DAC. Any other code would start the open-loop run at a rail.
   kohl_rail_model #(
       .VDD(VDD), .GM1(GM1), .FP1(FP1), .ISLEW(ISLEW), .R1(R1), .C1(C1), .V1_LOW(V1_LOW),
       .V1_HIGH(V1_HIGH), .CC(CC), .RZ(RZ), .CF(CF), .GM2(GM2), .GO2(GO2), .C2(C2),
-      .ISOURCE(ISOURCE), .ISINK(ISINK), .VOH(VOH), .VOL(VOL), .STEP(STEP),
-      .CODE_ZERO(CODE_ZERO), .HALF_STEP(HALF_STEP), .STEP_N(STEP_N), .STEP_P(STEP_P), .XN(XN),
-      .WN(WN), .XP(XP), .WP(WP), .XGN(XGN), .WGN(WGN), .XGP(XGP), .WGP(WGP), .GN(GN), .GP(GP)
+      .ISOURCE(ISOURCE), .ISINK(ISINK), .VOH(VOH), .VOL(VOL), .XN(XN), .WN(WN), .XP(XP),
+      .WP(WP), .GN(GN), .GP(GP)
   ) dut (
-      .INP(inp), .INM(inm), .OUT(out), .CODEN(7'd63), .CODEP(7'd63), .CODEM(7'd63),
-      .TRIM(1'b0), .PRESET(1'b0), .COMPARE(1'b0), .DUMPN(1'b0), .DUMPP(1'b0), .DUMPM(1'b0),
-      .TAPH(1'b0), .TAPL(1'b0)
+      .INP(inp), .INM(inm), .OUT(out), .CODEN(7'd64), .CODEP(7'd64), .CODEU(8'd127),
+      .HN(1'b0), .HP(1'b0), .TRIM(1'b0), .PRESET(1'b0), .COMPARE(1'b0), .TAPH(1'b0), .TAPL(1'b0)
   );
 
   // close the loop for the step

@@ -11,20 +11,19 @@ Vnab vnab 0 {op_vnab}
 Vpf vpf 0 {op_vpf}
 Vnf vnf 0 {op_vnf}
 
-* load the folding nodes with the pairs and the three DACs, as in the amplifier
+* load the folding nodes with the pairs, the slices and the ungated DAC, as in the amplifier
 * They set the nodes' currents, capacitance and conductance. The DACs hold the amplifier's codes
-* (64, half steps added) and the pairs' gates sit at their operating points, so the pairs take up
-* the codes' imbalance as the loop does.
+* (slices at 64 with their half units added, the ungated DAC at 129) and the pairs' gates sit at
+* their operating points, so the pairs take up the codes' imbalance as the loop does.
 Vbn vbn 0 {op_vbn}
 Vbp vbp 0 {op_vbp}
-Vbnd vbnd 0 {op_vbnd}
-Vbnm vbnm 0 {op_vbnm}
+Vidac idac 0 {op_idac}
 Vgp gp 0 {op_gp}
 Vgm gm 0 {op_gm}
-Xpairs vdd 0 gp gm vbn vbp fa fb ga gb vcp input_pairs
-Xdacn vdd 0 fb fa gp vbnd 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd 0 vdd 0 trim_dac_n
-Xdacp vdd 0 ga gb gp vbp vcp 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd 0 vdd 0 trim_dac_p
-Xdacm vdd 0 fb fa gp vbnm 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd 0 vdd 0 trim_dac_m
+Xpairs vdd 0 gp gm vbn vbp fa fb ga gb vcp dtn dtp input_pairs
+Xdivn vdd 0 fb fa dtn 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd 0 vdd 0 trim_div_n
+Xdivp vdd 0 ga gb dtp 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd 0 vdd 0 trim_div_p
+Xdac vdd 0 fb fa idac vdd 0 0 0 0 0 0 vdd 0 vdd vdd vdd vdd vdd vdd 0 trim_dac
 
 * feed the pairs' signal: what they give for 1 V between GP and GM (gm of each pair, half a side)
 .param ac_pairs=0 ac_node=1

@@ -227,6 +227,53 @@ the bias cell), which is not kept in the project; the sign-off benches give the 
   deck at ss_cold took 7.7 s of CPU with the default solver and more than 150 s with KLU.
 - Fix: the default solver again. The trim and fullrange runs take about a quarter longer.
 
+## D24. Tails with unlike finger widths tracked each other badly over the corners
+- Seen: with the slices in place (first sizes), the NMOS tail over the PMOS tail read 1.19 at tt,
+  1.30 at ss_cold and 1.10 at ff_hot (operating points of the follower at VDD/2, schematic), so no
+  single unit of the ungated DAC could match both slices' units at every corner.
+- Cause: MNT had fingers of 7 um and MPT of 22.4 um against their bias diodes' 2 um (MB1) and
+  12 um (MB3); each corner moved the narrow and the wide devices' thresholds differently.
+- Fix: each tail is whole fingers of its bias diode (MNT 8 x 2 um, MPT 8 x 12 um): 1.03 / 1.04 /
+  1.01. The ungated DAC's reference MDAC is one such 12 um finger made long (W/L 12/12): its
+  current goes 0.74 and 1.36 of tt at ss_cold and ff_hot, as the tails do, where the first W/L
+  0.9/2 went 0.86 and 1.23.
+
+## D25. The PMOS divider fell into triode at ff, 85 C and shorted GA to GB
+- Seen: openloop at ff_hot, schematic: 68.3 dB and 57.0 deg with the PMOS divider at W/L 1/8 a
+  unit (69.7 dB and 48.2 deg at W/L 1/4), against 77.7 dB and 58.3 deg of the first build.
+- Cause: with its gates on VSS and its bodies on their sources, the divider's DTP sits one lvt
+  V_SG above VSS: 0.40 V at ff_hot, only 0.07 V above GA and GB. In triode the divider's bits
+  tie GA and GB together through their switches, which costs the folding nodes' differential
+  impedance.
+- Fix: units at W/L 1/32 (W 0.5, L 16), eight times the current density: DTP 0.19 V above GA at
+  the low tap at ff_hot; 70.6 dB and 61.0 deg there. The price is the PMOS slice's own V_SD at
+  the low end of the input range (D27).
+
+## D26. The grown tails moved the output's quiescent current over the input range
+- Seen: iq_cm_ratio 1.294 at ff_hot (float bench, schematic) with the tails grown for the slices,
+  against 1.217 before and the 1.25 row.
+- Cause: each tail reaches the folding nodes only where its pair conducts, and the tails grew by
+  a fifth (P4).
+- Fix: the floating-source stacks at 1.3 times their current (MFPS W 5.2, MFNS W 31.2; the block's
+  devices unchanged): 1.163 / 1.117 / 1.241. The floating_sources configuration's window follows
+  the new budget (10.4 uA at tt).
+
+## D27. The PMOS slice's share falls at the low end of the input range
+- Seen: gating bench, schematic: the PMOS slice takes 0.14 of its tail at 0.05 V and 0.20 at VDD/2
+  at tt (0.11 to 0.17 at ss_cold), so its code step tracks the pair's conduction within 0.30 only
+  (row gating_p, 0.12); its unit at the low tap is 0.85 of the ungated DAC's at tt and 0.65 at
+  ss_cold, and DM's leak at the low tap (dmleak bench) is 0.21 / 0.84 / 0.03 of its effect at
+  VDD/2.
+- Cause: the slice's drains sit at DTP, one lvt V_SG above VSS (0.49 to 0.72 V), while the pair's
+  drains sit at GA and GB (0.21 to 0.33 V): near 0.15 V at the input the slice has 0.14 V across
+  it against the pair's 0.5 V, and drain-induced barrier lowering in L 0.5 devices in weak
+  inversion makes the share follow that difference, most at -40 C.
+- Tried: the divider at W/L 1/4 and 1/8 (DTP lower: gating_p 0.10 and 0.12 at tt, 0.22 at
+  ss_cold, but D25 at ff_hot); the slices at L 2 (W scaled): the share went to 0.03 for PMOS and
+  0.28 to 0.40 for NMOS, because the lvt threshold depends strongly on length, and followed the
+  corners, so the slices keep the pairs' length. Listed in signoff/pending with the full-range
+  rows that follow from it.
+
 ## Margins read from the operating points
 Each block's operating point was read at tt, ss_cold and ff_hot with a device-by-device dump of
 the follower at VDD/2 (a scratch deck, not kept). Every device of the signal path and the bias
