@@ -4,10 +4,11 @@ kohl_rail benches
 Every bench is a plain ngspice deck in ``benches/``. Unless a bench says otherwise, it drives
 kohl_rail as a unity-gain follower (INM tied to OUT) with INP through 1 kOhm and the full load,
 10 kOhm || 10 pF returned to VDD/2. Benches that need a DC operating point (DC, AC, ``op``) hold
-the logic's outputs in normal mode at the mid-scale code 64 with kit cells at transistor level
-(``benches/normal_mode.spice``: normal_mode for DM's code and the phases, full_off for DN's and
-DP's codes, the half steps and the taps), because ngspice's d_cosim takes part in one transient
-only.
+the logic's outputs in normal mode at the mid-scale codes with kit cells at transistor level
+(``benches/normal_mode.spice``: the ungated DAC at 129, both slices at 64 with their half units
+added, the phases and taps low), because ngspice's d_cosim takes part in one transient only.
+Benches that set codes themselves drive every line from a source of its own through kit cells
+(``benches/code_lines.spice``).
 The configuration ``signoff/kohl_rail.toml`` runs them at tt, ss_cold and ff_hot, with every
 drawn block extracted.
 
@@ -29,13 +30,16 @@ Whole-amplifier benches
      - DC sweep of INP from 0.15 V to VDD - 0.15 V in 200 steps.
      - ``error_mv``, the largest \|OUT - INP\|, and the errors at both ends. No mismatch.
    * - gating
-     - The follower, DC sweep of INP from VDD - 0.05 V down to 0.05 V. Reads each pair's tail
-       current (the PMOS tail less MPSW's) and each DAC's current (DN's and DM's tail copies,
-       DP's gating devices) by device probes, each over its value at VDD/2, so it runs on the
-       schematic netlists only (``signoff/kohl_rail_float.toml``).
-     - ``track_n``, ``track_p``, ``track_m``: the largest gap between a correction's current and
-       its pair's (DM against the product of both); ``gm_rails``, DM's current at the taps over
-       its current at VDD/2; each DAC's unit current; the curves go to ``gating.dat``.
+     - The follower with the rated load, DC sweep of INP from 0.05 V to VDD - 0.05 V at both
+       slices' codes 64 and 80. Reads each pair's tail current (the PMOS tail less MPSW's) and
+       every divider device's current by device probes, so it runs on the schematic netlists
+       only (``signoff/kohl_rail_float.toml``); then operating points at the two taps.
+     - ``track_n``, ``track_p``: the largest gap between a slice's code step (IA - IB at code 80
+       less at 64) and its pair's conduction, each over its value at VDD/2; each slice's share
+       of its tail where the pair conducts; at the high tap the PMOS pair's share
+       (``p_share_high``) and the NMOS slice's and divider's V_DS; at the low tap the NMOS pair's
+       share and the PMOS slice's and divider's V_SD; the three units (``un_na``, ``up_na``,
+       ``ug_na``) and their spread; the curves go to ``gating.dat``.
    * - float
      - The follower with its load returned to the input, so that the output devices carry only
        their quiescent current; DC sweep of INP from 0.15 V to VDD - 0.15 V, then an operating
@@ -61,7 +65,7 @@ Whole-amplifier benches
        low: the search at VDD/2. The supply is on from the operating point at t = 0 and RST_N
        rises at 4.75 us.
      - ``offset_before_mv`` (signed, at code 64 just before the release), its magnitude
-       ``offset_untrimmed_mv``, and ``offset_mv`` at 99 us, about 14 us after DONE. Both include the follower's
+       ``offset_untrimmed_mv``, and ``offset_mv`` at 90 us, 5 us after DONE, where the run ends. Both include the follower's
        gain error at VDD/2, where the load carries no current.
    * - fullrange
      - The whole IP with its logic, one mismatch sample a run, FULL high and the rated load: the
@@ -69,18 +73,27 @@ Whole-amplifier benches
        0.15 V and VDD - 0.15 V and every step between them (M, L, H, M, H, L, M), 8 us a level.
      - ``error_mv``, the worst static \|OUT - INP\| (VDD/2 5 us after DONE, the other two 8 us
        after their steps); ``step_error_mv``, the worst 2 us after each of the six steps;
-       ``search_us``; the three codes and ``sat``.
+       ``search_us``; the slices' codes as applied, DM's code and ``sat``.
    * - sweep
-     - The analog core with its lines driven from kit cells, one mismatch sample a run. The codes
-       come from a search in the control block by the RTL's rule: for each bit on trial, an
-       operating point in preset with the DAC's compare half step dumped, and the bit is cleared
-       when OUT - REF is positive (the sign that the compare integrates). DN is searched at the
-       high tap, DP at the low tap, DM at VDD/2; then a DC sweep of the follower from VDD - 0.15 V
-       down to 0.15 V in 20 mV steps with the codes held. The single search (DM alone, FULL
-       low's code) follows, with a sweep in 100 mV steps.
+     - The analog core with its lines driven from kit cells (``code_lines.spice``), one mismatch
+       sample a run. The codes come from a search in the control block by the RTL's rule and
+       arithmetic: for each bit on trial, an operating point in preset with the codes as the RTL
+       applies them and the compare's half step dumped, and the bit is cleared when OUT - REF is
+       positive (the sign that the compare integrates). DN is searched at the high tap, DP at the
+       low tap, DM at VDD/2 (+DM on both slices, 192 - DM on the ungated DAC); then a DC sweep of
+       the follower from VDD - 0.15 V down to 0.15 V in 20 mV steps with the codes held. The
+       single search (FULL low: the ungated DAC's upper 7 bits, slices at 64) follows, with a
+       sweep in 100 mV steps.
      - ``sweep_error_mv`` (the worst \|OUT - INP\| after the full-range search), ``sweep_single_mv``
-       (printed beside it, judged by no row), the codes. The decisions are operating points, not
+       (printed beside it, judged by no row), the codes as applied. The decisions are operating points, not
        transients: the compare's dynamics are the fullrange and decision benches' concern.
+   * - dmleak
+     - The analog core with its lines from ``code_lines.spice``, the follower with the rated load,
+       one mismatch sample a run: DN and DP held at 64 and DM at 32 and at 96 as FULL high
+       applies it (slices at 64 + m, ungated DAC at 128 - m); operating points at the high tap,
+       the low tap and VDD/2.
+     - ``dmleak``, the larger of ``dmleak_high`` and ``dmleak_low`` (the change of OUT - INP at
+       a tap over its change at VDD/2), and the three changes in mV.
    * - gain2
      - The whole IP with its logic at a non-inverting gain of 2 (10 kOhm from OUT to INM,
        10 kOhm from INM to VDD/2) and the full load. After DONE, INP steps 0.2 V above VDD/2;
@@ -103,8 +116,9 @@ Trim path benches
      - what it runs
      - what it prints, and what it leaves out
    * - dac
-     - The analog core without the logic cell, in normal mode, code bits as parameters;
-       operating points at codes 0, 63, 64, 65 and 127.
+     - The analog core without the logic cell, in normal mode, lines from ``code_lines.spice``:
+       FULL low's 7-bit code c on the ungated DAC's bits 7 to 1 with bit 0 high (U = 2c + 1);
+       operating points at c = 0, 63, 64, 65 and 127.
      - Offsets at each code, ``step_mv`` = \|os65 - os63\|/2, ``step_mid_mv``, ``range_mv`` (the
        smaller end of the range from code 64). The compare-phase half step, DNL over all codes
        and the search itself are not run here.
@@ -115,9 +129,10 @@ Trim path benches
        and 2 ns after the falling one, and 2 ns and 10 ns before it), one transient of 8 cases:
        10 us of follower with OUT near a rail, 10 us preset, 5 us compare, then CLK rises and
        the kit flip-flop samples DEC. Residuals are +0.1, -0.1, +0.05 and -0.05 mV, each from
-       the low rail and then the high rail. Then the same 8 cases at each tap (TAPH, then TAPL),
-       with the balance found again there and the phase lines 2 ns apart.
-     - ``vres0_mv`` (the balance at VDD/2), ``wrong`` (wrong decisions of the 48),
+       the low rail and then the high rail. The ungated DAC's bit 0 follows COMPARE (FULL low's
+       half step), the slices sit at 64. The same 8 cases at each tap, with the balance found
+       again there and the phase lines 2 ns apart, are the bench decision_taps.
+     - ``vres0_mv`` (the balance at VDD/2), ``wrong`` (wrong decisions of the 32),
        ``move_min_mv`` (the smallest OUT move over a compare). Each case is echoed to the log. No mismatch, no
        device noise; the logic is not run (the bench drives the mode lines itself).
 
@@ -133,8 +148,9 @@ Model, drift and logic benches
      - what it prints, and what it leaves out
    * - drift
      - The whole core as a follower with its load returned to the input. The search runs in the
-       control block by the RTL's rule: for each bit on trial, one transient of 5 us preset and
-       5 us compare with the compare's half step, and the bit is cleared when OUT rose. The
+       control block by the RTL's rule on FULL low's code (the ungated DAC's bits 7 to 1, bit 0
+       its half step): for each bit on trial, one transient of 5 us preset and 5 us compare with
+       the compare's half step, and the bit is cleared when OUT rose. The
        final code is then held in normal mode, the temperature stepped from -40 to 85 C
        (operating points), and the common mode swept from 0.15 V to VDD - 0.15 V at 27 C.
      - ``code``, ``offset_trimmed_mv`` at 27 C, ``offset_drift_mv`` (the largest change from
@@ -142,17 +158,21 @@ Model, drift and logic benches
        folder. Runs at tt with 16 samples; the RTL itself is not run.
    * - model
      - A command bench (``benches/model.py``): the whole core's operating point as a follower at
-       VDD/2, then block benches at it (``benches/model/``: input_pairs, summing_stage with the
-       floating sources, the pairs and the three DACs as its loads, output_stage, trim_dac (DM),
-       trim_dac_n and trim_dac_p swept over GP), the fit (``scripts/kohl_rail_fit.py``), the
+       VDD/2, then block benches at it (``benches/model/``: input_pairs with its slices, summing_stage
+       with the floating sources, the pairs, the dividers and the ungated DAC as its loads,
+       output_stage, and dac_units, the unit of each slice at its tap and of the ungated DAC at
+       VDD/2, each from its code swept end to end), the fit (``scripts/kohl_rail_fit.py``), the
        model's 0.5 V follower step and its open-loop gain in Icarus, and the openloop deck on
        the transistors.
      - ``settle_ns``, ``ugf_error_pct``, ``model_ugf_mhz``, ``transistor_ugf_mhz`` and every
        fitted parameter (``fit_*``). The transistors' unity-gain frequency never feeds the fit.
    * - logic
      - A command bench (``benches/logic.sh``): the self-checking testbench of the RTL around the
-       model (285 searches and their checks, the model at a 2 ns step with two cases also at its
-       own 0.1 ns, design-notes D16), then the reset test on the RTL and on the netlist that
+       model (1055 cases in four groups: FULL low's boundaries, ranges and resets, FULL high's
+       searches with an ideal comparator and through the model, DM of either sign, clamped sums,
+       FULL read only at e0, resets in every search, and a check that no code line changes
+       twice at one instant; the model at a 2 ns step with some cases also at its own 0.1 ns,
+       design-notes D16), then the reset test on the RTL and on the netlist that
        ``flow/run_flow.sh synth`` makes, with the kit's cell models.
      - ``failures``, ``unknown_outputs``. One run, no corner.
    * - flow

@@ -22,26 +22,72 @@ Block diagram
 
    INP ──S──┐   input_pairs          summing_stage               output_stage
    INM ──S──┼─► NMOS + PMOS pairs ─► folded cascode, mirrors ─► MPO / MNO ──┬──► OUT
-   OUT ─────┘   (lvt, current        floating source, class-AB    Cc ─ Rz x2 ─┘
-        │        switch MPSW)                ▲
-   trim_switches                      trim_dac_n, _p, _m (DN, DP, DM:
-   (input mux, loop switch,           7 bits + half step each, gated by GP)
-    divider with VMID, VTH, VTL,             ▲
-    decision)                                │ CODEN, CODEP, CODEM
-        │ DEC                                │
+   OUT ─────┘   and their slices     floating source, class-AB    Cc ─ Rz x2 ─┘
+        │       (lvt, MPSW)                  ▲ FA, FB, GA, GB
+        │            │ DTN, DTP              │
+   trim_switches     └─────────────►  trim_div_n (DN), trim_div_p (DP):
+   (input mux, loop switch,           7 bits + half unit of each slice
+    divider with VMID, VTH, VTL,      trim_dac: 8 bits, ungated
+    decision)                                ▲
+        │ DEC                                │ CODEN, CODEP, CODEU, HN, HP
         ▼                                    │
-   CLK, RST_N, FULL ─► kohl_rail_trim (SAR) ─┴─► DONE, SAT, codes
+   CLK, RST_N, FULL ─► kohl_rail_trim (SAR) ─┴─► DONE, SAT, CODEM
 
-The bias cell (a beta multiplier with its start-up) feeds the tails, the cascodes, the two
-translinear stacks and the gate lines of the DACs' tail copies (VBND for DN, VBNM for DM, VBP for
-DP). The compensation is never switched.
+The bias cell (a beta multiplier with its start-up) feeds the tails, the cascodes, the class-AB
+and floating-source stacks, and the ungated DAC's reference through MDAC. The compensation is
+never switched.
 
-Each bit of each DAC is a replica of an input pair's half: a scaled copy of the pair's tail under
-a gating device with its gate on GP. DN's bits copy the NMOS pair and sink from the upper folding
-nodes; DP's copy the PMOS pair with its current switch and source into the lower ones; DM's pass
-an NMOS gating device and a PMOS one in series, so DM flows only where both pairs conduct. Only
-the bits' own small nodes move when a pair turns on or off, and each DAC's gate line stays
-constant.
+Each input pair has a slice: two devices of the pair's own type and length on the pair's tail
+node, one on GP and one on GM, with their drains tied (DTN for the NMOS pair, DTP for the PMOS
+pair). A slice takes a fixed share of the current that its pair conducts and carries no signal,
+so it acts exactly where its pair conducts and stops where the pair stops. Its divider is a row
+of common-gate devices in weak inversion, which split the slice's current in binary weights (2^k
+units for bit k, and a half unit) and steer each bit to one folding node or the other. What
+leaves a slice returns to the folding nodes, so the summing stage receives the whole tail current
+wherever its pair conducts, and only the split between its two sides depends on the code. The
+ungated DAC sinks from FB or FA at every common mode. The tails are whole fingers of the bias
+diodes, so the two tails move alike over the corners, and MDAC, the ungated DAC's reference
+source, has the tails' finger width, so that DAC's unit follows them (design notes, D24).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 56 24
+
+   * - part
+     - devices
+     - unit u, tt (gating bench, schematic)
+   * - NMOS slice (MN3, MN4)
+     - nfet_01v8_lvt W 2.5 L 0.5 on TN, one finger of the pair's; 0.17 to 0.19 of the tail at tt
+       wherever the NMOS pair conducts fully
+     -
+   * - PMOS slice (MP3, MP4)
+     - pfet_01v8_lvt W 13 L 0.5 on TP; 0.20 of the tail at VDD/2 at tt, falling to 0.14 near the
+       low rail (design notes, D27)
+     -
+   * - tails (MNT, MPT)
+     - MNT 8 x 2 um (nfet_01v8, L 2), MPT 8 x 12 um (pfet_01v8, L 2), each finger the size of its
+       bias diode
+     -
+   * - trim_div_n (DN)
+     - common-gate nfet_01v8_lvt devices, gates on VDD, sources on DTN; units of W 1 L 8, the half
+       unit W 1 L 16; pfet_01v8_lvt switches steer each bit to FB (IA) or FA (IB)
+     - 22 nA at the high tap
+   * - trim_div_p (DP)
+     - common-gate pfet_01v8_lvt devices, gates on VSS, sources and bodies on DTP; units of W 0.5
+       L 16, the half unit two units in series; nfet_01v8_lvt switches steer each bit into GA (IA)
+       or GB (IB)
+     - 20 nA at the low tap
+   * - trim_dac (ungated)
+     - 8 bits of nfet_01v8 units W 1 L 20 under nfet_01v8_lvt cascodes, one switch pair a bit,
+       sinking from FB (IA) or FA (IB); reference of 11 units fed from MDAC (pfet_01v8 W/L 12/12)
+       in the bias cell
+     - 24 nA
+
+The differential current, IA side less IB side, of a slice at code c is (2c - 127 + 0.5) u while
+its half unit is on IA (HN or HP high) and (2c - 127 - 0.5) u once the half unit has moved to IB.
+That of the ungated DAC at code U is (2U - 255) u. A higher code moves OUT up in every DAC,
+because DN and the ungated DAC sink from the upper folding nodes and DP sources into the lower
+ones.
 
 Ports
 -----
@@ -67,23 +113,30 @@ Ports
      - 100 kHz clock for the trim search; it may keep running after DONE
    * - RST_N
      - input
-     - low: normal mode with every code at the mid-scale 64; its rise starts the search
+     - low: normal mode with the codes at mid-scale (both slices at 64, the ungated DAC at 129);
+       its rise starts the search
    * - FULL
      - input
-     - read when RST_N rises: low for the single search at VDD/2, high for the full-range
-       search
+     - latched at e0, the first CLK fall with RST_N high: low for the single search at VDD/2,
+       high for the full-range search. A change after e0 takes effect at the next search.
    * - DONE
      - output
      - the search has ended and the codes are held
    * - SAT
      - output
-     - a code ended at 0 or 127, so an offset was outside its trim range
+     - a code ended at 0 or 127, so an offset was outside its trim range. With FULL low this is
+       DM; with FULL high any of DN, DP, DM, CODEN and CODEP.
    * - CODEM0 to CODEM6
      - output
-     - DM's code, the only code searched with FULL low, for test
+     - DM, the code searched at VDD/2 in either mode, for test. It drives no analog gate.
    * - CODEN0 to CODEN6, CODEP0 to CODEP6
      - output
-     - DN's and DP's codes, for test
+     - the NMOS and PMOS slices' codes as applied, for test: 64 with FULL low, and DN + DM - 64
+       and DP + DM - 64, held within 0 to 127, with FULL high
+   * - CODEU0 to CODEU7
+     - output
+     - the ungated DAC's code as applied, for test: 2 DM + 1 with FULL low (bit 0 low in DM's
+       compares), 192 - DM with FULL high
 
 Operating conditions
 --------------------
@@ -117,11 +170,11 @@ must order its reset.
 Normal operation and the trim sequence
 --------------------------------------
 
-With RST_N low the amplifier runs in normal mode with every code at 64. When RST_N rises, the
-search logic reads FULL, takes the amplifier's inputs away from INP and INM and searches one code
-(FULL low) or three (FULL high). OUT stays connected to its load throughout. The search logic
-changes state on CLK's falling edges, and a kit flip-flop samples the decision on CLK's rising
-edges.
+With RST_N low the amplifier runs in normal mode with the codes at mid-scale. When RST_N rises,
+the search logic latches FULL, takes the amplifier's inputs away from INP and INM and searches
+one code (FULL low) or three (FULL high). OUT stays connected to its load throughout. The search
+logic changes state on CLK's falling edges, and a kit flip-flop samples the decision on CLK's
+rising edges.
 
 .. list-table::
    :header-rows: 1
@@ -132,10 +185,11 @@ edges.
      - what the amplifier does
    * - normal
      - RST_N low, or after DONE
-     - follows INP and INM with the codes held (64 while RST_N is low)
+     - follows INP and INM with the codes held (mid-scale while RST_N is low)
    * - trim
      - RST_N rises with FULL low
-     - 8 clock periods: DM is searched at VDD/2; DN and DP stay at 64. At most 90 us.
+     - 8 clock periods: DM is searched at VDD/2 on the ungated DAC's upper 7 bits; both slices
+       stay at 64. At most 90 us.
    * - full-range trim
      - RST_N rises with FULL high
      - 24 clock periods: DN at the high tap, DP at the low tap, DM at VDD/2. At most 250 us.
@@ -149,37 +203,84 @@ Each search has an entry period and seven decisions:
    * - edge
      - what happens
    * - e0
-     - the first CLK fall with RST_N high: FULL is read, TRIM = 1, and PRESET = 1 for the whole
-       next period (entry). In preset the amplifier is a follower about the reference REF
+     - the first CLK fall with RST_N high: FULL is latched, TRIM = 1, and PRESET = 1 for the
+       whole next period (entry). In preset the amplifier is a follower about the reference REF
        (VMID, or the high tap VTH while TAPH is high, or the low tap VTL while TAPL is high) and
-       the decision inverter stores OUT's value.
+       the decision inverter stores OUT's value. With FULL high, TAPH rises here.
    * - e1
      - the first decision, bit 6 on trial (code 64). In decision states PRESET = CLK and
-       COMPARE = not CLK. In compare the loop is open with both inputs at REF, the searched
-       DAC's half step is dumped, and OUT integrates the residual offset.
+       COMPARE = not CLK. In compare the loop is open with both inputs at REF, the half step of
+       the code searched moves to its IB side, and OUT integrates the residual offset. The half
+       step is CODEU0 for DM with FULL low, HN for DN and for DM with FULL high, and HP for DP.
    * - e2 to e8
      - the bit on trial is cleared if OUT rose in the compare just ended (the code was too
        high), and the next lower bit is put on trial
    * - e8
-     - FULL low: TRIM, PRESET and COMPARE fall, DONE rises, SAT is set if DM's code is 0 or
-       127. FULL high: TAPH falls, TAPL rises, and DP's search starts with its entry period.
+     - FULL low: TRIM, PRESET and COMPARE fall, DONE rises, SAT is set if DM is 0 or 127.
+       FULL high: TAPH falls, TAPL rises, and DP's search starts with its entry period.
    * - e16
      - FULL high: TAPL falls and DM's search starts at VDD/2.
    * - e24
-     - FULL high: TRIM, PRESET and COMPARE fall, DONE rises, SAT is set if any code is 0 or 127.
+     - FULL high: TRIM, PRESET and COMPARE fall, DONE rises, SAT is set if any of DN, DP, DM,
+       CODEN and CODEP is 0 or 127.
 
-The codes are held until RST_N falls. A reset during any search returns every code to 64. The
-search ends 8 periods after e0 with FULL low (at most 90 us after RST_N rises, 80.3 us in the
-system bench) and 24 periods after it with FULL high (at most 250 us, 240.3 us in the fullrange
-bench). Each compare tests the held code minus half a step, so each search ends at the code
-nearest to balance. In trim_switches, GM's switch to REF closes before the loop switch opens at
-every change between preset and compare, and TRIM falling opens both. While the search runs, OUT
-moves between the rails and the amplifier does not follow INP, so the system must not use OUT
-before DONE.
+The codes are held until RST_N falls. A reset during any search returns the codes to mid-scale
+(DN, DP, DM, CODEN and CODEP to 64, CODEU to 129). The search ends 8 periods after e0 with FULL
+low (at most 90 us after RST_N rises) and 24 periods after it with FULL high (at most 250 us); the
+search-time rows of the tables below give the simulated figures. Each compare tests the held code
+minus half a step, so each search ends at the code nearest to balance. In trim_switches, GM's
+switch to REF closes before the loop switch opens at every change between preset and compare,
+and TRIM falling opens both. While the search runs, OUT moves between the rails and the amplifier
+does not follow INP, so the system must not use OUT before DONE.
 
 The divider's taps sit one twelfth of the string from each end (VDD/12 and 11 VDD/12, about
 0.15 V from each rail). The load stays on during the search, so the search at a tap trims the
 follower's whole error there, including the gain error from the load current.
+
+How the codes are applied
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The search logic maps the searched codes onto the three DACs from FULL as latched at e0, and
+registers the result at the same CLK fall as the searched codes, so no code line glitches at the
+start of a compare. Each code line and its complement are driven by one kit inverter
+(sky130_fd_sc_hd__inv_1) each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - FULL
+     - NMOS slice (CODEN, HN)
+     - PMOS slice (CODEP, HP)
+     - ungated DAC (CODEU)
+   * - low
+     - 64, half unit on IA
+     - 64, half unit on IA
+     - 2 DM + 1 (2 DM in DM's compares)
+   * - high
+     - DN + DM - 64, held within 0 to 127; half unit on IB in the compares of DN and DM
+     - DP + DM - 64, held within 0 to 127; half unit on IB in the compares of DP
+     - 192 - DM
+
+With FULL low, the search is the single search of the specification: one 7-bit code on the
+ungated DAC's bits 7 to 1, with bit 0 as its half step, at VDD/2. The slices at 64 with their
+half units on IA each add 1.5 u where their pair conducts, and the search takes this out with
+the rest.
+
+With FULL high, DM acts as +DM on both slices and -DM on the ungated DAC. Where one pair alone
+conducts, its slice's +DM and the ungated DAC's -DM cancel. At VDD/2, where both slices act, the
+net is +DM, and DM's half step is the NMOS slice's half unit. Written as currents into the
+summing stage, in codes from mid-scale, the error at a common mode CM is::
+
+   E(CM) = rN (AN + DN + DM) + rP (AP + DP + DM) + S0 - DM
+
+where rN and rP are the pairs' conduction (1 at VDD/2, 0 where a pair is off), AN and AP the
+pairs' errors and S0 the summing stage's. DN is searched at the high tap, where rP is 0, and
+trims AN + S0. DP is searched at the low tap, where rN is 0, and trims AP + S0. At VDD/2 both
+slices act, so S0 has been taken out twice there, and DM, searched last at VDD/2, returns one of
+them. The cancellation of DM at the taps needs each slice's unit to equal the ungated DAC's
+at its tap. This is what the dmleak bench judges (row dm_leak), and it does not hold at the low
+tap (see the full-range characteristics below).
 
 Characteristics
 ---------------
@@ -434,19 +535,29 @@ of the same circuit with DN's tail copies at W 0.6 (now 0.5):
      - 2.24
      - pending
 
-Rows with the status *pending* are unmet and are listed, with the attempts made, in
-signoff/pending. The step row misses at ss_cold because the bias lines and the DACs' tail-copy
-stacks recover in microseconds after a large common-mode step; the sweep row misses in the band
-where the PMOS pair turns off, because DM's PMOS gating device turns off more sharply than the
-PMOS pair does under its current switch.
+Rows with the status *pending* are unmet and are listed, with their figures and the attempts
+made, in signoff/pending. They share one cause (design notes, D27). The PMOS slice's drains sit at
+DTP, one lvt V_SG above VSS, while the PMOS pair's drains sit at GA and GB, lower down. Near
+0.15 V at the input the slice therefore has far less V_SD than the pair (0.14 V at the low tap at
+tt, gating bench, schematic), and drain-induced barrier lowering in its L 0.5 devices in weak
+inversion makes its share of the tail fall there (from 0.20 at VDD/2 to 0.14 near the low rail at
+tt). Its unit at the low tap is then smaller than the ungated DAC's, so DM's move is not
+cancelled there (row dm_leak), and what DM leaks lands on the follower's error near the low rail,
+most of all at ss_cold. The step row follows the static error, because the slices have no stack
+of their own to recover after a common-mode step. FULL low does not rely on DM's cancellation,
+and its rows are met.
 
 Error budget of the full-range trim
 -----------------------------------
 
 With FULL high, each of the three searches rounds to nearest, so after the search the follower's
-error at its own common mode is at most half of that DAC's step plus its nonlinearity at the code
-where it ends, plus the decision's noise and charge terms above. The three levels are judged with
-the rated load, and each search ran with it, so the load's gain error at the taps is trimmed out.
+error at the common mode of each search is at most half of that search's step plus the step's
+nonlinearity at the code where it ends, plus the decision's noise and charge terms above. Where
+one pair alone conducts, DM adds whatever its move on the slice and on the ungated DAC leaves
+uncancelled. The three levels are judged with the rated load, and each search ran with it, so the
+load's gain error at the taps is trimmed out. A code step is 2 u of differential current, and it
+is referred to the input through the transconductance of the pairs that conduct at the common
+mode in question.
 
 .. list-table::
    :header-rows: 1
@@ -454,45 +565,63 @@ the rated load, and each search ran with it, so the load's gain error at the tap
 
    * - term
      - figure
-     - source
+     - what it is
    * - half a step of DN at the high tap (NMOS pair alone)
-     - 0.11 mV
-     - half of STEP_N at the corner where it is largest, 0.226 mV at ss_cold (model bench's block
-       fit: DN's unit current over the NMOS pair's gm at the tap, extracted blocks)
+     - see the table above
+     - the NMOS slice's unit at the high tap (IUN) over the NMOS pair's gm there. The model
+       bench's decks print both: units_iun (benches/model/dac_units.sp) and pairs_gmn_tap
+       (benches/model/input_pairs.sp).
    * - half a step of DP at the low tap (PMOS pair alone)
-     - 0.30 mV
-     - half of STEP_P, 0.602 mV at ss_cold, where the PMOS pair's gm at the low tap is lowest
-       (0.32 mV at tt, 0.23 mV at ff_hot)
-   * - half a step of DM at VDD/2, with its DNL at the mid-scale transition
-     - 0.35 mV
-     - F10: s/2 + DNL as in the single search above (0.23 + 0.12 mV)
+     - see the table above
+     - the PMOS slice's unit at the low tap (IUP, units_iup) over the PMOS pair's gm there
+       (pairs_gmp_tap)
+   * - half a step of DM at VDD/2, with its nonlinearity
+     - see the table above
+     - DM's step at VDD/2 is 2 (uN + uP - uU) over both pairs' gm, and its half step in the
+       compares is the NMOS slice's half unit, uN. Where uN differs from uN + uP - uU, the level
+       that each compare tests moves off the middle of the step by \|uP - uU\| over the same gm.
+       A major carry of CODEN, CODEP or CODEU at the code where DM ends adds that DAC's
+       nonlinearity.
+   * - DM's leak where one pair alone conducts
+     - see the table above
+     - DM's move from 64 is left over as 2 (DM - 64)(uN - uU) at the high tap and 2 (DM - 64)
+       (uP - uU) at the low tap, each over that pair's gm. The dmleak bench measures it as a
+       share of DM's effect at VDD/2 (rows dm_leak and dm_leak_mismatch, pending, design notes
+       D27).
    * - decision noise and the switches' charge
-     - 0.04 mV and below 0.05 mV
-     - as in the single search; the decision bench's cases at both taps are decided rightly
-       (0 wrong of 16 at each corner)
-   * - what gating mismatch costs where a pair turns off
-     - up to 0.31 of the pair's error
-     - the gap between a correction's current and its pair's, each over its value at VDD/2
-       (gating bench, rows gating_n, gating_p, gating_m), times that pair's own error. It acts
-       only in the narrow band where a pair turns off; the sweep row (worst from 0.15 V to
-       VDD - 0.15 V over 8 samples a corner) shows its whole cost.
+     - see the table above
+     - the same terms as in the single search; the decision_taps bench judges the decisions at
+       both taps (row decision_taps)
+   * - a slice's share over the common mode
+     - see the table above
+     - a slice's code step follows its pair's conduction only within the gap that the gating
+       rows judge (gating_n, gating_p: the step IA - IB between codes 64 and 80 against the
+       pair's conduction, each over its value at VDD/2). Away from the tap where it was searched,
+       a slice's correction moves by that gap times the correction. The PMOS slice's gap is the
+       larger, near the low rail (D27). The sweep row (worst from 0.15 V to VDD - 0.15 V with
+       the codes held) shows this term and DM's leak together.
    * - lighter load
-     - at most 0.16 mV
-     - the search trims the follower's error with the rated load. With 100 kOhm instead of
-       10 kOhm the error at 0.15 V and at VDD - 0.15 V moves by at most 0.16 mV (operating
-       points, schematic, no mismatch): a search with the lighter load would take it out.
+     - see the table above
+     - the search trims the follower's error with the rated load, gain error from the load
+       current included. With a lighter load that part is smaller, so the error at 0.15 V and at
+       VDD - 0.15 V moves by the difference, and a search made with that load would take it out.
 
-With FULL low, DN and DP stay at code 64, so near each rail the pair that conducts there shows
-its own offset plus one unit of its DAC (about 0.3 mV), as the single search always did.
+With FULL low, the rail behaviour is the single search's, as it was before FULL existed. The search
+trims the sum of both pairs' errors and the summing stage's at VDD/2, where the slices at 64 each
+add 1.5 u. Near each rail only one pair conducts, so the part of the code that cancelled the other
+pair's error, and the other slice's 1.5 u, is left over there. Expect several mV near the rails
+(design review, H2). The sweep bench runs this search after the full-range one, sweeps the follower
+from VDD - 0.15 V down to 0.15 V with its code held, and prints the worst error of that curve as
+sweep_single_mv (the curve itself goes to sweep_single.txt in its run folder). No row judges it.
 
 Offset over common mode
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-With FULL low, the search trims the amplifier at VDD/2, where both input pairs conduct, so the
-held code cancels the sum of the two pairs' offsets. Near the rails only one pair conducts, and
-its own offset returns: expect several mV there. With FULL high, DN and DP trim each pair at its
-own common mode and DM the summing stage's error at VDD/2, so the follower's error stays small
-over the whole range except in the band where the PMOS pair turns off (sweep row, pending).
+With FULL low, the follower's error is trimmed at VDD/2 and grows toward each rail, as the
+paragraph above describes. With FULL high, DN and DP trim each pair at its own common mode and DM
+the summing stage's error at VDD/2, so the follower's error stays small wherever DM cancels. Near
+the low rail, where the PMOS slice's share falls, DM's leak and the slice's gap remain (sweep
+row, pending).
 
 Curves
 ------
@@ -521,25 +650,34 @@ Real-number model
 -----------------
 
 ``model/kohl_rail_model.sv`` is a real-number SystemVerilog model of the amplifier for the SoC's
-digital simulation. Its ports are those of the IP without the supply and the logic: INP, INM and
-OUT as reals in volts, CODEN[6:0], CODEP[6:0], CODEM[6:0], TRIM, PRESET, COMPARE, DUMPN, DUMPP,
-DUMPM, TAPH and TAPL. The load (RL || CL to VDD/2) is inside the model. The model routes its
-inputs as trim_switches does: in normal mode it amplifies INP - INM, in preset it is a follower
-about the reference (VDD/2, or VTAP_HIGH = 11 VDD/12 while TAPH is high, or VTAP_LOW = VDD/12
-while TAPL is high), and in compare both inputs sit at the reference.
+digital simulation. Its ports are the analog core's, without the supply: INP, INM and OUT as
+reals in volts, and the lines that the search logic drives, CODEN[6:0], CODEP[6:0], CODEU[7:0],
+HN, HP, TRIM, PRESET, COMPARE, TAPH and TAPL. CODEM is not among them, because it drives no analog
+gate. The load (RL || CL to VDD/2) is inside the model. The model routes its inputs as
+trim_switches does: in normal mode it amplifies INP - INM, in preset it is a follower about the
+reference (VDD/2, or VTAP_HIGH = 11 VDD/12 while TAPH is high, or VTAP_LOW = VDD/12 while TAPL is
+high), and in compare both inputs sit at the reference.
 
-Over the common mode cm the model carries each pair's conduction and each correction's gating as
-logistic curves, rN = 1/(1 + exp(-(cm - XN)/WN)) and rP = 1/(1 + exp((cm - XP)/WP)), and gN, gP
-of the same form with XGN, WGN, XGP, WGP (gM = gN gP). The input stage's transconductance is
-rN GN + rP GP, and the offset is the error current rN AN + rP AP + S0 plus each DAC's gated
-units (2c - 126, less one while its half step is dumped) times its unit current, over that
-transconductance. IUN, IUP and IUM follow from STEP_N, STEP_P and STEP, the volts a code moves
-the input where each DAC acts.
+Over the common mode cm the model carries each pair's conduction as a logistic curve,
+rN = 1/(1 + exp(-(cm - XN)/WN)) and rP = 1/(1 + exp((cm - XP)/WP)), and the input stage's
+transconductance is rN GN + rP GP. Each slice acts with its pair's conduction and the ungated
+DAC at every common mode, so the error current into the summing stage is::
+
+   error = rN (AN + IUN nN) + rP (AP + IUP nP) + S0 + IUU nU
+
+with nN = 2 CODEN - 127 + 0.5 while HN is high and 2 CODEN - 127 - 0.5 while it is low, nP the
+same of CODEP and HP, and nU = 2 CODEU - 255. The offset referred to the input is
+VOS + error / (rN GN + rP GP). AN, AP and S0 are the NMOS pair's, the PMOS pair's and the summing
+stage's errors (0 by default), and a testbench sets them to place an offset where it wants
+one. IUN, IUP and IUU are the units of the NMOS slice, the PMOS slice and the ungated DAC, each
+half the differential current of one code step. The model takes the codes as the search logic
+applies them, so the mapping of DM onto the slices and the ungated DAC is the RTL's alone.
 
 The model is two nodes and a Miller branch, stepped forward at a fixed time step:
 
-* the input stage gives i1 = ISLEW tanh(GM1 v_id / ISLEW) through one pole at FP1, where
-  v_id = GP - GM + VOS + STEP (CODE - CODE_ZERO - HALF_STEP in compare);
+* the input stage gives i1 = s ISLEW tanh(GM1 v_id / ISLEW) through one pole at FP1, where
+  v_id = GP - GM plus the offset at GP's level, and s = (rN GN + rP GP)/(GN + GP) scales the
+  steered current to the tails that conduct;
 * node 1 (the summing stage's output, NC and ND together) has R1 and C1 to ground and feeds the
   output devices, which give GM2 v1 into OUT, limited to ISOURCE and ISINK;
 * CC in series with RZ, and CF beside them, join node 1 and OUT; OUT has GO2, C2 and the load;
@@ -571,22 +709,25 @@ benches run at the whole amplifier's operating point, with the drawn blocks extr
      - the follower at VDD/2: the bias and node voltages at which the blocks are measured, and
        the reach of node 1
    * - input_pairs
-     - both pairs' gm (AC) and their current fully steered (DC, either sense, the weaker taken);
-       each pair's gm at its tap; a common-mode sweep of both tails, fitted to XN, WN, XP, WP;
-       GN and GP in the ratio of the pairs' gm at VDD/2
+     - the pairs with their slices, the slices' drains held at the folding nodes' levels: both
+       pairs' gm (AC) and their current fully steered (DC, either sense, the weaker taken); each
+       pair's gm at its tap (printed, for the error budget); a common-mode sweep of each pair's
+       whole current, its slice's included, fitted to XN, WN, XP, WP; GN and GP in the ratio of
+       the pairs' gm at VDD/2
    * - summing_stage
-     - with the floating sources, loaded by the pairs and the three DACs at the amplifier's
-       codes: R1 and its part of C1, and the current gain from the pairs to node 1 at 10 kHz
-       and 10 MHz, which gives GM1 and FP1
+     - with the floating sources, loaded by the pairs with their slices, both dividers and the
+       ungated DAC at the mid-scale codes: R1 and its part of C1, and the current gain from the
+       pairs to node 1 at 10 kHz and 10 MHz, which gives GM1 and FP1
    * - output_stage
      - GM2, GO2, C2 and its part of C1; CC, RZ and CF from the transfer admittance at 10 kHz and
        10 MHz; swing and drive with the gates as far as the first stage takes them
-   * - trim_dac (DM)
-     - the differential current at codes 63, 64 and 65 and in compare: STEP, CODE_ZERO and
-       HALF_STEP
-   * - trim_dac_n, trim_dac_p
-     - the unit current at the tap over the pair's gm there (STEP_N, STEP_P), and the whole
-       current swept over GP, fitted to XGN, WGN and XGP, WGP
+   * - dac_units
+     - the three units at the common modes where they act, with the bias and folding nodes held at
+       the amplifier's operating point: the NMOS slice's divider with GP and GM at the high tap,
+       the PMOS slice's at the low tap, the ungated DAC at VDD/2. Each DAC is stepped from code 0
+       to full scale at once, and its unit is the change of IA - IB over 2 x 127 units (a slice) or
+       2 x 255 (the ungated DAC): IUN, IUP and IUU. Taken over the whole range, the unit holds for
+       every code. A unit that is not positive fails the fit.
    * - openloop
      - the whole amplifier's unity-gain frequency, for the comparison only; it never feeds the
        fit
@@ -620,10 +761,10 @@ for unity. ``ugf_error_pct`` compares that frequency with the transistors'.
      - 1.91
      - 1.60
      - 2.26
-   * - STEP (mV)
-     - 0.407
-     - 0.353
-     - 0.464
+   * - IUN / IUP / IUU (nA)
+     - 22.3 / 20.5 / 24.1
+     - 15.0 / 11.5 / 17.6
+     - 32.1 / 32.0 / 32.9
    * - model unity-gain frequency (MHz)
      - 14.52
      - 10.76
@@ -632,6 +773,10 @@ for unity. ``ugf_error_pct`` compares that frequency with the transistors'.
      - 13.14
      - 9.91
      - 16.68
+
+The unit row is a DC figure, the same on the schematic and on the extracted blocks, which add
+capacitance only. It comes from ``signoff sim signoff/kohl_rail.toml model --schematic`` at each
+corner (fit_iun, fit_iup and fit_iuu).
 
 The model's unity-gain frequency is 8 to 12% above the transistors'. The cause is that NC and ND
 do not move together near the crossover: in the openloop deck at tt and 13 MHz, NC swings 0.73

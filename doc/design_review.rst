@@ -212,29 +212,28 @@ day (float, gating and sweep rows), all on the schematic of the DACs.
        common mode, so the last search at VDD/2 zeroes VDD/2 and leaves the summing stage's error at both rails:
        fullrange at tt, 8 samples, the fault applied to commit ca15d53 (schematic): 0.04 to
        0.16 mV at VDD/2, up to 7.12 mV at 0.15 V and 4.71 mV at VDD - 0.15 V.
-     - A third correction, DM, that flows only where both pairs conduct (an NMOS and a PMOS
-       gating device in series in each bit), searched last at VDD/2.
-     - Rows fullrange_error (at most 0.6 mV at 0.15 V, VDD/2 and VDD - 0.15 V, 8 samples a
-       corner): 0.160 / 0.249 / 0.178 (met) mV; sweep_error (at most 1.0 mV from 0.15 V to VDD - 0.15 V):
-       2.02 / 2.18 / 2.24 (pending, see G3) mV. Row gating_m_rails (DM's current at the taps over its current at VDD/2, at
-       most 0.02): 0.0001 / 0.00001 / 0.0015; the fault above fails it at every corner.
+     - A third correction, DM, searched last at VDD/2. The first build gated DM by both pairs;
+       the second applies DM on both slices and takes it back on the ungated DAC, so DM acts only
+       where both pairs conduct (H1, P2).
+     - Rows fullrange_error and sweep_error (README results) and dm_leak (P2): pending, because
+       DM is not cancelled at the low tap (design-notes D27). The first build's figures were
+       0.160 / 0.249 / 0.178 and 2.02 / 2.18 / 2.24 mV.
    * - G2
      - Gating a correction at its DAC's reference is slow. Serious.
      - A reference of tens of pF recharged from the bias current: 20 to 35 us.
-     - Each bit is gated where it enters the summing stage, by its own replica of the pair's
-       input device and tail; the gate lines stay constant. DN's and DM's tail copies have gate
-       lines of their own (VBND, VBNM): on VBN, a correction turning off kicked the tails by
-       48 mV for microseconds (design-notes D20).
+     - The second design gates nothing at a reference: each slice is part of its pair (H6). The
+       ungated DAC's reference and the dividers' gates (VDD, VSS) stay constant.
      - Row fullrange_step (at most 0.6 mV 2 us after each step between the three levels):
-       0.239 / 1.94 / 0.218 (pending at ss_cold, signoff/pending) mV.
+       README results; pending where DM leaks (H6, P2). The first build gave 0.239 / 1.94 /
+       0.218 mV.
    * - G3
      - A correction that copies only the input device keeps flowing after its pair has
        stopped. Serious.
      - The pair's tail leaves saturation 0.15 to 0.2 V before its input device stops.
-     - Each bit has a scaled copy of the tail under its gating device (and, in DP, a copy of
-       the current switch MPSW). The PMOS pair itself gained MPSW (design-notes D17).
-     - Rows gating_n, gating_p (at most 0.12) and gating_m (at most 0.35) of the gating bench:
-       gating_n 0.125 / 0.144 / 0.102 (pending at tt and ss_cold), gating_p 0.023 / 0.056 / 0.053, gating_m 0.198 / 0.312 / 0.236; the sweep row above.
+     - The slices share their pair's tail node and current switch, so no copy of the tail is
+       needed. The PMOS pair itself has MPSW (design-notes D17).
+     - Rows gating_n and gating_p (at most 0.12, a code step against the pair's conduction, H1):
+       see H1; the sweep row.
    * - G4
      - A search at a tap with no load current trims a different error from the one the user
        sees. Moderate.
@@ -251,8 +250,11 @@ day (float, gating and sweep rows), all on the schematic of the DACs.
    * - G6
      - The planted fault first proposed could not fail the row named for it. Serious.
      - DM taken from one pair's gating is zeroed by the last search at VDD/2.
-     - The planted fault is the naive design, DM with no gating at all.
-     - tests/faults/dm_ungated.patch fails gating_m_rails at every corner (see G1).
+     - The first build planted the naive design, DM with no gating. The second design plants two
+       faults special to it: the NMOS slice's drains returned to VDD (tests/faults/slice_to_vdd.patch)
+       and -DM left off the ungated DAC (tests/faults/dm_ungated_left_off.patch).
+     - The slice fault fails gating_n (its code step vanishes); the logic fault fails the logic
+       bench's checks of CODEU (1119 failed checks).
    * - G7
      - CI time on a smaller machine. Serious.
      - About 90 CPU-minutes before the full-range rows; a 2-core machine must end inside 120
@@ -266,3 +268,106 @@ day (float, gating and sweep rows), all on the schematic of the DACs.
      - (power-down)
      - Not built yet.
      - Listed in signoff/pending.
+
+Review of the full-range trim
+-----------------------------
+
+The findings on the first build of the full-range trim (three gated replica DACs, H1 to H8) and on
+the plan of its second design (P1 to P5), with what the second design, corrections cut from the
+pairs' own tails, does about each. Unless a row names another run, figures come from ``signoff
+sim`` runs of the second design on the schematic on 2026-12-25 (the runs named beside each) and are
+listed tt / ss_cold / ff_hot; the README's results table gives the clean-clone run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 26 26 26
+
+   * - #
+     - finding, severity
+     - failing case
+     - fix
+     - covered by, and status
+   * - H1
+     - DM's shared PMOS gating removed DM's code step 0.1 V before its pair turned off. Serious.
+     - First build, tt: at 1.176 V DM's total current read 0.67 of its VDD/2 value but its code
+       step 0.05; the gating rows summed currents at one code and passed.
+     - No gated DAC: each slice is part of its pair, so it stops where the pair stops. The gating
+       rows judge a code step (IA - IB between codes 64 and 80) against the pair's conduction.
+     - Rows gating_n and gating_p (gating bench, at most 0.12): 0.070 / 0.070 / 0.084 (met) and
+       0.30 / 0.38 / 0.33 (pending, design-notes D27). The slice fault
+       (tests/faults/slice_to_vdd.patch, the NMOS slice's drains to VDD) fails gating_n.
+   * - H2
+     - FULL low lost the specification's rail behaviour. Moderate.
+     - First build: the sweep bench's FULL-low curve reached 12.3 / 13.6 / 11.2 mV.
+     - FULL low searches the ungated DAC (its upper 7 bits) with the slices held at 64, exactly
+       the search before FULL.
+     - The sweep bench prints sweep_single_mv beside sweep_error_mv: 0.93 to 7.75 / 1.21 to 7.94
+       / 1.07 to 7.72 mV over 8 samples, the single search's behaviour near the rails (F7).
+   * - H3
+     - About 1,300 um2 of gating gate hung on GP. Moderate.
+     - GP's pole near 20 MHz at ss_cold behind the mux's on-resistance.
+     - Two small devices on GP and two on GM (MN3 W 2.5, MP3 W 13, L 0.5).
+     - The gate area on GP: 10 um2 of slice against the pairs' 25 um2 (schematic); openloop at
+       every corner, extracted pairs (README).
+   * - H4
+     - The phase margin's reserve went to the DAC switches. Moderate.
+     - 58.3 deg at ff_hot against the 58 deg row.
+     - One small switch a bit on the folding nodes; the PMOS divider kept out of triode (D25).
+     - Rows phase_margin and pm_margin: 71.2 / 78.1 / 61.0 deg (openloop, schematic).
+   * - H5
+     - Gated sinks moved the summing stage's balance with the common mode. Serious.
+     - iq_cm_ratio 1.285 at ff_hot.
+     - What a slice takes from a tail returns to the folding nodes; the floating-source stacks at
+       1.3 times their current (D26).
+     - Row iq_cm_ratio (at most 1.25): 1.163 / 1.117 / 1.241 (float bench, met).
+   * - H6
+     - A replica stack recovered in microseconds. Serious.
+     - 1.94 mV 2 us after a common-mode step at ss_cold.
+     - Slices: no stack of their own; DTN and DTP move by tens of mV when a pair turns on.
+     - Row fullrange_step: 0.27 mV at tt (2 samples while designing); at ss_cold it follows the
+       static error of DM's leak (pending, P2).
+   * - H7
+     - CI outgrew every machine it may land on. Serious.
+     - 361 CPU-minutes and 53 minutes on 8 cores.
+     - Fewer devices (the slices, one kit inverter a phase on each code line: about half the
+       MOSFETs of the first build), the trim run ends 5 us after DONE.
+     - .ci/run's time line; doc/benches.rst's cost table.
+   * - H8
+     - The README's table was assembled from several runs. Moderate.
+     - Rows from runs at other sizes or with fewer samples.
+     - One clean-clone run of the landed design, named with its commit.
+     - The README's results table.
+   * - P1
+     - A slice unit two bits under FULL low's step makes that step too large. Serious.
+     - An ungated DAC with two bits below the slice unit: 7-bit step of 0.8 to 1 mV.
+     - One bit below: the ungated DAC has 8 bits of the slices' unit, FULL low uses its upper 7.
+     - Rows dac_step (at most 0.48 mV) and dac_range (at least 20 mV): 0.405 / 0.374 / 0.450 and
+       26.1 / 22.3 / 30.9 mV (dac bench, schematic); offset_trimmed.
+   * - P2
+     - The DM cancellation needs equal units in each part. Serious.
+     - Unequal slice and ungated units leave d DM at the taps.
+     - Slices of the pairs' own length and finger width inside their centroids; tails of the
+       bias diodes' fingers and the ungated reference of their width (D24).
+     - Rows dm_leak and dm_leak_mismatch (at most 0.02): 0.33 / 0.97 / 0.12 without mismatch
+       (pending): the PMOS slice's unit at the low tap is 0.85 / 0.65 / 1.0 of the ungated
+       DAC's (D27). Rows fullrange_error and sweep_error follow (pending).
+   * - P3
+     - A common-gate divider barely fits at VDD - 0.15 V; a fold brings G2 back. Serious.
+     - About 1 V of body bias on an NMOS divider at ss_cold.
+     - No fold. The NMOS divider's gates on VDD: DTN sits 0.19 V above TN at the high tap and
+       0.34 to 0.51 V below the folding nodes at every corner; the PMOS divider's bodies on their
+       sources, gates on VSS. The high tap stays at 11 VDD/12, where the PMOS pair carries 0.006 /
+       0.000 / 0.44 % of its VDD/2 current.
+     - Gating bench figures n_slice_vds_high, n_divider_vds_high, p_slice_vds_low,
+       p_divider_vds_low and p_share_high (row tap_share, at most 0.01: met).
+   * - P4
+     - Growing the tails re-creates the current that moved iq_cm_ratio. Moderate.
+     - About +0.03 on the ratio at ff_hot.
+     - The floating-source stacks at 1.3 times their current (D26).
+     - Row iq_cm_ratio (see H5); the floating_sources row's window follows the new budget.
+   * - P5
+     - The CI budget cannot close on device count alone. Serious.
+     - 1 to 1.3 s of CPU a simulated microsecond with about 560 MOSFETs.
+     - Fewer devices on the code lines and in the DACs, shorter trim transients; no row lost
+       samples, corners or cases.
+     - .ci/run's time line and doc/benches.rst (see H7).

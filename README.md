@@ -10,21 +10,25 @@ The topology is the low-voltage complementary folded-cascode amplifier with a fl
 output control (Hogervorst, Tero, Eschauzier and Huijsing, IEEE JSSC 1994): complementary lvt input
 pairs, a folded-cascode summing stage, and a class-AB output whose quiescent current is set by a
 floating current source biased as two translinear loops; Miller compensation with series
-resistors (cap_mim_m3_1, res_high_po); a beta-multiplier bias with start-up; a 7-bit binary
-current-steering trim DAC.
+resistors (cap_mim_m3_1, res_high_po); a beta-multiplier bias with start-up; and a trim made of
+an 8-bit binary current-steering DAC that acts at every common mode and two 7-bit dividers, each
+steering a fixed slice of one input pair's own tail current, so that each divider acts exactly
+where its pair conducts.
 
 ```
             trim_switches                  input_pairs             summing_stage          output_stage
- INP ──S──┐  normal:  INP->GP, INM->GM     NMOS pair (lvt) ─FA/FB─► PMOS cascoded mirror   MPO (pfet lvt)
- INM ──S──┤  preset:  REF->GP, OUT->GM     PMOS pair (lvt) ─GA/GB─► NMOS wide-swing mirror MNO ───────► OUT
- OUT ─────┤  compare: REF->GP, REF->GM          tails              │ floating source NA-NB   │ Cc─Rz to OUT, x2
+ INP ──S──┐  normal:  INP->GP, INM->GM     NMOS pair+slice ─FA/FB─► PMOS cascoded mirror   MPO (pfet lvt)
+ INM ──S──┤  preset:  REF->GP, OUT->GM     PMOS pair+slice ─GA/GB─► NMOS wide-swing mirror MNO ───────► OUT
+ OUT ─────┤  compare: REF->GP, REF->GM     lvt, tails MNT and MPT  │ floating source NA-NB   │ Cc─Rz to OUT, x2
  REF <── VMID, VTH or VTL of the divider (res_high_po, on in trim)  │ class-AB control NC-ND  (never switched)
- bias: beta multiplier + start-up ─► VBN, VBP, VCN, VCP, translinear stacks VNAB/VPAB, VBND, VBNM
- trim_dac_n, _p, _m: DN, DP, DM, 7 bits each, every bit a replica of its pair's half gated by GP
+ bias: beta multiplier + start-up ─► VBN, VBP, VCN, VCP, stacks VNAB/VPAB (class AB) and VPF/VNF, IDAC
+ trim_div_n (DN): the NMOS slice's DTN to FB (IA) or FA (IB), 7 bits + half unit, common-gate nfet lvt
+ trim_div_p (DP): the PMOS slice's DTP to GA (IA) or GB (IB), 7 bits + half unit, common-gate pfet lvt
+ trim_dac: 8 bits, ungated, sinks from FB (IA) or FA (IB) at every common mode, unit set by IDAC
  current switch MPSW (input_pairs): the PMOS tail's current to VSS once TP reaches VCP + V_SG
  decision: auto-zeroed kit inverter (MIM coupling) ─► kit inverter ─► kit D flip-flop on CLK↑
- kohl_rail_trim (SystemVerilog SAR, through ngspice d_cosim): CLK, RST_N, CMP, FULL ─► CODEN, CODEP, CODEM,
-   TRIM, PRESET, COMPARE, DUMPN, DUMPP, DUMPM, TAPH, TAPL, DONE, SAT
+ kohl_rail_trim (SystemVerilog SAR, through ngspice d_cosim): CLK, RST_N, CMP, FULL ─► CODEU, CODEN, CODEP,
+   HN, HP, CODEM, TRIM, PRESET, COMPARE, TAPH, TAPL, DONE, SAT (each code line and complement: one kit inv_1)
 ```
 
 The upper and lower sources of the summing stage are both cascoded mirrors fed from the left
@@ -33,6 +37,28 @@ a translinear loop with its own stack in the bias cell and the class-AB branch c
 current whichever input pair conducts ("Design of a low-voltage rail-to-rail CMOS operational
 amplifier", sections 3.4 to 3.6). During the trim search, GM's switch to VMID and the loop switch
 make before they break (kit cells inside trim_switches), and leaving trim opens both.
+
+Each input pair has a slice on its tail node: MN3 and MN4 (nfet_01v8_lvt W 2.5 L 0.5) on TN,
+MP3 and MP4 (pfet_01v8_lvt W 13 L 0.5) on TP, one gate on GP and one on GM, with the drains tied
+(DTN, DTP). A slice takes a fixed share of the current its pair conducts (about 0.18 of the NMOS
+tail and 0.20 of the PMOS tail at VDD/2, tt), stops where its pair stops and carries no signal.
+The tails are whole fingers of the bias diodes (MNT 8 x 2 um, MPT 8 x 12 um), so the two tails
+move alike over the corners (design notes, D24). Each slice's divider splits its current in
+binary weights and returns it to the folding nodes on one side or the other. trim_div_n (DN) is
+made of common-gate nfet_01v8_lvt devices in weak inversion, with their gates on VDD and their
+sources on DTN. Bit k is 2^k units of W 1 L 8, a half unit follows, and pfet switches steer each
+bit to FB (IA) or FA (IB). trim_div_p (DP) is made of common-gate pfet_01v8_lvt devices with
+their gates on VSS and their sources and bodies on DTP, units of W 0.5 L 16 and a half unit of two
+units in series, steered by nfet switches into GA (IA) or GB (IB). The ungated DAC trim_dac has 8
+bits of nfet_01v8 units (W 1 L 20) under lvt cascodes, one switch pair a bit, and sinks from FB
+(IA) or FA (IB) at every common mode. Its reference of 11 units is fed from MDAC in the bias cell,
+a pfet of W/L 12/12 with the tails' finger width, so its unit follows the tails.
+
+The unit u is about 24 nA for the ungated DAC, 22 nA for the NMOS slice at the high tap and
+20 nA for the PMOS slice at the low tap (tt, schematic, where the gating bench and the model
+bench's dac_units deck agree). The differential current, IA side less IB side, of a slice at
+code c is (2c - 127 + 0.5) u while its half unit is on IA and (2c - 127 - 0.5) u once it has
+moved to IB. That of the ungated DAC at code U is (2U - 255) u.
 
 ## Results
 
@@ -110,7 +136,7 @@ in netgen, capacitance extraction and one row on the block alone.
 
 | block | size | matching | row (extracted, tt / ss_cold / ff_hot) |
 |---|---|---|---|
-| input_pairs | 27.3 x 61.8 um | both pairs as cross-quads with dummies; the current switch MPSW in eight fingers beside the PMOS pair | gm of both pairs at VDD/2: 240 / 257 / 213 uS (at least 200; at ss_cold MPSW already takes a fifth of the PMOS tail) |
+| input_pairs | 38.6 x 44.5 um | each pair in four fingers a device and each slice device in one finger, in one-row common centroids with dummies, the slices symmetric about the centre; MPSW in four fingers beside the PMOS pair | gm of both pairs at VDD/2: 236 / 247 / 215 uS (at least 200; signoff run signoff/input_pairs.toml, extracted) |
 | summing_stage | 41.8 x 50.2 um | MP5/MP6 cross-quad over two rows, cascodes and lower mirror interleaved (ABBA) with dummies | output resistance at NC and ND: 5.29 / 4.61 / 2.72 MOhm (at least 2.4) |
 | floating_sources | 28.6 x 22.3 um | MP15/MN16 at the centre between the halves of MP17/MN18, three n-wells (NC, NA, NC) | floating-source current at VDD/2, the bias cell's schematic at the same corner feeding it: 7.95 / 5.10 / 11.40 uA (4.4 to 13.3); in the whole amplifier M15 + M16 carry 7.94 / 5.05 / 11.39 uA (schematic operating point) |
 
@@ -146,84 +172,116 @@ pending list; SIGNOFF FAIL means that something not listed failed.
 | INP, INM | input | non-inverting and inverting inputs |
 | OUT | output | drives 10 kOhm \|\| 10 pF returned to VDD/2 |
 | CLK | input | 100 kHz clock for the trim search |
-| RST_N | input | low: normal mode with every code at the mid-scale 64; its rise, at least 20 us after VDD reaches 95%, starts the search |
-| FULL | input | read when RST_N rises: low runs the single search at VDD/2 (at most 100 us), high the full-range search (at most 250 us) |
+| RST_N | input | low: normal mode with the codes at mid-scale (both slices at 64, the ungated DAC at 129); its rise, at least 20 us after VDD reaches 95%, starts the search |
+| FULL | input | latched at e0, the first CLK fall with RST_N high: low runs the single search at VDD/2 (at most 100 us), high the full-range search (at most 250 us) |
 | DONE | output | the search has ended and the codes are held |
-| SAT | output | a code ended at 0 or 127: an offset was outside its trim range |
-| CODEM0..CODEM6 | output | DM's code (the only code searched with FULL low), for test |
-| CODEN0..CODEN6, CODEP0..CODEP6 | output | DN's and DP's codes, for test |
+| SAT | output | a code ended at 0 or 127, so an offset was outside its trim range. With FULL low this is DM, with FULL high any of DN, DP, DM, CODEN and CODEP |
+| CODEM0..CODEM6 | output | DM, the code searched at VDD/2 in either mode, for test; it drives no analog gate |
+| CODEN0..CODEN6, CODEP0..CODEP6 | output | the NMOS and PMOS slices' codes as applied, for test: 64 with FULL low, DN + DM - 64 and DP + DM - 64 (held within 0 to 127) with FULL high |
+| CODEU0..CODEU7 | output | the ungated DAC's code as applied, for test: 2 DM + 1 with FULL low (bit 0 low in DM's compares), 192 - DM with FULL high |
 
 ## Modes
 
 | mode | how | what the amplifier does |
 |---|---|---|
-| normal | RST_N low, or DONE high | follows INP and INM with the codes held (64 while RST_N is low) |
-| trim, FULL low | RST_N rises with FULL low | inputs taken away for 8 clock periods: DM searched at VDD/2; DN and DP stay at 64 |
+| normal | RST_N low, or DONE high | follows INP and INM with the codes held (mid-scale while RST_N is low) |
+| trim, FULL low | RST_N rises with FULL low | inputs taken away for 8 clock periods: DM searched at VDD/2 on the ungated DAC's upper 7 bits; both slices stay at 64 |
 | full-range trim, FULL high | RST_N rises with FULL high | inputs taken away for 24 clock periods: DN searched at the high tap, DP at the low tap, DM at VDD/2 |
 
-Three corrections share the summing stage. DN flows only where the NMOS pair conducts, DP only
-where the PMOS pair does, and DM only where both do, because each bit of each DAC is a replica
-of its pair's half: a scaled copy of the tail under a gating device with its gate on GP. With
-FULL high, DN is searched at the high tap (about VDD - 0.15 V, the NMOS pair alone), DP at the low
-tap (about 0.15 V, the PMOS pair alone) and DM last at VDD/2, where it finds the summing stage's
-own error. The follower's error is then trimmed at every common mode, not at VDD/2 alone.
+FULL low runs the search of the specification: one 7-bit code c, searched at VDD/2 on the ungated
+DAC's bits 7 to 1, with bit 0 as its half step (U = 2c + 1 held, 2c in each compare). The slices
+stay at 64 with their half units added. The held code cancels the sum of both pairs' errors and
+the summing stage's at VDD/2. Near each rail only one pair conducts, so the part of the code that
+cancelled the other pair's offset is left over there, as it was before FULL existed.
+
+With FULL high, DN is searched at the high tap (11 VDD/12, about VDD - 0.15 V, the NMOS pair
+alone), DP at the low tap (VDD/12, the PMOS pair alone) and DM last at VDD/2. DM is applied as +DM
+on both slices and -DM on the ungated DAC (CODEN = DN + DM - 64, CODEP = DP + DM - 64, each held
+within 0 to 127, and CODEU = 192 - DM). Where one pair alone conducts, its slice's +DM and the
+ungated DAC's -DM cancel. At VDD/2, where both slices act, the net is +DM. Taken as currents into
+the folding nodes, the error over the common mode CM is
+
+    E(CM) = rN (AN + DN + DM) + rP (AP + DP + DM) + S0 - DM
+
+where rN and rP are the pairs' conduction (1 at VDD/2, 0 where the pair is off), AN and AP the
+pairs' errors and S0 the summing stage's. DN then trims the follower's error at the high tap,
+DP at the low tap, and DM finds what is left at VDD/2, the summing stage's own error, so the
+follower's error is trimmed at every common mode, not at VDD/2 alone. The limits of this are
+listed in `signoff/pending` (design notes, D27). Near the low rail the PMOS slice's share falls,
+so DM does not cancel at the low tap, and the full-range rows are unmet, most of all at ss_cold.
+FULL low does not use DM's cancellation, and every row of the specification holds.
 
 ## Trim sequence
 
 The search logic (rtl/kohl_rail_trim.sv) changes state on CLK's falling edges. The decision CMP
 is sampled by a kit flip-flop on CLK's rising edges, at the end of each compare, and CMP = 1
 means that the code on trial is too high. e0 is the first CLK fall with RST_N high, where FULL is
-read.
+latched. The codes applied to the DACs are registered at the same CLK fall as the searched codes,
+from FULL as latched, so no code line glitches at the start of a compare.
 
 | edge | FULL low | FULL high |
 |---|---|---|
-| e0 | TRIM = 1; DM's entry: PRESET = 1 for the whole next period | TRIM = 1, TAPH = 1; DN's entry |
-| e1 to e8 | DM's seven decisions, bit 6 first; in decision states PRESET = CLK and COMPARE = not CLK, and DM's half step is dumped while COMPARE is high | DN's seven decisions at the high tap |
-| e8 | TRIM = PRESET = COMPARE = 0, DONE = 1, SAT = 1 if DM's code is 0 or 127 | TAPH = 0, TAPL = 1; DP's entry and then its seven decisions at the low tap |
-| e16 | | TAPL = 0; DM's entry and its seven decisions at VDD/2 |
-| e24 | | TRIM = PRESET = COMPARE = 0, DONE = 1, SAT = 1 if any code is 0 or 127 |
+| e0 | TRIM = 1; DM's entry: PRESET = 1 for the whole next period | TRIM = 1, TAPH = 1; DN's entry (CODEU = 128) |
+| e1 to e8 | DM's seven decisions, bit 6 first; in decision states PRESET = CLK and COMPARE = not CLK, and CODEU[0] (DM's half step) is low while COMPARE is high | DN's seven decisions at the high tap; HN is low while COMPARE is high |
+| e8 | TRIM = PRESET = COMPARE = 0, DONE = 1, SAT = 1 if DM is 0 or 127 | TAPH = 0, TAPL = 1; DP's entry and then its seven decisions at the low tap; HP is low while COMPARE is high |
+| e16 | | TAPL = 0; DM's entry and its seven decisions at VDD/2; HN is low while COMPARE is high |
+| e24 | | TRIM = PRESET = COMPARE = 0, DONE = 1, SAT = 1 if any of DN, DP, DM, CODEN and CODEP is 0 or 127 |
 
 The search ends 8 periods after e0 with FULL low (at most 90 us after RST_N rises) and 24 periods
-after it with FULL high (at most 250 us). A reset in any search returns every code to 64. In
-trim_switches, GM's switch to the reference and the loop switch make before they break at every
-change between PRESET and COMPARE, and TRIM falling opens both. The reference is VMID, or the
-divider's high or low tap while TAPH or TAPL is high.
+after it with FULL high (at most 250 us). A reset in any search returns the codes to mid-scale
+(DN, DP, DM, CODEN and CODEP to 64, CODEU to 129). In trim_switches, GM's switch to the reference
+and the loop switch make before they break at every change between PRESET and COMPARE, and TRIM
+falling opens both. The reference is VMID, or the divider's high or low tap while TAPH or TAPL is
+high.
 
 ## Trim polarity
 
-Each DAC's IA side is the one that moves OUT up as its code rises: FB for DN and DM, which sink
-from the upper folding nodes, and GA for DP, which sources into the lower ones. A higher code
-sinks more from FB (or sources more into GA), which moves OUT up, and the decision (DEC = 1 when
-OUT rose in compare) tells the search that the code is too high. Each half-step unit is added in
-normal mode and in preset and dumped in the compare of its own search, so a held code c carries
-(2c - 126) units of imbalance and each compare tests c - 1/2. The search that clears the bit on
-trial when OUT rises ends at the code nearest to balance, with the held residual within half a
-step. With FULL low, DN and DP held at 64 each add one unit of their own where their pair
-conducts; the DM search takes it out at VDD/2.
+Each correction's IA side is the one that moves OUT up as its code rises: FB for DN and the
+ungated DAC, which sink from the upper folding nodes, and GA for DP, which sources into the lower
+ones. A higher code sinks more from FB (or sources more into GA), which moves OUT up, and the
+decision (DEC = 1 when OUT rose in compare) tells the search that the code is too high. Each
+search's half step is added in normal mode and in preset and moved to the IB side in the compares
+of that search, so each compare tests the held code minus half a step. The search that clears
+the bit on trial when OUT rises then ends at the code nearest to balance, with the held residual
+within half a step. The half steps are:
+
+| search | its half step | low in its compares |
+|---|---|---|
+| DM, FULL low | the ungated DAC's bit 0 (2 u of its 4 u step) | CODEU[0] |
+| DN | the NMOS slice's half unit (1 u of its 2 u step) | HN |
+| DP | the PMOS slice's half unit | HP |
+| DM, FULL high | the NMOS slice's half unit | HN |
+
+With FULL low, the slices held at 64 with their half units added each carry a differential
+current of 1.5 u where their pair conducts; the search at VDD/2 takes it out with the rest.
 
 ## Files
 
 | path | what |
 |---|---|
-| xschem/*.sch, *.sym | the nine leaf cells: input_pairs, summing_stage, floating_sources, output_stage, bias, trim_dac_n, trim_dac_p, trim_dac_m (typed out by scripts/gen_trim_dac.py), trim_switches |
+| xschem/*.sch, *.sym | the nine leaf cells: input_pairs (with the slices), summing_stage, floating_sources, output_stage, bias, trim_dac, trim_div_n, trim_div_p (the last three typed out by scripts/gen_trim_dac.py), trim_switches |
 | spice/kohl_rail.spice | the top cell and kohl_rail_core, hand-written SPICE |
-| spice/kohl_rail_logic.spice | the search logic's wrapper: d_cosim, bridges, kit flip-flop, clock buffer, kit buffers |
-| rtl/kohl_rail_trim.sv | the successive-approximation search, synthesisable SystemVerilog, the same code in simulation and synthesis |
+| spice/kohl_rail_logic.spice | the search logic's wrapper: d_cosim, bridges, kit flip-flop, clock buffer, one kit inv_1 for each code line and for each complement, kit buffers for the phases and outputs |
+| rtl/kohl_rail_trim.sv | the successive-approximation search and the code mapping, synthesisable SystemVerilog, the same code in simulation and synthesis |
 | sim/kohl_rail_trim_cosim.sv | the search logic as ngspice's d_cosim runs it (a reset edge at time 0) |
 | model/kohl_rail_model.sv | the real-number model for the SoC's digital simulation (doc/datasheet.rst) |
 | flow/ | the search logic's OpenROAD flow: config.mk, constraint.sdc, run_flow.sh |
 | layout/*.tcl | Magic scripts of the drawn blocks; scripts/layout_png.py draws their pictures |
 | benches/*.sp | plain ngspice benches (doc/benches.rst says what each runs and prints and what each costs) |
+| benches/dmleak.sp | DM moved by 32 codes either way with DN and DP held: its pull on the follower at both taps over its pull at VDD/2 |
+| benches/normal_mode.spice | the analog core's logic-level inputs held in normal mode at mid-scale through kit cells, for benches with a DC operating point |
+| benches/code_lines.spice | every logic-level input of the analog core from a separate source through kit cells, for the DC benches that set codes (dac, gating, sweep, dmleak) |
 | benches/model.py, benches/model/ | the model bench: block decks at the operating point, the fit, the model's own bench |
+| benches/model/dac_units.sp | the unit of each slice at its tap and of the ungated DAC at VDD/2 (IUN, IUP, IUU of the model) |
 | benches/logic.sh, benches/logic/ | the logic bench: the self-checking testbench and the reset test |
 | benches/flow.sh | the flow bench: slack and violations of the routed search logic |
 | benches/datasheet/, scripts/plot_datasheet.py | the datasheet's plotting decks and the script that draws them |
 | scripts/kohl_rail_fit.py, scripts/step_response.py | the model fit and the settling measurement of a step, shared by the model bench and the plots; tests/test_*.py test them, the flow's report reader and the plot readers |
-| signoff/ | kohl_rail.toml (the whole circuit), kohl_rail_float.toml (the rows read by device probes: float and gating), one analog configuration a drawn block, crossings/ (make crossings), datasheet/ (make datasheet), kohl_rail.limits.toml (equal copy of the locked limits), pending |
-| tests/faults/ | planted faults, applied by signoff to a copy of the project |
-| scripts/gen_trim_dac.py | types out xschem/trim_dac_n, _p and _m (.sch and .sym); signoff compares the committed copies with fresh ones |
+| signoff/ | kohl_rail.toml (the whole circuit), kohl_rail_float.toml (the rows read by device probes: float, gating and tap share), one analog configuration a drawn block, crossings/ (make crossings), datasheet/ (make datasheet), kohl_rail.limits.toml (equal copy of the locked limits), pending |
+| tests/faults/ | planted faults, applied by signoff to a copy of the project: among them slice_to_vdd.patch (the NMOS slice's drains returned to VDD, caught by gating_n) and dm_ungated_left_off.patch (the ungated DAC left at 128 with FULL high, caught by the logic bench) |
+| scripts/gen_trim_dac.py | types out xschem/trim_dac, trim_div_n and trim_div_p (.sch and .sym); signoff compares the committed copies with fresh ones |
 | tests/cases/ | inputs of the unit tests |
 | doc/datasheet.rst | the datasheet: ports, operating conditions, characteristics, error budget, model, curves |
-| doc/design_review.rst | the review table: R1 to R9, F1 to F11 and G1 to G8, their fixes and what covers them |
+| doc/design_review.rst | the review table: R1 to R9, F1 to F11, G1 to G8, and H1 to H8 and P1 to P5 of the full-range trim, their fixes and what covers them |
 | doc/design-notes.md | design failures met, with cause and fix |
 | doc/crossings.md, .csv | the last crossing run's table |
