@@ -28,9 +28,9 @@ Rtapl tapl_s tapl_a 1k
 Xbuf_tapl tapl_a 0 0 vdd vdd tapl sky130_fd_sc_hd__buf_2
 Vres0 gp_r gp_sw dc 0
 * residual: 0 at t = 0 (the dc sweep), then case by case, in volts
-Vresid gp gp_r pwl(0 0 0.5u 0 0.505u 1e-4 26.5u 1e-4 26.505u 1e-4 52.5u 1e-4 52.505u -1e-4
-+ 78.5u -1e-4 78.505u -1e-4 104.5u -1e-4 104.505u 5e-5 130.5u 5e-5 130.505u 5e-5
-+ 156.5u 5e-5 156.505u -5e-5 182.5u -5e-5 182.505u -5e-5)
+Vresid gp gp_r pwl(0 0 0.5u 0 0.505u 1e-4 14.5u 1e-4 14.505u 1e-4 28.5u 1e-4 28.505u -1e-4
++ 42.5u -1e-4 42.505u -1e-4 56.5u -1e-4 56.505u 5e-5 70.5u 5e-5 70.505u 5e-5
++ 84.5u 5e-5 84.505u -5e-5 98.5u -5e-5 98.505u -5e-5)
 * wire loads between the blocks, as in the top cell
 Cw_gp gp 0 20f
 Cw_gm gm 0 20f
@@ -49,35 +49,36 @@ CL out vl 10p
 Vl vl 0 {vdd/2}
 
 * INP: 0.15 V in even cases, VDD-0.15 V in odd ones, changing at each case start
-Vin inp_s 0 pwl(0 0.15 26u 0.15 26.005u {vdd-0.15} 52u {vdd-0.15} 52.005u 0.15
-+ 78u 0.15 78.005u {vdd-0.15} 104u {vdd-0.15} 104.005u 0.15 130u 0.15 130.005u {vdd-0.15}
-+ 156u {vdd-0.15} 156.005u 0.15 182u 0.15 182.005u {vdd-0.15})
+Vin inp_s 0 pwl(0 0.15 14u 0.15 14.005u {vdd-0.15} 28u {vdd-0.15} 28.005u 0.15
++ 42u 0.15 42.005u {vdd-0.15} 56u {vdd-0.15} 56.005u 0.15 70u 0.15 70.005u {vdd-0.15}
++ 84u {vdd-0.15} 84.005u 0.15 98u 0.15 98.005u {vdd-0.15})
 Rin inp_s inp 1k
 
 * mode lines (kit cells A VGND VNB VPB VPWR X/Y). Each source is a case-period pulse; the series
 * source V*dc is vdd for the dc balance (TRIM = COMPARE = 1) and is set to 0 before the transient.
-* TRIM: high from 10 us into a case to its end
-Vtrim trim_p 0 pulse(0 {vdd} 10u 5n 5n 15.985u 26u)
+* TRIM: high from 3 us into a case to its end
+Vtrim trim_p 0 pulse(0 {vdd} 3u 5n 5n 10.985u 14u)
 Vtrimdc trim_s trim_p dc {vdd}
 Rtrim trim_s trim_a 1k
 Xbuf_trim trim_a 0 0 vdd vdd trim sky130_fd_sc_hd__buf_2
 Xinv_trim trim_a 0 0 vdd vdd trimb sky130_fd_sc_hd__inv_2
-* PRESET: 10 us to 20 us (entry period), and from CLK rising (25 us) to the case end
-Vpreset preset_p preset_m pulse(0 {vdd} 10u 5n 5n 9.995u 26u)
-Vpresetclk preset_m 0 pulse(0 {vdd} 25u 5n 5n 0.99u 26u)
+* PRESET: 3 us to 8 us (a decision's preset, half a clock period), and from CLK rising (13 us) to the
+* case end
+Vpreset preset_p preset_m pulse(0 {vdd} 3u 5n 5n 4.995u 14u)
+Vpresetclk preset_m 0 pulse(0 {vdd} 13u 5n 5n 0.99u 14u)
 Rpreset preset_p preset_a 1k
 Xbuf_preset preset_a 0 0 vdd vdd preset sky130_fd_sc_hd__buf_2
 Xinv_preset preset_a 0 0 vdd vdd presetb sky130_fd_sc_hd__inv_2
-* COMPARE: from PRESET falling (20 us) to CLK rising (25 us)
-Vcompare compare_p 0 pulse(0 {vdd} 20u 5n 5n 4.995u 26u)
+* COMPARE: from PRESET falling (8 us) to CLK rising (13 us)
+Vcompare compare_p 0 pulse(0 {vdd} 8u 5n 5n 4.995u 14u)
 Vcomparedc compare_s compare_p dc {vdd}
 Rcompare compare_s compare_a 1k
 Xbuf_compare compare_a 0 0 vdd vdd compare sky130_fd_sc_hd__buf_2
 Xinv_compare compare_a 0 0 vdd vdd compareb sky130_fd_sc_hd__inv_2
 
-* decision flip-flop, as in the logic wrapper: DEC sampled on CLK rising (25 us into each case),
+* decision flip-flop, as in the logic wrapper: DEC sampled on CLK rising (13 us into each case),
 * the clock through the kit clock buffer (A VGND VNB VPB VPWR X)
-Vclk clk_s 0 pulse(0 {vdd} 25u 5n 5n 0.995u 26u)
+Vclk clk_s 0 pulse(0 {vdd} 13u 5n 5n 0.995u 14u)
 Rclk clk_s clk 1k
 Xclkbuf clk 0 0 vdd vdd clk_b sky130_fd_sc_hd__clkbuf_2
 Xdec clk_b dec 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
@@ -132,12 +133,12 @@ foreach tap 1 2
   alter vres0 dc = $xc
   alter vtrimdc dc = 0
   alter vcomparedc dc = 0
-  alter @vpreset[pulse] = [ 0 $vdd_v 10e-6 5e-9 5e-9 9.995e-6 26e-6 ]
-  alter @vcompare[pulse] = [ 0 $vdd_v 20.002e-6 5e-9 5e-9 4.993e-6 26e-6 ]
-  alter @vpresetclk[pulse] = [ 0 $vdd_v 25.002e-6 5e-9 5e-9 0.988e-6 26e-6 ]
+  alter @vpreset[pulse] = [ 0 $vdd_v 3e-6 5e-9 5e-9 4.995e-6 14e-6 ]
+  alter @vcompare[pulse] = [ 0 $vdd_v 8.002e-6 5e-9 5e-9 4.993e-6 14e-6 ]
+  alter @vpresetclk[pulse] = [ 0 $vdd_v 13.002e-6 5e-9 5e-9 0.988e-6 14e-6 ]
   * a largest step of 50 ns, as the fullrange bench takes: at the default 10 ns a run at ss_cold
   * took more than an hour
-  tran 10n 208u 0 50n
+  tran 10n 112u 0 50n
   linearize v(out) v(q) v(vdd)
   let vh = 0.5*v(vdd)[length(v(vdd))-1]
   let vout = v(out)
@@ -146,9 +147,9 @@ foreach tap 1 2
   let move_min = $move_least
   let k = 0
   repeat 8
-    let o0 = vout[k*2600 + 2000]
-    let o1 = vout[k*2600 + 2500]
-    let qh = vq[k*2600 + 2590] gt vh
+    let o0 = vout[k*1400 + 800]
+    let o1 = vout[k*1400 + 1300]
+    let qh = vq[k*1400 + 1390] gt vh
     let mv = (o1 - o0)*1000
     let qexp = (k - 4*floor(k/4)) lt 2
     if qh ne qexp

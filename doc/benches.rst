@@ -127,7 +127,7 @@ Trim path benches
        balance: the compare configuration held static and the residual swept by ``dc`` in four
        stages down to 3 uV steps. Then, at each skew of the phase lines (the rising line 10 ns
        and 2 ns after the falling one, and 2 ns and 10 ns before it), one transient of 8 cases:
-       10 us of follower with OUT near a rail, 10 us preset, 5 us compare, then CLK rises and
+       3 us of follower with OUT near a rail, 5 us preset (a decision's), 5 us compare, then CLK rises and
        the kit flip-flop samples DEC. Residuals are +0.1, -0.1, +0.05 and -0.05 mV, each from
        the low rail and then the high rail. The ungated DAC's bit 0 follows COMPARE (FULL low's
        half step), the slices sit at 64. The same 8 cases at each tap, with the balance found

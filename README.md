@@ -63,69 +63,70 @@ moved to IB. That of the ungated DAC at code U is (2U - 255) u.
 ## Results
 
 Every figure below comes from one run, `bash .ci/run` (which runs `signoff run` on every
-configuration) on a clean clone on 2026-12-25, with **input_pairs, summing_stage and
-floating_sources extracted** from their Magic layouts (wiring capacitance only) and output_stage,
-bias, trim_dac_n, trim_dac_p, trim_dac_m and trim_switches from their schematics. signoff prints
-these rows as "met on the schematic" because six blocks have no layout yet. The float and gating
-rows come from `signoff run signoff/kohl_rail_float.toml` in the same run, on the **schematic** of
-every block, because they read device probes. Corners: tt 1.8 V 27 C; ss_cold ss 1.7 V -40 C, res
-and cap high; ff_hot ff 1.9 V 85 C, res and cap low. Mismatch: 16 fixed-seed samples a corner for
-the FULL-low rows, 8 for the full-range rows. Project targets are printed beside the limits where
-the project keeps a tighter figure of its own. Rows marked *pending* are unmet and listed with
-their attempts in `signoff/pending`. Two rows come from other runs of the same day: the sweep row
-from `signoff sim signoff/kohl_rail.toml sweep` with DN's tail copies at W 0.6 (now 0.5), and the
-ff_hot full-range figures from 5 of the 8 samples, because the clean-clone run was stopped there.
-The decision benches' ss_cold runs had not finished in that run, because of the solver (design
-notes, D23); their ss_cold figures come from `signoff sim` with the default solver. The float and gating rows come from
-`signoff sim signoff/kohl_rail_float.toml` runs of the final circuit on the same day.
+configuration) on a clean clone of commit COMMIT on 2026-12-25, with **input_pairs, summing_stage
+and floating_sources extracted** from their Magic layouts (wiring capacitance only) and
+output_stage, bias, trim_dac, trim_div_n, trim_div_p and trim_switches from their schematics.
+signoff prints these rows as "met on the schematic" because six blocks have no layout yet. The
+float and gating rows come from `signoff run signoff/kohl_rail_float.toml` in the same run, on the
+**schematic** of every block, because they read device probes. Corners: tt 1.8 V 27 C; ss_cold ss
+1.7 V -40 C, res and cap high; ff_hot ff 1.9 V 85 C, res and cap low. Mismatch: 16 fixed-seed
+samples a corner for the FULL-low rows, 8 for the full-range and DM-leak rows. Project targets are
+printed beside the limits where the project keeps a tighter figure of its own. Rows marked
+*pending* are unmet and listed with their attempts in `signoff/pending`.
 
 | row | limit (project target) | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| DC gain (openloop) | >= 70 dB (75) | 81.5 | 77.7 | 77.7 | met |
-| unity-gain frequency (openloop) | >= 8 MHz (9 at ss_cold) | 12.9 | 9.52 | 16.1 | met |
-| phase margin (openloop; pm_margin at 58) | >= 55 deg (58) | 67.0 | 75.3 | 58.3 | met |
-| follower error, 0.15 V to VDD-0.15 V, codes 64 (follower) | <= 5 mV (3) | 0.60 | 0.75 | 1.08 | met |
-| trimmed offset, FULL low, worst of 16 samples (trim) | <= 0.6 mV (0.45) | 0.183 | 0.172 | 0.197 | met |
-| untrimmed offset, worst of 16 samples (trim, stretch) | <= 25 mV | 7.17 | 7.56 | 6.96 | met |
-| untrimmed offset, larger of mean +/- 3 sigma over 16 samples (trim, F6) | <= 15 mV | 11.3 | 12.1 | 10.8 | met |
-| supply current, no signal (idle) | <= 250 uA (210) | 163.5 | | | met |
-| whole circuit: power-up, search, follower (system) | <= 5 mV | 0.287 | 0.598 | 0.234 | met |
+| DC gain (openloop) | >= 70 dB (75) | 76.7 | 73.7 | 70.7 | met (target pending at ss_cold and ff_hot) |
+| unity-gain frequency (openloop) | >= 8 MHz (9 at ss_cold) | 12.4 | 8.97 | 16.2 | met (target pending at ss_cold) |
+| phase margin (openloop; pm_margin at 58) | >= 55 deg (58) | 68.7 | 76.0 | 58.1 | met |
+| follower error, 0.15 V to VDD-0.15 V, mid-scale codes (follower) | <= 5 mV (3) | 0.94 | 0.93 | 0.72 | met |
+| trimmed offset, FULL low, worst of 16 samples (trim) | <= 0.6 mV (0.45) | 0.200 | 0.166 | 0.237 | met |
+| untrimmed offset, worst of 16 samples (trim, stretch) | <= 25 mV | 5.70 | 6.05 | 5.37 | met |
+| untrimmed offset, larger of mean +/- 3 sigma over 16 samples (trim, F6) | <= 15 mV | 8.17 | 8.73 | 7.61 | met |
+| supply current, no signal (idle) | <= 250 uA (210) | 142.6 | | | met |
+| whole circuit: power-up, search, follower (system) | <= 5 mV | 0.227 | 0.272 | 0.566 | met |
 | search time, FULL low (system) | <= 100 us | 80.3 | 80.3 | 80.3 | met |
-| start-up, ramps of 1 us and 100 us (startup) | <= 20 us | 0.62, 0 | 2.18, 0 | 0.23, 0 | met |
-| PSRR at DC (psrr, stretch) | >= 60 dB | 88.8 | 75.1 | 90.1 | met |
+| start-up, ramps of 1 us and 100 us (startup) | <= 20 us | 0.04, 0 | 0.19, 0 | 0, 0 | met |
+| PSRR at DC (psrr, stretch) | >= 60 dB | 116.3 | 106.0 | 93.9 | met |
 | decision: wrong of 32 cases at four phase skews, VDD/2 (decision, R3, F4) | 0 | 0 | 0 | 0 | met |
 | decision: wrong of 16 cases at the two taps (decision_taps) | 0 | 0 | 0 | 0 | met |
-| gain of 2 after DONE and after a reset in a preset (gain2, F5) | <= 2 mV | 1.07 | 0.350 | 0.764 | met |
-| DM's trim step at the input (dac, R7, F3) | <= 0.48 mV | 0.350 | 0.348 | 0.371 | met |
-| DM's trim range, smaller end (dac, R7) | >= 20 mV | 22.4 | 20.4 | 25.2 | met |
-| FULL high: error at 0.15 V, VDD/2, VDD-0.15 V, worst of 8 samples (fullrange, G1, G4) | <= 0.6 mV | 0.160 | 0.249 | 0.178 | met |
-| FULL high: error 2 us after each step between them, worst of 8 (fullrange, G2) | <= 0.6 mV | 0.239 | 1.94 | 0.218 | pending |
+| gain of 2 after DONE and after a reset in a preset (gain2, F5) | <= 2 mV | 0.963 | 1.053 | 0.506 | met |
+| FULL low trim step at the input (dac, R7, F3, P1) | <= 0.48 mV | 0.404 | 0.382 | 0.442 | met |
+| FULL low trim range, smaller end (dac, R7, P1) | >= 20 mV | 26.0 | 22.7 | 30.4 | met |
+| FULL high: error at 0.15 V, VDD/2, VDD-0.15 V, worst of 8 samples (fullrange, G1, G4) | <= 0.6 mV | 1.52 | 4.93 | 0.738 | pending |
+| FULL high: error 2 us after each step between them, worst of 8 (fullrange, G2, H6) | <= 0.6 mV | 1.49 | 4.82 | 0.722 | pending |
 | FULL high: search time (fullrange) | <= 250 us | 240.3 | 240.3 | 240.3 | met |
-| FULL high: worst error from 0.15 V to VDD-0.15 V, codes held, worst of 8 (sweep, G3) | <= 1.0 mV | 2.02 | 2.18 | 2.24 | pending |
-| quiescent current over the input range, largest over smallest (float, F1, schematic) | <= 1.25 | 1.208 | 1.174 | 1.285 | pending (ff_hot) |
-| smaller of M15 and M16 over their sum at VDD/2 (float, F1, schematic) | >= 0.25 | 0.492 | 0.455 | 0.495 | met |
-| DN's current against the NMOS tail's, largest gap over the common mode (gating, G3, schematic) | <= 0.12 | 0.125 | 0.144 | 0.102 | pending (tt, ss_cold) |
-| DP's current against the PMOS tail's (gating, G3, schematic) | <= 0.12 | 0.023 | 0.056 | 0.053 | met |
-| DM's current against both tails' product (gating, G3, schematic) | <= 0.35 | 0.198 | 0.312 | 0.236 | met |
-| DM's current at the taps over its current at VDD/2 (gating, G1, G6, schematic) | <= 0.02 | 0.0001 | 0.00001 | 0.0015 | met |
-| trimmed offset drift, -40 to 85 C, code held, 16 samples (drift, stretch) | <= 1 mV | 0.699 | | | met |
-| model: 0.5 V follower step to 0.1% (model) | <= 600 ns | 139 | 277 | 85 | met |
-| model: unity-gain frequency against the transistors' (model) | <= 15% | 6.7 | 3.5 | 8.9 | met |
+| FULL high: worst error from 0.15 V to VDD-0.15 V, codes held, worst of 8 (sweep, G3) | <= 1.0 mV | 1.74 | 4.71 | 1.06 | pending |
+| DM's leak at the taps over its effect at VDD/2, no mismatch (dmleak, P2) | <= 0.02 | 0.332 | 0.917 | 0.132 | pending |
+| DM's leak at the taps, worst of 8 samples (dmleak, P2) | <= 0.02 | 0.399 | 1.016 | 0.190 | pending |
+| quiescent current over the input range, largest over smallest (float, F1, H5, schematic) | <= 1.25 | 1.165 | 1.119 | 1.244 | met |
+| smaller of M15 and M16 over their sum at VDD/2 (float, F1, schematic) | >= 0.25 | 0.478 | 0.434 | 0.480 | met |
+| NMOS slice's code step against its pair's conduction (gating, G3, H1, schematic) | <= 0.12 | 0.070 | 0.070 | 0.084 | met |
+| PMOS slice's code step against its pair's conduction (gating, G3, H1, schematic) | <= 0.12 | 0.300 | 0.383 | 0.331 | pending |
+| PMOS pair's share at the high tap (gating, P3, schematic) | <= 0.01 | 0.00006 | 0.0000 | 0.0044 | met |
+| trimmed offset drift, -40 to 85 C, code held, 16 samples (drift, stretch) | <= 1 mV | 0.920 | | | met |
+| model: 0.5 V follower step to 0.1% (model) | <= 600 ns | 141 | 313 | 87 | met |
+| model: unity-gain frequency against the transistors' (model) | <= 15% | 1.7 | 3.0 | 3.3 | met |
 | logic: failed checks of the self-checking testbench (logic) | 0 | 0 | | | met |
 | logic: outputs unknown after reset, RTL and netlist (logic) | 0 | 0 | | | met |
-| logic: worst setup / hold slack, slow and fast corners, 5% derate (flow) | >= 0 ns | 194.6 / 0.199 | | | met |
+| logic: worst setup / hold slack, slow and fast corners, 5% derate (flow) | >= 0 ns | 194.4 / 0.257 | | | met |
 | logic: routing violations and unrouted nets (flow) | 0 | 0 | | | met |
 
 The model rows come from the real-number model fitted at each corner (doc/datasheet.rst); the
 logic and flow rows have no corner. Planted faults, each caught in the same run: the loop
 interlock (gain2_error), a Miller capacitor ten times too large (settling_model), SAT taken from
-the code on trial (logic_bench), a missing well strap in floating_sources (its LVS), DM built
-without its gating devices (gating_m_rails, in signoff/kohl_rail_float.toml), and the taps
-swapped between the DN and DP searches (logic_bench). The
-datasheet, doc/datasheet.rst, gives these figures with the error budget of the trimmed offset and
-the main curves. What is not met or not built is listed, with its reason, in `signoff/pending`. The crossing
-corners (sf, fs, the supply and temperature crossings, and the passives opposed) are run by
-`make crossings`, outside CI; their table is doc/crossings.md.
+the code on trial, the taps swapped between the DN and DP searches and -DM left off the ungated
+DAC (logic_bench), a missing well strap in floating_sources (its LVS), and the NMOS slice's drains
+returned to VDD (gating_n, in signoff/kohl_rail_float.toml).
+
+FULL low, the default, meets every row of the specification at every corner. FULL high's rows at
+the rails are pending: the PMOS slice's share falls near the low rail, so DM, applied on both
+slices and taken back on the ungated DAC, does not cancel at the low tap (design-notes D27; the
+datasheet's error budget of the full-range trim). The datasheet, doc/datasheet.rst, gives these
+figures with the error budgets and the main curves. What is not met or not built is listed, with
+its reason, in `signoff/pending`. The crossing corners (sf, fs, the supply and temperature
+crossings, and the passives opposed) are run by `make crossings`, outside CI; their table
+(doc/crossings.md) is from the first build and has not been run on this one.
 
 ## Layout
 
