@@ -286,10 +286,9 @@ Characteristics
 ---------------
 
 Unless a row says otherwise, every figure comes from ``bash .ci/run`` on a clean clone on
-2026-12-25 (``signoff run signoff/kohl_rail.toml``), with input_pairs, summing_stage and
-floating_sources
-**extracted** from their Magic layouts (wiring capacitance only) and the other four blocks from
-their **schematics**. Corners: tt at 1.8 V and 27 C, ss_cold at 1.7 V and -40 C with resistors and
+2026-12-25 (``signoff run signoff/kohl_rail.toml``, the run that README.md names), with
+input_pairs, summing_stage and floating_sources **extracted** from their Magic layouts (wiring
+capacitance only) and the other blocks from their **schematics**. Corners: tt at 1.8 V and 27 C, ss_cold at 1.7 V and -40 C with resistors and
 capacitors high, ff_hot at 1.9 V and 85 C with both low. Mismatch rows use 16 fixed-seed samples
 at each corner. The bench that made each figure is named in the first column (doc/benches.rst).
 
@@ -305,51 +304,51 @@ at each corner. The bench that made each figure is named in the first column (do
      - source
    * - DC gain, full load (openloop)
      - >= 70 dB
-     - 81.5
-     - 77.7
-     - 77.7
+     - 76.7
+     - 73.7
+     - 70.7
      - extracted
    * - unity-gain frequency, full load (openloop)
      - >= 8 MHz
-     - 12.9
-     - 9.52
-     - 16.1
+     - 12.4
+     - 8.97
+     - 16.2
      - extracted
    * - phase margin, full load (openloop)
      - >= 55 deg
-     - 67.0
-     - 75.3
-     - 58.3
+     - 68.7
+     - 76.0
+     - 58.1
      - extracted
    * - follower error, IN from 0.15 V to VDD - 0.15 V (follower)
      - <= 5 mV
-     - 0.60
-     - 0.75
-     - 1.08
+     - 0.94
+     - 0.93
+     - 0.72
      - extracted
    * - trimmed offset at VDD/2, worst of 16 samples (trim)
      - <= 0.6 mV
-     - 0.183
-     - 0.172
-     - 0.197
+     - 0.200
+     - 0.166
+     - 0.237
      - extracted
    * - untrimmed offset, mean +/- 3 sigma over 16 samples (trim)
      - <= 15 mV
-     - 11.3
-     - 12.1
-     - 10.8
+     - 8.17
+     - 8.73
+     - 7.61
      - extracted
    * - supply current, no signal (idle)
      - <= 250 uA
-     - 163.5
+     - 142.6
      -
      -
      - extracted
    * - whole circuit: power-up, search, follower error (system)
      - <= 5 mV
-     - 0.287
-     - 0.598
-     - 0.234
+     - 0.227
+     - 0.272
+     - 0.566
      - extracted
    * - search time from RST_N rising to DONE (system)
      - <= 100 us
@@ -359,56 +358,57 @@ at each corner. The bench that made each figure is named in the first column (do
      - extracted
    * - PSRR at DC (psrr)
      - >= 60 dB
-     - 88.8
-     - 75.1
-     - 90.1
+     - 116.3
+     - 106.0
+     - 93.9
      - extracted
    * - gain of 2 after DONE and after a reset in a preset (gain2)
      - <= 2 mV
-     - 1.07
-     - 0.350
-     - 0.764
+     - 0.963
+     - 1.053
+     - 0.506
      - extracted
    * - trim step at the input, mid-scale (dac)
      - <= 0.48 mV
-     - 0.350
-     - 0.348
-     - 0.371
+     - 0.404
+     - 0.382
+     - 0.442
      - extracted
    * - trim range at the input, smaller end from code 64 (dac)
      - >= 20 mV
-     - 22.4
-     - 20.4
-     - 25.2
+     - 26.0
+     - 22.7
+     - 30.4
      - extracted
    * - trimmed offset drift, -40 to 85 C, code held, 16 samples (drift)
      - <= 1 mV
-     - 0.699
+     - 0.920
      -
      -
      - extracted
    * - 0.5 V follower step, settling to 0.1%, full load (model)
      - <= 600 ns
-     - 139
-     - 277
-     - 85
+     - 141
+     - 313
+     - 87
      - model
    * - model unity-gain frequency against the transistors' (model)
      - <= 15%
-     - 6.7
-     - 3.5
-     - 8.9
+     - 1.7
+     - 3.0
+     - 3.3
      - model, extracted
    * - quiescent current over the input range, largest over smallest (float)
      - <= 1.25
-     - 1.175
-     - 1.122
-     - 1.217
+     - 1.165
+     - 1.119
+     - 1.244
      - schematic
 
-The figures below are read off the datasheet's curves (``make datasheet``, which runs
+The figures below are read off the datasheet's curves (``make datasheet``, which ran
 signoff/datasheet/kohl_rail_datasheet.toml on 2026-12-25 with the same three blocks
-**extracted**). They have no limit of their own.
+**extracted**) on the first build of the full-range trim, before the slices: that run has not been
+made on this build (signoff/pending, datasheet_runs). They have no limit of their own.
 
 .. list-table::
    :header-rows: 1
@@ -457,17 +457,18 @@ otherwise, and each names its source.
      - figure
      - source
    * - half a step (rounding to nearest)
-     - 0.23 mV
-     - half of the largest trim step, DM's at ff_hot (dac bench, nominal, 0.43 to 0.46 mV over
-       the builds of this page's runs)
+     - 0.22 mV
+     - half of the largest trim step, the ungated DAC's 7-bit step at ff_hot (dac bench, 0.442
+       mV in the clean-clone run, extracted)
    * - DAC nonlinearity at the mid-scale transition (s/2 + DNL, design review F10)
      - 0.12 mV (0.27 step)
      - the whole difference between the 63 to 64 step and the mean step, not half of it: the
        half-step unit shifts each decision by half the mean step, so an offset just under the
-       63/64 level ends on 63 with s/2 + DNL left. 0.123 mV at ss_cold over 16 samples of the
-       single DAC before the full-range trim (``signoff sim signoff/kohl_rail.toml dac
-       --samples 16``, extracted); DM's nominal DNL is 0.04 mV at ss_cold (63/64 step 0.390 mV
-       against a mean of 0.348 mV, dac bench), and its 16-sample figure has not been rerun
+       63/64 level ends on 63 with s/2 + DNL left. The ungated DAC's nominal DNL there is 0.044
+       mV (63/64 step 0.425 mV against a mean of 0.381 mV at ss_cold, 0.398 against 0.442 at
+       ff_hot, dac bench in the clean-clone run); the mismatch figure is the single DAC's before
+       the full-range trim (0.123 mV at ss_cold over 16 samples), which has not been rerun on
+       the ungated DAC, whose 8-bit MSB carry sits at this transition
    * - decision noise
      - 0.04 mV
      - an estimate from ``.noise``, not a simulated figure: 3 sigma of the input-referred noise
@@ -481,14 +482,17 @@ otherwise, and each names its source.
        10 ns apart and overlapping by 2 and 10 ns, at every corner (0 wrong of 32), so the
        switches' charge moves a decision by less than that
    * - sum at VDD/2, searched at the temperature of use
-     - 0.44 mV
-     - against the limit of 0.6 mV; the worst sample of the trim bench is 0.230 mV at ff_hot
+     - 0.43 mV
+     - against the limit of 0.6 mV; the worst sample of the trim bench is 0.237 mV at ff_hot
    * - drift over temperature, code held
-     - 0.60 mV
+     - 0.92 mV
      - largest change from its 27 C value between -40 and 85 C, trimmed at 27 C, tt, 16 samples
-       (drift bench in the characteristics run); a new search at the temperature of use removes it
+       (drift bench in the clean-clone run; 0.60 mV before the full-range trim). The ungated
+       DAC's unit follows the tails, so its correction grows with temperature as the pairs' gm/I
+       falls: the samples with codes far from 64 drift most. A new search at the temperature of
+       use removes it
    * - change with common mode away from VDD/2
-     - 8.4 mV at 0.15 V
+     - 6.4 mV
      - worst over 16 samples at tt of the offset with the code held, from 0.15 V to VDD -
        0.15 V (drift bench, common-mode sweep). One code trims the sum of both pairs' offsets,
        so the trim holds only near VDD/2 (design review F7).
@@ -496,9 +500,9 @@ otherwise, and each names its source.
 Full-range trim: characteristics
 --------------------------------
 
-FULL high, the rated load, 8 fixed-seed samples a corner (5 at ff_hot), from the same clean-clone
-run (schematic of the DACs, the three core blocks extracted); the sweep row from ``signoff sim``
-of the same circuit with DN's tail copies at W 0.6 (now 0.5):
+FULL high, the rated load, 8 fixed-seed samples a corner, from the same clean-clone run as the
+table above (input_pairs, summing_stage and floating_sources extracted, the other blocks from
+their schematics; the gating rows on the schematic of every block):
 
 .. list-table::
    :header-rows: 1
@@ -512,15 +516,15 @@ of the same circuit with DN's tail copies at W 0.6 (now 0.5):
      - status
    * - follower error at 0.15 V, VDD/2 and VDD - 0.15 V after the search (fullrange)
      - <= 0.6 mV
-     - 0.160
-     - 0.249
-     - 0.178
-     - met
+     - 1.52
+     - 4.93
+     - 0.738
+     - pending
    * - error 2 us after each step between those levels (fullrange)
      - <= 0.6 mV
-     - 0.239
-     - 1.94
-     - 0.218
+     - 1.49
+     - 4.82
+     - 0.722
      - pending
    * - search time from RST_N rising to DONE (fullrange)
      - <= 250 us
@@ -530,10 +534,40 @@ of the same circuit with DN's tail copies at W 0.6 (now 0.5):
      - met
    * - worst error from 0.15 V to VDD - 0.15 V, codes held (sweep)
      - <= 1.0 mV
-     - 2.02
-     - 2.18
-     - 2.24
+     - 1.74
+     - 4.71
+     - 1.06
      - pending
+   * - DM's leak at the taps over its effect at VDD/2, no mismatch (dmleak)
+     - <= 0.02
+     - 0.332
+     - 0.917
+     - 0.132
+     - pending
+   * - DM's leak at the taps, worst of 8 samples (dmleak)
+     - <= 0.02
+     - 0.399
+     - 1.016
+     - 0.190
+     - pending
+   * - NMOS slice's code step against its pair's conduction (gating, schematic)
+     - <= 0.12
+     - 0.070
+     - 0.070
+     - 0.084
+     - met
+   * - PMOS slice's code step against its pair's conduction (gating, schematic)
+     - <= 0.12
+     - 0.300
+     - 0.383
+     - 0.331
+     - pending
+   * - PMOS pair's current at the high tap over its value at VDD/2 (gating, schematic)
+     - <= 0.01
+     - 0.00006
+     - 0.0000
+     - 0.0044
+     - met
 
 Rows with the status *pending* are unmet and are listed, with their figures and the attempts
 made, in signoff/pending. They share one cause (design notes, D27). The PMOS slice's drains sit at
@@ -557,7 +591,14 @@ one pair alone conducts, DM adds whatever its move on the slice and on the ungat
 uncancelled. The three levels are judged with the rated load, and each search ran with it, so the
 load's gain error at the taps is trimmed out. A code step is 2 u of differential current, and it
 is referred to the input through the transconductance of the pairs that conduct at the common
-mode in question.
+mode in question. Figures are tt / ss_cold / ff_hot: the half steps from the model
+bench's block decks (units_iun, units_iup over pairs_gmn_tap, pairs_gmp_tap, schematic, signoff sim
+on 2026-12-25), DM's step and leak from the clean-clone run's dmleak bench (a change of 64 codes of
+DM: 12.6 / 8.2 / 16.6 mV at VDD/2, -1.65 / -2.91 / -0.54 mV at the high tap and -4.19 / -7.48 /
+-2.19 mV at the low tap), the gating gaps from its gating bench, the noise and charge terms as in
+the single search, and the load term from the design review's run (G4). With the 8 samples' DM
+codes (up to 39 codes from 64 at ss_cold), DM's leak alone accounts for the full-range rows'
+worst figures: 39 codes times 0.117 mV is 4.6 mV at the low tap at ss_cold.
 
 .. list-table::
    :header-rows: 1
@@ -567,33 +608,34 @@ mode in question.
      - figure
      - what it is
    * - half a step of DN at the high tap (NMOS pair alone)
-     - see the table above
+     - 0.16 / 0.13 / 0.20 mV
      - the NMOS slice's unit at the high tap (IUN) over the NMOS pair's gm there. The model
        bench's decks print both: units_iun (benches/model/dac_units.sp) and pairs_gmn_tap
        (benches/model/input_pairs.sp).
    * - half a step of DP at the low tap (PMOS pair alone)
-     - see the table above
+     - 0.20 / 0.14 / 0.26 mV
      - the PMOS slice's unit at the low tap (IUP, units_iup) over the PMOS pair's gm there
        (pairs_gmp_tap)
    * - half a step of DM at VDD/2, with its nonlinearity
-     - see the table above
+     - 0.10 / 0.06 / 0.13 mV
      - DM's step at VDD/2 is 2 (uN + uP - uU) over both pairs' gm, and its half step in the
        compares is the NMOS slice's half unit, uN. Where uN differs from uN + uP - uU, the level
        that each compare tests moves off the middle of the step by \|uP - uU\| over the same gm.
        A major carry of CODEN, CODEP or CODEU at the code where DM ends adds that DAC's
        nonlinearity.
    * - DM's leak where one pair alone conducts
-     - see the table above
+     - 0.026 / 0.045 / 0.008 mV a code of DM - 64 at the high tap, 0.065 / 0.117 / 0.034 at
+       the low tap
      - DM's move from 64 is left over as 2 (DM - 64)(uN - uU) at the high tap and 2 (DM - 64)
        (uP - uU) at the low tap, each over that pair's gm. The dmleak bench measures it as a
        share of DM's effect at VDD/2 (rows dm_leak and dm_leak_mismatch, pending, design notes
        D27).
    * - decision noise and the switches' charge
-     - see the table above
+     - about 0.04 and under 0.05 mV
      - the same terms as in the single search; the decision_taps bench judges the decisions at
        both taps (row decision_taps)
    * - a slice's share over the common mode
-     - see the table above
+     - 0.070 / 0.070 / 0.084 (NMOS), 0.30 / 0.38 / 0.33 (PMOS) of the correction
      - a slice's code step follows its pair's conduction only within the gap that the gating
        rows judge (gating_n, gating_p: the step IA - IB between codes 64 and 80 against the
        pair's conduction, each over its value at VDD/2). Away from the tap where it was searched,
@@ -601,7 +643,7 @@ mode in question.
        larger, near the low rail (D27). The sweep row (worst from 0.15 V to VDD - 0.15 V with
        the codes held) shows this term and DM's leak together.
    * - lighter load
-     - see the table above
+     - up to 0.16 mV at 100 kOhm
      - the search trims the follower's error with the rated load, gain error from the load
        current included. With a lighter load that part is smaller, so the error at 0.15 V and at
        VDD - 0.15 V moves by the difference, and a search made with that load would take it out.
@@ -612,7 +654,8 @@ add 1.5 u. Near each rail only one pair conducts, so the part of the code that c
 pair's error, and the other slice's 1.5 u, is left over there. Expect several mV near the rails
 (design review, H2). The sweep bench runs this search after the full-range one, sweeps the follower
 from VDD - 0.15 V down to 0.15 V with its code held, and prints the worst error of that curve as
-sweep_single_mv (the curve itself goes to sweep_single.txt in its run folder). No row judges it.
+sweep_single_mv (the curve itself goes to sweep_single.txt in its run folder). No row judges it:
+in the clean-clone run its worst over 8 samples is 1.47 to 4.46 / 1.17 to 4.55 / 1.02 to 4.26 mV.
 
 Offset over common mode
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -741,14 +784,14 @@ for unity. ``ugf_error_pct`` compares that frequency with the transistors'.
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - fitted (model bench in the characteristics run)
+   * - fitted (model bench in the clean-clone run)
      - tt
      - ss_cold
      - ff_hot
    * - GM1 (uS)
-     - 224.9
-     - 189.7
-     - 266.6
+     - 210.8
+     - 168.2
+     - 255.4
    * - CC + CF (pF)
      - 2.65
      - 2.98
@@ -758,27 +801,24 @@ for unity. ``ugf_error_pct`` compares that frequency with the transistors'.
      - 4.48
      - 3.64
    * - GM2 (mS)
-     - 1.91
-     - 1.60
-     - 2.26
+     - 1.69
+     - 1.42
+     - 2.03
    * - IUN / IUP / IUU (nA)
-     - 22.3 / 20.5 / 24.1
-     - 15.0 / 11.5 / 17.6
-     - 32.1 / 32.0 / 32.9
+     - 22.4 / 20.5 / 24.1
+     - 15.0 / 11.6 / 17.6
+     - 32.1 / 31.8 / 32.9
    * - model unity-gain frequency (MHz)
-     - 14.52
-     - 10.76
-     - 18.69
+     - 12.64
+     - 8.70
+     - 16.70
    * - transistors' unity-gain frequency (MHz)
-     - 13.14
-     - 9.91
-     - 16.68
+     - 12.43
+     - 8.97
+     - 16.16
 
-The unit row is a DC figure, the same on the schematic and on the extracted blocks, which add
-capacitance only. It comes from ``signoff sim signoff/kohl_rail.toml model --schematic`` at each
-corner (fit_iun, fit_iup and fit_iuu).
-
-The model's unity-gain frequency is 8 to 12% above the transistors'. The cause is that NC and ND
+The model's unity-gain frequency is within 1.7 / 3.0 / 3.3% of the transistors' in that run; in
+the first build it was 8 to 12% above them. The cause is that NC and ND
 do not move together near the crossover: in the openloop deck at tt and 13 MHz, NC swings 0.73
 of OUT's swing and ND 0.45, while the model drives both output devices from one node. The model's
 DC gain is also higher than the transistors' (85 against 81.6 dB at tt), because R1 is read with
@@ -798,9 +838,13 @@ ngspice benches it runs through d_cosim inside ``sim/kohl_rail_trim_cosim.sv``, 
 the registers a reset edge at time 0.
 
 The self-checking testbench (benches/logic/kohl_rail_trim_tb.sv, run by benches/logic.sh) runs
-the RTL around the real-number model and checks offsets across the trim range and beyond it on
-both sides, sub-step offsets on either side of every decision level, a reset in the middle of a
-search, and RST_N held low. The reset test runs the RTL and the netlist that the stock flow
+the RTL around the real-number model and an independent model of its code mapping in the bench:
+with FULL low, sub-step offsets on either side of every decision level, offsets across the trim
+range and beyond it on both sides, and resets; with FULL high, every level of every search with an
+ideal comparator and through the model, DM of either sign, sums clamped on trial and at either
+end with SAT, FULL toggled in reset and after e0 (read only at e0), a reset in every search and
+entry, and the DONE limits of 100 and 250 us; and it fails if a code line changes twice at one
+instant or between CLK falls (1055 cases). The reset test runs the RTL and the netlist that the stock flow
 synthesises, and fails on any unknown output after reset.
 
 The logic goes through the kit's stock OpenROAD flow for sky130hd (flow/run_flow.sh) to a routed
@@ -811,7 +855,7 @@ a 5% derate.
    :header-rows: 1
    :widths: 50 20 30
 
-   * - logic figure (bench, characteristics run)
+   * - logic figure (bench, clean-clone run)
      - limit
      - figure
    * - failed checks of the self-checking testbench (logic)
@@ -822,10 +866,10 @@ a 5% derate.
      - 0
    * - worst setup slack over both corners (flow)
      - >= 0 ns
-     - 196.3
+     - 194.4
    * - worst hold slack over both corners (flow)
      - >= 0 ns
-     - 0.196
+     - 0.257
    * - routing violations and unrouted nets (flow)
      - 0
      - 0

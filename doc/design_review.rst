@@ -301,8 +301,9 @@ listed tt / ss_cold / ff_hot; the README's results table gives the clean-clone r
      - First build: the sweep bench's FULL-low curve reached 12.3 / 13.6 / 11.2 mV.
      - FULL low searches the ungated DAC (its upper 7 bits) with the slices held at 64, exactly
        the search before FULL.
-     - The sweep bench prints sweep_single_mv beside sweep_error_mv: 0.93 to 7.75 / 1.21 to 7.94
-       / 1.07 to 7.72 mV over 8 samples, the single search's behaviour near the rails (F7).
+     - The sweep bench prints sweep_single_mv beside sweep_error_mv: worst 4.46 / 4.55 / 4.26 mV
+       over 8 samples in the clean-clone run (README), the single search's behaviour near the
+       rails (F7), against 12.3 / 13.6 / 11.2 mV in the first build.
    * - H3
      - About 1,300 um2 of gating gate hung on GP. Moderate.
      - GP's pole near 20 MHz at ss_cold behind the mux's on-resistance.
@@ -324,8 +325,9 @@ listed tt / ss_cold / ff_hot; the README's results table gives the clean-clone r
      - A replica stack recovered in microseconds. Serious.
      - 1.94 mV 2 us after a common-mode step at ss_cold.
      - Slices: no stack of their own; DTN and DTP move by tens of mV when a pair turns on.
-     - Row fullrange_step: 0.27 mV at tt (2 samples while designing); at ss_cold it follows the
-       static error of DM's leak (pending, P2).
+     - Row fullrange_step: 1.49 / 4.82 / 0.72 mV against the static row's 1.52 / 4.93 / 0.74 mV
+       (clean-clone run, 8 samples): 2 us after each step the error is the static one, which is
+       DM's leak (pending, P2).
    * - H7
      - CI outgrew every machine it may land on. Serious.
      - 361 CPU-minutes and 53 minutes on 8 cores.
@@ -341,8 +343,10 @@ listed tt / ss_cold / ff_hot; the README's results table gives the clean-clone r
      - A slice unit two bits under FULL low's step makes that step too large. Serious.
      - An ungated DAC with two bits below the slice unit: 7-bit step of 0.8 to 1 mV.
      - One bit below: the ungated DAC has 8 bits of the slices' unit, FULL low uses its upper 7.
-     - Rows dac_step (at most 0.48 mV) and dac_range (at least 20 mV): 0.405 / 0.374 / 0.450 and
-       26.1 / 22.3 / 30.9 mV (dac bench, schematic); offset_trimmed.
+       The unit is 24 nA at tt (11 reference units), not 21: at 19 nA the range at ss_cold was
+       16.9 mV (dac bench, schematic), under the 20 mV row; the slices grew with it.
+     - Rows dac_step (at most 0.48 mV) and dac_range (at least 20 mV): 0.404 / 0.382 / 0.442 and
+       26.0 / 22.7 / 30.4 mV; offset_trimmed 0.200 / 0.166 / 0.237 mV (clean-clone run).
    * - P2
      - The DM cancellation needs equal units in each part. Serious.
      - Unequal slice and ungated units leave d DM at the taps.

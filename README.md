@@ -139,7 +139,7 @@ in netgen, capacitance extraction and one row on the block alone.
 |---|---|---|---|
 | input_pairs | 38.6 x 44.5 um | each pair in four fingers a device and each slice device in one finger, in one-row common centroids with dummies, the slices symmetric about the centre; MPSW in four fingers beside the PMOS pair | gm of both pairs at VDD/2: 236 / 247 / 215 uS (at least 200; signoff run signoff/input_pairs.toml, extracted) |
 | summing_stage | 41.8 x 50.2 um | MP5/MP6 cross-quad over two rows, cascodes and lower mirror interleaved (ABBA) with dummies | output resistance at NC and ND: 5.29 / 4.61 / 2.72 MOhm (at least 2.4) |
-| floating_sources | 28.6 x 22.3 um | MP15/MN16 at the centre between the halves of MP17/MN18, three n-wells (NC, NA, NC) | floating-source current at VDD/2, the bias cell's schematic at the same corner feeding it: 7.95 / 5.10 / 11.40 uA (4.4 to 13.3); in the whole amplifier M15 + M16 carry 7.94 / 5.05 / 11.39 uA (schematic operating point) |
+| floating_sources | 28.6 x 22.3 um | MP15/MN16 at the centre between the halves of MP17/MN18, three n-wells (NC, NA, NC) | floating-source current at VDD/2, the bias cell's schematic at the same corner feeding it: 10.74 / 6.53 / 15.25 uA (5.9 to 17.3); in the whole amplifier M15 + M16 carry 10.43 / 6.32 / 14.83 uA (float bench, schematic) |
 
 ![input pairs](doc/layout_input_pairs.png)
 ![summing stage](doc/layout_summing_stage.png)

@@ -286,10 +286,14 @@ low) are as designed. Two margins are thin:
   (0.11 V). This is why the summing stage's output resistance is lowest at ff_hot (2.7 MOhm
   against 5.3 at tt).
 
-The three DACs and the current switch were read at tt, ss_cold and ff_hot over the whole common
-mode by the gating bench (device probes, schematic), and at VDD/2 by operating points of the
-follower: every bit's tail copy carries its share of 16 to 23 nA a unit (DN), 15 to 22 nA (DP)
-and 43 to 63 nA (DM) wherever its pair conducts, and a few pA to nA where it does not; DP's
-current-switch copies carry nothing below the PMOS pair's clamp and the whole bit above it.
-MPSW carries about 5 nA at VDD/2 at tt and 0.5 uA at ss_cold (the PMOS tail loses a few % there, the
-margin noted in D17). VBND and VBNM sit within a few mV of VBN at every corner.
+The slices, their dividers, the ungated DAC and the current switch were read at tt, ss_cold and
+ff_hot by a device-by-device operating point of the follower at VDD/2 with the mid-scale codes (a
+scratch deck on the schematic of the final sizes, not kept) and over the whole common mode by the
+gating bench. Each divider bit carries its 2^k units: the NMOS divider 22 / 14 / 33 nA a unit and
+the PMOS divider 24 / 13 / 39 nA a unit at VDD/2 (tt / ss_cold / ff_hot), each half unit half of
+that; the slice devices carry 1.4 / 0.92 / 2.0 uA (NMOS) and 1.6 / 0.91 / 2.4 uA (PMOS) each, the
+pairs' devices 6.1 / 4.4 / 8.3 uA. Every unit of the ungated DAC, its cascode and its on switch
+carry the same current (24 / 16 / 35 nA a unit, 3.1 / 2.3 / 4.2 uA for bit 7); the off switches
+carry fA to 50 pA, as they should. MPSW carries 21 nA at VDD/2 at tt and 0.56 uA at ss_cold (the
+PMOS tail loses a few % there, D17). Two margins are thin: the PMOS slice's V_SD at the low tap
+(0.14 V, D27) and the PMOS divider's at ff_hot (0.19 V at the low tap, D25).
