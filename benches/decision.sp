@@ -138,9 +138,9 @@ foreach skew 10e-9 2e-9 -2e-9 -10e-9
   alter @vpreset[pulse] = [ 0 $vdd_v 3e-6 5e-9 5e-9 $&wp0 14e-6 ]
   alter @vcompare[pulse] = [ 0 $vdd_v $&dc1 5e-9 5e-9 $&wc1 14e-6 ]
   alter @vpresetclk[pulse] = [ 0 $vdd_v $&dp1 5e-9 5e-9 $&wp1 14e-6 ]
-  * a largest step of 50 ns, as the fullrange bench takes: at the default 10 ns a run at ss_cold
-  * took more than an hour
-  tran 10n 112u 0 50n
+  * a largest step of 200 ns, as the fullrange bench takes: at the default 10 ns a run at ss_cold
+  * took more than an hour; the edges take their own short steps (design-notes.md, D28)
+  tran 10n 112u 0 200n
   * read OUT and Q on the 10 ns grid (index = time/10 ns)
   linearize v(out) v(q) v(vdd)
   let vh = 0.5*v(vdd)[length(v(vdd))-1]

@@ -136,9 +136,9 @@ foreach tap 1 2
   alter @vpreset[pulse] = [ 0 $vdd_v 3e-6 5e-9 5e-9 4.995e-6 14e-6 ]
   alter @vcompare[pulse] = [ 0 $vdd_v 8.002e-6 5e-9 5e-9 4.993e-6 14e-6 ]
   alter @vpresetclk[pulse] = [ 0 $vdd_v 13.002e-6 5e-9 5e-9 0.988e-6 14e-6 ]
-  * a largest step of 50 ns, as the fullrange bench takes: at the default 10 ns a run at ss_cold
-  * took more than an hour
-  tran 10n 112u 0 50n
+  * a largest step of 200 ns, as the fullrange bench takes: at the default 10 ns a run at ss_cold
+  * took more than an hour; the edges take their own short steps (design-notes.md, D28)
+  tran 10n 112u 0 200n
   linearize v(out) v(q) v(vdd)
   let vh = 0.5*v(vdd)[length(v(vdd))-1]
   let vout = v(out)

@@ -35,7 +35,8 @@ Rrst rst_s rst_n 1k
 .control
 save v(err_mv) v(vdd) v(done) v(rst_n) v(sat) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6)
 + v(cn0) v(cn1) v(cn2) v(cn3) v(cn4) v(cn5) v(cn6) v(cp0) v(cp1) v(cp2) v(cp3) v(cp4) v(cp5) v(cp6)
-tran 10n 293u 0 50n
+* a largest step of 200 ns between edges; the edges take their own short steps (design-notes.md, D28)
+tran 10n 293u 0 200n
 let vh = 0.5*v(vdd)[length(v(vdd))-1]
 
 * static error at each level after the search

@@ -31,7 +31,8 @@ Rrst rst_s rst_n 1k
 .control
 save v(err_mv) v(out) v(inp) v(vdd) v(done) v(xdut.preset) v(xdut.trim)
 + v(xdut.xcore.xsw.loop) v(xdut.xcore.xsw.midon)
-tran 10n 185u 0 20n
+* a largest step of 200 ns between edges (design-notes.md, D28)
+tran 10n 185u 0 200n
 let vh = 0.5*v(vdd)[length(v(vdd))-1]
 
 * error after DONE, and after the reset that fell in a preset

@@ -22,7 +22,8 @@ Vrst rst_s 0 pwl(0 0 {trst} 0 {trst+5n} {vdd})
 Rrst rst_s rst_n 1k
 .control
 save v(err_mv) v(out) v(inp) v(vdd) v(done) v(rst_n) v(sat) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6)
-tran 10n 185u 0 20n
+* a largest step of 200 ns between edges (design-notes.md, D28)
+tran 10n 185u 0 200n
 let vh = 0.5*v(vdd)[length(v(vdd))-1]
 meas tran e_mid find v(err_mv) at=134u
 meas tran e_low find v(err_mv) at=149u

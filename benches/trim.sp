@@ -22,7 +22,8 @@ Berr err_mv 0 V=(v(out)-v(inp))*1000
 .control
 save v(err_mv) v(vdd) v(done) v(rst_n) v(sat) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6)
 * end 5 us after DONE (about 85 us), when the follower has settled on the code kept
-tran 10n 90.5u 0 50n
+* a largest step of 200 ns between edges (design-notes.md, D28)
+tran 10n 90.5u 0 200n
 let vh = 0.5*v(vdd)[length(v(vdd))-1]
 meas tran os_pre find v(err_mv) at=4.5u
 meas tran t_done when v(done)=$&vh rise=1

@@ -239,7 +239,7 @@ not in CPU time. The whole of ``.ci/run`` prints its own wall and CPU time at it
    * - fullrange (kohl_rail)
      - 24
      - about 2.5
-     - 293 us of the whole IP with its logic, 50 ns largest step
+     - 293 us of the whole IP with its logic, 200 ns largest step
    * - trim (kohl_rail)
      - 48
      - about 0.8

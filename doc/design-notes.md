@@ -274,6 +274,25 @@ the bias cell), which is not kept in the project; the sign-off benches give the 
   corners, so the slices keep the pairs' length. Listed in signoff/pending with the full-range
   rows that follow from it.
 
+## D28. A looser truncation tolerance lost the flip-flop's state again
+- Seen: ngspice cuts the truncation tolerance to 1 whenever XSPICE devices are in the deck (the
+  search logic's d_cosim and bridges), so every whole-IP transient took about 150 time points at
+  each 5 us clock or phase edge. With `set xtrtol=7` (the analog default) and a 200 ns step limit,
+  the trim bench ended at code 0 with 29 to 35 mV left on 4 of 48 runs (tt sample 3, ff_hot
+  samples 2, 3 and 16) and the fullrange bench at 14.4 mV on tt sample 3, the runaway of D6; the
+  decision and decision_taps benches still read 0 wrong decisions at every corner.
+- Cause: as in D6, the kit flip-flop's latches settle within one time step of a clock edge; a
+  looser truncation tolerance gives them longer steps there. tt sample 3 rerun alone: code 0 with
+  xtrtol 7 at either step limit (50 or 200 ns); the right code with xtrtol 1 or 3.
+- Fix: `set xtrtol=3` ([spice] init in signoff/kohl_rail.toml) and a 200 ns step limit on the
+  transients that read codes or settled errors (trim, fullrange, decision, decision_taps, system,
+  gain2). Against the earlier settings, on the same seeds: the 48 trim runs at tt, ss_cold and
+  ff_hot end on the same codes (every figure within 0.2 uV), the 8 fullrange runs at tt within
+  1.5 uV, decision and decision_taps 0 wrong at every corner. One trim run at ss_cold takes 25 s of
+  CPU against 34 s, one fullrange run at tt 71 s against 95 s (schematic netlists). A solver
+  change is proven on the trim and fullrange benches at every corner, not on the decision benches
+  alone, which did not see this one.
+
 ## Margins read from the operating points
 Each block's operating point was read at tt, ss_cold and ff_hot with a device-by-device dump of
 the follower at VDD/2 (a scratch deck, not kept). Every device of the signal path and the bias
