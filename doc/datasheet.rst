@@ -79,9 +79,9 @@ source, has the tails' finger width, so that DAC's unit follows them (design not
      - 20 nA at the low tap
    * - trim_dac (ungated)
      - 8 bits of nfet_01v8 units W 1 L 20 under nfet_01v8_lvt cascodes, one switch pair a bit,
-       sinking from FB (IA) or FA (IB); reference of 11 units fed from MDAC (pfet_01v8 W/L 12/12)
+       sinking from FB (IA) or FA (IB); reference of 11 units fed from MDAC (pfet_01v8 W/L 12/12.5)
        in the bias cell
-     - 24 nA
+     - 23 nA
 
 The differential current, IA side less IB side, of a slice at code c is (2c - 127 + 0.5) u while
 its half unit is on IA (HN or HP high) and (2c - 127 - 0.5) u once the half unit has moved to IB.

@@ -343,8 +343,9 @@ listed tt / ss_cold / ff_hot; the README's results table gives the clean-clone r
      - A slice unit two bits under FULL low's step makes that step too large. Serious.
      - An ungated DAC with two bits below the slice unit: 7-bit step of 0.8 to 1 mV.
      - One bit below: the ungated DAC has 8 bits of the slices' unit, FULL low uses its upper 7.
-       The unit is 24 nA at tt (11 reference units), not 21: at 19 nA the range at ss_cold was
-       16.9 mV (dac bench, schematic), under the 20 mV row; the slices grew with it.
+       The unit is 23 nA at tt (11 reference units, MDAC W/L 12/12.5), not 21: at 19 nA the range
+       at ss_cold was 16.9 mV (dac bench, schematic), under the 20 mV row; the slices grew with
+       it. At 24 nA (MDAC L 12) the step at ss, 85 C, 1.7 V was 0.490 mV (D29).
      - Rows dac_step (at most 0.48 mV) and dac_range (at least 20 mV): 0.404 / 0.382 / 0.442 and
        26.0 / 22.7 / 30.4 mV; offset_trimmed 0.200 / 0.166 / 0.237 mV (clean-clone run).
    * - P2

@@ -29,11 +29,11 @@ LEAVES = {
         kind="dac",
         notes=[
             "Unit u: nfet_01v8 W 1 L 20 a unit (bit k: 2^k fingers), 24.1 nA at tt (17.6 ss_cold, 32.9 ff_hot).",
-            "FULL low searches bits 7 to 1 (2u, 0.37 to 0.45 mV at the input); bit 0 is its half step.",
+            "FULL low searches bits 7 to 1 (2u, 0.37 to 0.42 mV at the input); bit 0 is its half step.",
             "With FULL high it carries 192 - DM, so that DM taken off here cancels DM added on both slices",
             "wherever one pair alone conducts.",
             "Reference: 11 units (MR, W 11 L 20) under the diode-connected cascode MCR, fed IREF from the",
-            "bias cell's MDAC (pfet_01v8 W 12 L 12, the tails' finger width, so u follows the tails over the corners).",
+            "bias cell's MDAC (pfet_01v8 W 12 L 12.5, the tails' finger width, so u follows the tails over the corners).",
             "Cascodes: nfet_01v8_lvt L 0.5, 0.42 um of width a unit, so every unit's drain sits at the",
             "reference's V_DS whatever its bit (without them the switch drop differs from bit 0 to bit 7).",
             "Switches: nfet_01v8_lvt W/L 0.42/0.15 into IA (gate Dk) or IB (gate DBk), one size for every bit.",

@@ -52,9 +52,9 @@ their gates on VSS and their sources and bodies on DTP, units of W 0.5 L 16 and 
 units in series, steered by nfet switches into GA (IA) or GB (IB). The ungated DAC trim_dac has 8
 bits of nfet_01v8 units (W 1 L 20) under lvt cascodes, one switch pair a bit, and sinks from FB
 (IA) or FA (IB) at every common mode. Its reference of 11 units is fed from MDAC in the bias cell,
-a pfet of W/L 12/12 with the tails' finger width, so its unit follows the tails.
+a pfet of W/L 12/12.5 with the tails' finger width, so its unit follows the tails.
 
-The unit u is about 24 nA for the ungated DAC, 22 nA for the NMOS slice at the high tap and
+The unit u is about 23 nA for the ungated DAC, 22 nA for the NMOS slice at the high tap and
 20 nA for the PMOS slice at the low tap (tt, schematic, where the gating bench and the model
 bench's dac_units deck agree). The differential current, IA side less IB side, of a slice at
 code c is (2c - 127 + 0.5) u while its half unit is on IA and (2c - 127 - 0.5) u once it has

@@ -293,6 +293,17 @@ the bias cell), which is not kept in the project; the sign-off benches give the 
   change is proven on the trim and fullrange benches at every corner, not on the decision benches
   alone, which did not see this one.
 
+## D29. The trim step over its limit at ss, 85 C, 1.7 V
+- Seen: the crossing corners on the second design (doc/crossings.md, commit e6a3f9c, schematic):
+  dac_step 0.490 mV at ss, 85 C, 1.7 V against the 0.48 mV row; 0.404 / 0.382 / 0.442 mV at tt,
+  ss_cold and ff_hot.
+- Cause: the ungated DAC's unit grew to 24 nA at tt (P1, the range at ss_cold), and its step at
+  the input rises where gm falls: hot, slow and at the lowest supply.
+- Fix: MDAC at W/L 12/12.5 (the finger width kept, so the unit still follows the tails): 23.2 nA
+  at tt (gating bench). dac bench, schematic, `signoff sim`: step 0.388 / 0.367 / 0.424 mV and
+  range 25.0 / 21.8 / 29.2 mV at tt, ss_cold and ff_hot; 0.471 mV at ss, 85 C, 1.7 V and a range
+  of 21.5 mV at ff, -40 C, 1.9 V (the crossing configuration's dac bench at those two corners).
+
 ## Margins read from the operating points
 Each block's operating point was read at tt, ss_cold and ff_hot with a device-by-device dump of
 the follower at VDD/2 (a scratch deck, not kept). Every device of the signal path and the bias
