@@ -1,4 +1,7 @@
 * decision_taps: the trim decision path for small residuals at both taps of the divider
+* Every operating point of this deck takes gmin stepping: the direct try is skipped
+* (design-notes.md, D30).
+.option noopiter
 
 .include normal_mode.spice
 

@@ -1,4 +1,7 @@
 * drift: trimmed offset of kohl_rail over temperature and common mode, searched in the control block by the RTL's rule
+* Every operating point of this deck takes gmin stepping: the direct try is skipped
+* (design-notes.md, D30).
+.option noopiter
 .param u1=0 u2=0 u3=0 u4=0 u5=0 u6=0 u7=1 trim=0 preset=0 compare=0
 
 .include ../spice/kohl_rail.spice
@@ -120,7 +123,8 @@ repeat 8
   alterparam compare=1
   reset
   option temp=27
-  tran 10n 10u 0 20n
+  * a largest step of 200 ns between edges (design-notes.md, D28)
+  tran 10n 10u 0 200n
   meas tran preset_level find v(out) at=5u
   meas tran compare_level find v(out) at=10u
   let rise = compare_level - preset_level

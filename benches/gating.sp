@@ -1,4 +1,7 @@
 * gating: each slice's code step against its input pair's conduction over the common mode
+* Every operating point of this deck takes gmin stepping: the direct try is skipped
+* (design-notes.md, D30).
+.option noopiter
 .include ../spice/kohl_rail.spice
 .include code_lines.spice
 Xdut vdd 0 inp out out u0 u1 u2 u3 u4 u5 u6 u7 ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7 n0 n1 n2 n3 n4 n5 n6

@@ -171,7 +171,7 @@ Model, drift and logic benches
        model (1055 cases in four groups: FULL low's boundaries, ranges and resets, FULL high's
        searches with an ideal comparator and through the model, DM of either sign, clamped sums,
        FULL read only at e0, resets in every search, and a check that no code line changes
-       twice at one instant; the model at a 2 ns step with some cases also at its own 0.1 ns,
+       twice at one instant; the model at a 2 ns step with some cases also at its own 0.2 ns,
        design-notes D16), then the reset test on the RTL and on the netlist that
        ``flow/run_flow.sh synth`` makes, with the kit's cell models.
      - ``failures``, ``unknown_outputs``. One run, no corner.

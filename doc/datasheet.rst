@@ -730,10 +730,11 @@ The dominant pole is 1/(R1 CC GM2 R_out), the unity-gain frequency GM1/(2 pi (CC
 non-dominant pole GM2 CC/(C1 C_out + CC (C1 + C_out)) and the zero 1/(CC (1/GM2 - RZ)), which RZ
 places in the left half-plane. The slew rate is ISLEW/(CC + CF).
 
-The time step DT is 0.1 ns. The fastest time constant of the fitted model is that of the follower
-that the trim's preset makes of it, 2.42 ns at tt, 2.53 ns at ss_cold and 2.27 ns at ff_hot (the
-open loop's fastest is the input stage's pole, 3.2 ns), so each time constant spans at least 22
-steps. The model bench computes the fitted model's poles in both modes and fails if DT is more
+The time step DT is 0.2 ns. The fastest time constant of the fitted model is that of the follower
+that the trim's preset makes of it, 2.50 ns at tt, 2.70 ns at ss_cold and 2.46 ns at ff_hot (model
+bench, schematic, `signoff sim` on this build; the open loop's fastest is the input stage's pole,
+3.2 ns), so each time constant spans at least 12 steps. At 0.1 ns the model's unity-gain
+frequency was 0.2% lower and its settling the same within 0.4 ns. The model bench computes the fitted model's poles in both modes and fails if DT is more
 than a tenth of the fastest time constant. A testbench that only needs the trim's decisions may
 give DT a larger value below the explicit step's stability limit (about twice the fastest time
 constant): the logic bench runs the model at 2 ns and checks it against the model's own step on

@@ -61,7 +61,7 @@ module kohl_rail_model #(
     parameter real IUU       = 21e-9,     // A
 
     // time step: a tenth of the fastest time constant at every corner or less
-    parameter real DT        = 0.1        // ns
+    parameter real DT        = 0.2        // ns
 ) (
     input  real        INP,
     input  real        INM,

@@ -282,15 +282,36 @@ def slowest_settle_ns(edges, expected):
     return max(edge["settle_ns"] for edge in edges)
 
 
-def unity_crossing(gain_at, f_low, f_high, iterations=14):
-    """Frequency where gain_at(f) = 1, by bisection in log f; gain must fall through 1."""
+def unity_crossing(gain_at, f_low, f_high, tolerance=2e-4, runs=24):
+    """Frequency where gain_at(f) = 1; the gain must fall through 1 between f_low and f_high.
+
+    Regula falsi on ln gain against ln f, with the Illinois halving so that neither end sticks:
+    where the gain falls near 20 dB a decade the line through the bracket's ends lands close to
+    the crossing, so a few runs of gain_at do what fourteen halvings did. It stops when
+    |ln gain| <= tolerance (the frequency then within about that fraction), and fails after
+    `runs` evaluations without it."""
     g_low, g_high = gain_at(f_low), gain_at(f_high)
     if not g_low > 1 > g_high:
         raise FitError(f"gain {g_low:.3f} at {f_low:.3e} Hz and {g_high:.3f} at {f_high:.3e} Hz do not bracket 1")
-    for _ in range(iterations):
-        f_mid = math.sqrt(f_low * f_high)
-        if gain_at(f_mid) > 1:
-            f_low = f_mid
+    x0, y0 = math.log(f_low), math.log(g_low)
+    x1, y1 = math.log(f_high), math.log(g_high)
+    kept = 0   # the end that the last step kept: +1 the low one, -1 the high one
+    for _ in range(runs - 2):
+        x = x1 - y1 * (x1 - x0) / (y1 - y0)
+        gain = gain_at(math.exp(x))
+        if not gain > 0:
+            raise FitError(f"gain {gain} at {math.exp(x):.4e} Hz")
+        y = math.log(gain)
+        if abs(y) <= tolerance:
+            return math.exp(x)
+        if y > 0:
+            x0, y0 = x, y
+            if kept == -1:
+                y1 /= 2
+            kept = -1
         else:
-            f_high = f_mid
-    return math.sqrt(f_low * f_high)
+            x1, y1 = x, y
+            if kept == +1:
+                y0 /= 2
+            kept = +1
+    raise FitError(f"no unity crossing within {runs} gain runs: bracket {math.exp(x0):.4e} to {math.exp(x1):.4e} Hz")

@@ -325,6 +325,30 @@ class Crossing(unittest.TestCase):
         ugf = fit.unity_crossing(lambda f: 13e6 / f, 1e6, 100e6)
         self.assertAlmostEqual(ugf / 13e6, 1, delta=1e-3)
 
+    def test_two_poles(self):
+        # 80 dB, poles at 1 kHz and 20 MHz: (1 + u/a)(1 + u/b) = A^2 with u = f^2 gives the crossing
+        a, b, gain = 1e3 ** 2, 20e6 ** 2, 1e4
+        qa, qb, qc = 1 / (a * b), 1 / a + 1 / b, 1 - gain ** 2
+        exact = math.sqrt((-qb + math.sqrt(qb * qb - 4 * qa * qc)) / (2 * qa))
+        calls = []
+
+        def gain_at(f):
+            calls.append(f)
+            return gain / math.sqrt((1 + f * f / a) * (1 + f * f / b))
+
+        ugf = fit.unity_crossing(gain_at, 1e6, 100e6)
+        self.assertAlmostEqual(ugf / exact, 1, delta=5e-4)
+        self.assertLess(len(calls), 10)
+
+    def test_no_crossing_within_the_runs_fails(self):
+        # a jump through 1 is bracketed but never within the tolerance
+        with self.assertRaises(fit.FitError):
+            fit.unity_crossing(lambda f: 2.0 if f < 13e6 else 0.5, 1e6, 100e6)
+
+    def test_zero_gain_fails(self):
+        with self.assertRaises(fit.FitError):
+            fit.unity_crossing(lambda f: 2.0 if f < 1.5e6 else (0.5 if f > 50e6 else 0.0), 1e6, 100e6)
+
     def test_unbracketed_fails(self):
         with self.assertRaises(fit.FitError):
             fit.unity_crossing(lambda f: 200e6 / f, 1e6, 100e6)

@@ -154,7 +154,9 @@ the bias cell), which is not kept in the project; the sign-off benches give the 
 - Fix: the logic bench runs the model at a 2 ns step, below the explicit step's stability limit
   (the follower's fastest time constant is 2.4 ns), and runs two boundary cases at the model's
   own 0.1 ns beside it, comparing OUT at every clock edge within 1 mV (0.23 mV worst). The model
-  keeps 0.1 ns for its own figures.
+  keeps 0.1 ns for its own figures. Its own step is now 0.2 ns, still under a tenth of the fastest
+  time constant at every corner (2.46 ns at ff_hot): the model bench takes about a third less CPU
+  time and the logic bench a sixth less (0.20 mV worst between the two steps).
 
 ## D17. The PMOS pair still conducted at the high tap at ff_hot
 - Seen: a common-mode sweep of the follower at ff, 1.9 V, 85 C (schematic, operating points)
@@ -303,6 +305,24 @@ the bias cell), which is not kept in the project; the sign-off benches give the 
   at tt (gating bench). dac bench, schematic, `signoff sim`: step 0.388 / 0.367 / 0.424 mV and
   range 25.0 / 21.8 / 29.2 mV at tt, ss_cold and ff_hot; 0.471 mV at ss, 85 C, 1.7 V and a range
   of 21.5 mV at ff, -40 C, 1.9 V (the crossing configuration's dac bench at those two corners).
+
+## D30. Every operating point of the whole IP takes gmin stepping
+- Seen: in every DC deck of the whole IP (sweep, gating, drift, dmleak, float, follower and the
+  decision benches' balances), each `op` and each point of each DC sweep fails ngspice's direct
+  Newton iteration and is found by dynamic gmin stepping: about 430 iterations a point, 120 such
+  solves (49,700 iterations, 93 s) in one sweep run at tt. Direct Newton fails even from the
+  previous sweep point 10 uV away, and with reltol 1e-2 and vntol 1 mV, 500 iterations, KLU,
+  other pivot tolerances, bypass off, rshunt 1 GOhm or gmin 1e-10; started from the solution itself
+  (every node set by .nodeset) it converges in 35 iterations.
+- Cause: not found. Cut-down decks (schematic or extracted cells alike) converge point to point
+  with the bias cell alone, with the pairs into fixed folding-node voltages, and with the summing
+  stage, floating sources and output stage fed from fixed sources; they fail as soon as the PMOS
+  pair's drains feed GA and GB of the summing stage (the NMOS pair alone into FA and FB
+  converges). The solutions themselves are smooth from point to point.
+- Done: `.option noopiter` in those decks, so that each solve goes to gmin stepping without the
+  failed direct try: one sweep run at tt took 54 s of CPU against 72 s with the same codes and
+  figures to 1e-8, one drift run 34 s against 40 s with the same figures. The failed first try of
+  each DC-sweep point (100 iterations) stays, since ngspice has no option to skip it.
 
 ## Margins read from the operating points
 Each block's operating point was read at tt, ss_cold and ff_hot with a device-by-device dump of
