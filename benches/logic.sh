@@ -43,8 +43,11 @@ run() {
 
 # compile the search bench around the RTL and the model, in four groups
 # Groups 1 and 2 run with FULL low and groups 3 and 4 with FULL high, each group to its own end,
-# so that short searches never wait for long ones.
-groups=(1 2 3 4)
+# so that short searches never wait for long ones. They run cheapest first (group 1, 278 searches
+# through the model, takes about three quarters of the bench's time), and a group with failed
+# checks ends the searches: the failures counted so far already fail the row, and the groups
+# left are named as not run.
+groups=(3 4 2 1)
 echo "logic: compiling the search bench"
 for group in "${groups[@]}"; do
     compile "$out/search_$group.vvp" -P kohl_rail_trim_tb.GROUP=$group "$bench" "$rtl" "$model"
@@ -52,7 +55,13 @@ done
 
 # simulate the searches, then the resets
 failures=0
+left=("${groups[@]}")
 for group in "${groups[@]}"; do
+    if [ "$failures" -gt 0 ]; then
+        echo "logic: search groups ${left[*]} not run: $failures checks failed already"
+        break
+    fi
+    left=("${left[@]:1}")
     echo "logic: simulating search group $group"
     run failures "$out/search_$group.vvp" "$out/search_$group.log"
     failures=$((failures + count))

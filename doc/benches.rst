@@ -173,7 +173,11 @@ Model, drift and logic benches
        FULL read only at e0, resets in every search, and a check that no code line changes
        twice at one instant; the model at a 2 ns step with some cases also at its own 0.2 ns,
        design-notes D16), then the reset test on the RTL and on the netlist that
-       ``flow/run_flow.sh synth`` makes, with the kit's cell models.
+       ``flow/run_flow.sh synth`` makes, with the kit's cell models. The groups run cheapest
+       first (FULL high's searches, then the resets, then FULL low's 278 searches through the
+       model, three quarters of the time); a group with failed checks ends the searches, and
+       the bench names the groups that it did not run. The three logic faults fail in the
+       first group.
      - ``failures``, ``unknown_outputs``. One run, no corner.
    * - flow
      - A command bench (``benches/flow.sh``): ``flow/run_flow.sh route``, the stock flow to a
