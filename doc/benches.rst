@@ -219,60 +219,90 @@ Block benches (configurations of kind analog)
 What each bench costs
 ---------------------
 
-CI runs every configuration in signoff/, so its CPU time is the sum of the runs below, most of
-them side by side. The figures are the user CPU time of single runs on this machine in this
-build (ngspice on one thread), rounded; a run on a loaded machine takes longer in wall time,
-not in CPU time. The whole of ``.ci/run`` prints its own wall and CPU time at its end.
+The figures below are from one clean-clone ``.ci/run`` of commit bc5e194 on 2026-12-25 on this
+machine (8 cores): 1586 s of wall time and 137.4 CPU-minutes (user and system time of every
+process it started, from the run's own time line), so a 2-core machine needs about 69 minutes.
+The ngspice figures are the user and system time of each ngspice run of that CI, summed per
+bench (124.9 CPU-minutes in all); the command benches' figures are their wall times in the same
+run, one thread each. The rest (about 5 CPU-minutes) is ``make all``, extraction, DRC and LVS of
+the drawn blocks, the synthesis for the reset test and the unit tests. Runs of one configuration
+go side by side, so a bench's wall time is about its longest single run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 16 16 44
+   :widths: 26 12 14 14 34
 
    * - bench (configuration)
      - runs
-     - CPU-minutes a run
+     - CPU-minutes
+     - longest run
      - note
-   * - decision (kohl_rail)
-     - 3
-     - about 5 to 12
-     - four transients of 208 us and the balance by DC sweeps; the longest single runs of CI
-   * - decision_taps (kohl_rail)
-     - 3
-     - about 8
-     - the balance at each tap and two transients
    * - fullrange (kohl_rail)
      - 24
-     - about 2.5
-     - 293 us of the whole IP with its logic, 200 ns largest step
+     - 31.4
+     - 87 s
+     - 293 us of the whole IP with its logic, 200 ns largest step (D28)
    * - trim (kohl_rail)
      - 48
-     - about 0.8
-     - 100 us of the whole IP with its logic
+     - 21.8
+     - 32 s
+     - 90.5 us of the whole IP with its logic
    * - sweep (kohl_rail)
      - 24
-     - about 0.9
-     - 28 operating points and two DC sweeps
+     - 18.0
+     - 71 s
+     - 28 operating points and two DC sweeps (92 points), each by gmin stepping (D30)
+   * - gating (kohl_rail_float)
+     - 3, and 3 for the slice fault
+     - 9.7 and 9.8
+     - 313 s
+     - two DC sweeps of 201 points and three operating points; the longest single runs of CI
    * - drift (kohl_rail)
      - 16
-     - about 0.8
+     - 8.4
+     - 37 s
      - eight 10 us transients and a DC sweep
+   * - decision (kohl_rail)
+     - 3
+     - 6.8
+     - 145 s
+     - four 112 us transients and the balance by DC sweeps
+   * - decision_taps (kohl_rail)
+     - 3
+     - 5.0
+     - 108 s
+     - the balance at each tap and two transients
+   * - logic (kohl_rail)
+     - 1, and 3 for the logic faults
+     - 4.0 and 1.8
+     - 240 s
+     - Icarus; the faults stop after the first group (about 35 s each)
+   * - flow (kohl_rail)
+     - 1
+     - about 2.7
+     - 160 s
+     - the OpenROAD flow to a routed block
    * - model (kohl_rail)
      - 3, and 3 for the Miller fault
-     - about 3
-     - block benches, the fit and the model in Icarus
-   * - system, gain2, startup, follower, openloop, dac, psrr, idle (kohl_rail)
-     - 3 to 6 each, and 3 of gain2 for the interlock fault
-     - about 1 to 1.5
+     - about 1 and 3
+     - 21 s and 84 s
+     - block decks in ngspice (0.2 CPU-minutes), the fit and the model in Icarus
+   * - startup, follower, gain2, system (kohl_rail)
+     - 6, 3, 3 and 3; 3 of gain2 for the interlock fault
+     - 2.0, 2.0, 2.0, 1.9 and 1.9
+     - 59 s
      - single transients or sweeps without mismatch
-   * - logic, flow (kohl_rail)
-     - 1 each, and 2 logic runs for the logic faults
-     - about 3 and 4
-     - Icarus and the OpenROAD flow
-   * - float, gating (kohl_rail_float)
-     - 3 each, and 3 gating runs for the DM fault
-     - about 1
-     - DC sweeps with device probes
+   * - float (kohl_rail_float), dmleak, idle, dac, openloop, psrr (kohl_rail)
+     - 3, 27, 1, 3, 3, 3
+     - 1.6, 1.4, 0.3, 0.2, 0.1, 0.0
+     - 62 s
+     - DC sweeps and operating points, the idle transient, AC analyses
    * - input_pairs, summing_stage, floating_sources
-     - a few each
-     - below 1
+     - 3 each
+     - below 0.1
+     - 4 s
      - DRC, LVS, extraction and one short bench
+
+The same CI on commit 34c3ae1 (D28 in, before D29, D30, the model's 0.2 ns step, the unity-gain
+search by regula falsi and the logic bench's order) took 2225 s and 173 CPU-minutes; the gating
+runs and the Miller fault's model runs were then the longest (341 s and 8.5 minutes).

@@ -305,7 +305,7 @@ at each corner. The bench that made each figure is named in the first column (do
    * - DC gain, full load (openloop)
      - >= 70 dB
      - 76.7
-     - 73.7
+     - 73.8
      - 70.7
      - extracted
    * - unity-gain frequency, full load (openloop)
@@ -322,33 +322,33 @@ at each corner. The bench that made each figure is named in the first column (do
      - extracted
    * - follower error, IN from 0.15 V to VDD - 0.15 V (follower)
      - <= 5 mV
-     - 0.94
-     - 0.93
-     - 0.72
+     - 0.91
+     - 0.91
+     - 0.69
      - extracted
    * - trimmed offset at VDD/2, worst of 16 samples (trim)
      - <= 0.6 mV
-     - 0.200
-     - 0.166
-     - 0.237
+     - 0.194
+     - 0.139
+     - 0.218
      - extracted
    * - untrimmed offset, mean +/- 3 sigma over 16 samples (trim)
      - <= 15 mV
-     - 8.17
-     - 8.73
-     - 7.61
+     - 8.15
+     - 8.70
+     - 7.59
      - extracted
    * - supply current, no signal (idle)
      - <= 250 uA
-     - 142.6
+     - 142.1
      -
      -
      - extracted
    * - whole circuit: power-up, search, follower error (system)
      - <= 5 mV
-     - 0.227
-     - 0.272
-     - 0.566
+     - 0.220
+     - 0.263
+     - 0.561
      - extracted
    * - search time from RST_N rising to DONE (system)
      - <= 100 us
@@ -358,31 +358,31 @@ at each corner. The bench that made each figure is named in the first column (do
      - extracted
    * - PSRR at DC (psrr)
      - >= 60 dB
-     - 116.3
-     - 106.0
-     - 93.9
+     - 115.8
+     - 101.1
+     - 94.0
      - extracted
    * - gain of 2 after DONE and after a reset in a preset (gain2)
      - <= 2 mV
-     - 0.963
-     - 1.053
-     - 0.506
+     - 0.938
+     - 1.020
+     - 0.478
      - extracted
    * - trim step at the input, mid-scale (dac)
      - <= 0.48 mV
-     - 0.404
-     - 0.382
-     - 0.442
+     - 0.388
+     - 0.367
+     - 0.424
      - extracted
    * - trim range at the input, smaller end from code 64 (dac)
      - >= 20 mV
-     - 26.0
-     - 22.7
-     - 30.4
+     - 25.0
+     - 21.8
+     - 29.2
      - extracted
    * - trimmed offset drift, -40 to 85 C, code held, 16 samples (drift)
      - <= 1 mV
-     - 0.920
+     - 0.945
      -
      -
      - extracted
@@ -394,15 +394,15 @@ at each corner. The bench that made each figure is named in the first column (do
      - model
    * - model unity-gain frequency against the transistors' (model)
      - <= 15%
-     - 1.7
-     - 3.0
-     - 3.3
+     - 1.9
+     - 2.9
+     - 3.7
      - model, extracted
    * - quiescent current over the input range, largest over smallest (float)
      - <= 1.25
-     - 1.165
+     - 1.164
      - 1.119
-     - 1.244
+     - 1.243
      - schematic
 
 The figures below are read off the datasheet's curves (``make datasheet``, which ran
@@ -439,7 +439,9 @@ made on this build (signoff/pending, datasheet_runs). They have no limit of thei
 The float row reads device probes, so it comes from ``signoff run signoff/kohl_rail_float.toml``
 on the schematics of every block. The crossing corners (sf, fs, the supply and temperature
 crossings and the passives opposed) are in doc/crossings.md, from ``make crossings`` on the
-schematics.
+schematics at commit e6a3f9c. That run misses the open-loop gain at ff, 85 C, 1.7 V (69.7 dB
+against 70, signoff/pending) and the trim step at ss, 85 C, 1.7 V (0.490 mV, since brought to
+0.471 mV by a smaller ungated DAC unit, design notes D29).
 
 Error budget of the trimmed offset
 ----------------------------------
@@ -457,15 +459,15 @@ otherwise, and each names its source.
      - figure
      - source
    * - half a step (rounding to nearest)
-     - 0.22 mV
-     - half of the largest trim step, the ungated DAC's 7-bit step at ff_hot (dac bench, 0.442
+     - 0.21 mV
+     - half of the largest trim step, the ungated DAC's 7-bit step at ff_hot (dac bench, 0.424
        mV in the clean-clone run, extracted)
    * - DAC nonlinearity at the mid-scale transition (s/2 + DNL, design review F10)
      - 0.12 mV (0.27 step)
      - the whole difference between the 63 to 64 step and the mean step, not half of it: the
        half-step unit shifts each decision by half the mean step, so an offset just under the
-       63/64 level ends on 63 with s/2 + DNL left. The ungated DAC's nominal DNL there is 0.044
-       mV (63/64 step 0.425 mV against a mean of 0.381 mV at ss_cold, 0.398 against 0.442 at
+       63/64 level ends on 63 with s/2 + DNL left. The ungated DAC's nominal DNL there is 0.042
+       mV (63/64 step 0.409 mV against a mean of 0.367 mV at ss_cold, 0.382 against 0.424 at
        ff_hot, dac bench in the clean-clone run); the mismatch figure is the single DAC's before
        the full-range trim (0.123 mV at ss_cold over 16 samples), which has not been rerun on
        the ungated DAC, whose 8-bit MSB carry sits at this transition
@@ -482,17 +484,17 @@ otherwise, and each names its source.
        10 ns apart and overlapping by 2 and 10 ns, at every corner (0 wrong of 32), so the
        switches' charge moves a decision by less than that
    * - sum at VDD/2, searched at the temperature of use
-     - 0.43 mV
-     - against the limit of 0.6 mV; the worst sample of the trim bench is 0.237 mV at ff_hot
+     - 0.42 mV
+     - against the limit of 0.6 mV; the worst sample of the trim bench is 0.218 mV at ff_hot
    * - drift over temperature, code held
-     - 0.92 mV
+     - 0.94 mV
      - largest change from its 27 C value between -40 and 85 C, trimmed at 27 C, tt, 16 samples
        (drift bench in the clean-clone run; 0.60 mV before the full-range trim). The ungated
        DAC's unit follows the tails, so its correction grows with temperature as the pairs' gm/I
        falls: the samples with codes far from 64 drift most. A new search at the temperature of
        use removes it
    * - change with common mode away from VDD/2
-     - 6.4 mV
+     - 6.5 mV
      - worst over 16 samples at tt of the offset with the code held, from 0.15 V to VDD -
        0.15 V (drift bench, common-mode sweep). One code trims the sum of both pairs' offsets,
        so the trim holds only near VDD/2 (design review F7).
@@ -516,15 +518,15 @@ their schematics; the gating rows on the schematic of every block):
      - status
    * - follower error at 0.15 V, VDD/2 and VDD - 0.15 V after the search (fullrange)
      - <= 0.6 mV
-     - 1.52
-     - 4.93
-     - 0.738
+     - 1.07
+     - 3.98
+     - 0.663
      - pending
    * - error 2 us after each step between those levels (fullrange)
      - <= 0.6 mV
-     - 1.49
-     - 4.82
-     - 0.722
+     - 1.04
+     - 3.89
+     - 0.648
      - pending
    * - search time from RST_N rising to DONE (fullrange)
      - <= 250 us
@@ -534,21 +536,21 @@ their schematics; the gating rows on the schematic of every block):
      - met
    * - worst error from 0.15 V to VDD - 0.15 V, codes held (sweep)
      - <= 1.0 mV
-     - 1.74
-     - 4.71
-     - 1.06
+     - 1.43
+     - 4.05
+     - 0.916
      - pending
    * - DM's leak at the taps over its effect at VDD/2, no mismatch (dmleak)
      - <= 0.02
-     - 0.332
-     - 0.917
-     - 0.132
+     - 0.236
+     - 0.766
+     - 0.052
      - pending
    * - DM's leak at the taps, worst of 8 samples (dmleak)
      - <= 0.02
-     - 0.399
-     - 1.016
-     - 0.190
+     - 0.299
+     - 0.857
+     - 0.106
      - pending
    * - NMOS slice's code step against its pair's conduction (gating, schematic)
      - <= 0.12
@@ -594,11 +596,12 @@ is referred to the input through the transconductance of the pairs that conduct 
 mode in question. Figures are tt / ss_cold / ff_hot: the half steps from the model
 bench's block decks (units_iun, units_iup over pairs_gmn_tap, pairs_gmp_tap, schematic, signoff sim
 on 2026-12-25), DM's step and leak from the clean-clone run's dmleak bench (a change of 64 codes of
-DM: 12.6 / 8.2 / 16.6 mV at VDD/2, -1.65 / -2.91 / -0.54 mV at the high tap and -4.19 / -7.48 /
--2.19 mV at the low tap), the gating gaps from its gating bench, the noise and charge terms as in
+DM: 13.1 / 8.6 / 17.2 mV at VDD/2, -0.78 / -2.15 / +0.45 mV at the high tap and -3.10 / -6.58 /
+-0.90 mV at the low tap), the gating gaps from its gating bench, the noise and charge terms as in
 the single search, and the load term from the design review's run (G4). With the 8 samples' DM
-codes (up to 39 codes from 64 at ss_cold), DM's leak alone accounts for the full-range rows'
-worst figures: 39 codes times 0.117 mV is 4.6 mV at the low tap at ss_cold.
+codes (up to 37 codes from 64 at ss_cold), DM's leak alone accounts for most of the full-range
+rows' worst figures: 37 codes times 0.103 mV is 3.8 mV at the low tap at ss_cold, against 3.98 mV
+in that sample.
 
 .. list-table::
    :header-rows: 1
@@ -624,7 +627,7 @@ worst figures: 39 codes times 0.117 mV is 4.6 mV at the low tap at ss_cold.
        A major carry of CODEN, CODEP or CODEU at the code where DM ends adds that DAC's
        nonlinearity.
    * - DM's leak where one pair alone conducts
-     - 0.026 / 0.045 / 0.008 mV a code of DM - 64 at the high tap, 0.065 / 0.117 / 0.034 at
+     - 0.012 / 0.034 / 0.007 mV a code of DM - 64 at the high tap, 0.048 / 0.103 / 0.014 at
        the low tap
      - DM's move from 64 is left over as 2 (DM - 64)(uN - uU) at the high tap and 2 (DM - 64)
        (uP - uU) at the low tap, each over that pair's gm. The dmleak bench measures it as a
@@ -655,7 +658,7 @@ pair's error, and the other slice's 1.5 u, is left over there. Expect several mV
 (design review, H2). The sweep bench runs this search after the full-range one, sweeps the follower
 from VDD - 0.15 V down to 0.15 V with its code held, and prints the worst error of that curve as
 sweep_single_mv (the curve itself goes to sweep_single.txt in its run folder). No row judges it:
-in the clean-clone run its worst over 8 samples is 1.47 to 4.46 / 1.17 to 4.55 / 1.02 to 4.26 mV.
+in the clean-clone run its worst over 8 samples is 1.40 to 4.46 / 1.11 to 4.55 / 0.98 to 4.15 mV.
 
 Offset over common mode
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -806,19 +809,19 @@ for unity. ``ugf_error_pct`` compares that frequency with the transistors'.
      - 1.42
      - 2.03
    * - IUN / IUP / IUU (nA)
-     - 22.4 / 20.5 / 24.1
-     - 15.0 / 11.6 / 17.6
-     - 32.1 / 31.8 / 32.9
+     - 22.4 / 20.5 / 23.2
+     - 15.0 / 11.6 / 16.9
+     - 32.1 / 31.8 / 31.6
    * - model unity-gain frequency (MHz)
-     - 12.64
-     - 8.70
-     - 16.70
+     - 12.67
+     - 8.71
+     - 16.76
    * - transistors' unity-gain frequency (MHz)
      - 12.43
      - 8.97
      - 16.16
 
-The model's unity-gain frequency is within 1.7 / 3.0 / 3.3% of the transistors' in that run; in
+The model's unity-gain frequency is within 1.9 / 2.9 / 3.7% of the transistors' in that run; in
 the first build it was 8 to 12% above them. The cause is that NC and ND
 do not move together near the crossover: in the openloop deck at tt and 13 MHz, NC swings 0.73
 of OUT's swing and ND 0.45, while the model drives both output devices from one node. The model's
@@ -827,9 +830,10 @@ the folding nodes fed by ideal currents. Neither matters for a digital simulatio
 of a slow loop. Use the transistor benches for stability and settling near the crossover.
 
 A Miller capacitor drawn ten times too large (the planted fault tests/faults/miller_decimal.patch)
-is read by the fit as CC = 26.2 pF and makes the model settle in 1549 ns at tt (the model bench
-on a copy with the fault applied, extracted), which the settling_model row catches. The
-transistors slow down with it (1.79 MHz), so the model still agrees with them within 8.4%.
+is read by the fit as CC = 26.2 pF and makes the model settle in 1728 ns at tt (the model bench
+on the copy with the fault applied, in the clean-clone run, extracted), which the settling_model
+row catches. The transistors slow down with it (1.69 MHz), so the model still agrees with them
+within 3.6% (6.6% at ss_cold).
 
 Search logic
 ------------

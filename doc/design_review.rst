@@ -254,7 +254,8 @@ day (float, gating and sweep rows), all on the schematic of the DACs.
        faults special to it: the NMOS slice's drains returned to VDD (tests/faults/slice_to_vdd.patch)
        and -DM left off the ungated DAC (tests/faults/dm_ungated_left_off.patch).
      - The slice fault fails gating_n (its code step vanishes); the logic fault fails the logic
-       bench's checks of CODEU (1119 failed checks).
+       bench's checks of CODEU (1103 failed checks in FULL high's group, the first to run; the
+       bench then stops its searches).
    * - G7
      - CI time on a smaller machine. Serious.
      - About 90 CPU-minutes before the full-range rows; a 2-core machine must end inside 120
@@ -262,7 +263,9 @@ day (float, gating and sweep rows), all on the schematic of the DACs.
      - The full-range rows run 8 samples a corner; the sweep by DC operating points with altered
        sources; the trim and fullrange runs start from a settled supply; .ci/run prints its
        CPU time.
-     - Unmet: with the decision benches and the full-range rows, .ci/run needs more than 150 CPU-minutes and more than 30 minutes on 8 cores (signoff/pending, ci_time; doc/benches.rst gives each bench's cost).
+     - .ci/run prints its wall and CPU time: 1586 s and 137.4 CPU-minutes on 8 cores in the
+       clean-clone run of bc5e194, under the 30 minutes and 150 CPU-minutes (doc/benches.rst
+       gives each bench's cost, see H7).
    * - G8
      - Wake-up at codes far from mid-scale (power-down). Serious.
      - (power-down)
@@ -301,7 +304,7 @@ listed tt / ss_cold / ff_hot; the README's results table gives the clean-clone r
      - First build: the sweep bench's FULL-low curve reached 12.3 / 13.6 / 11.2 mV.
      - FULL low searches the ungated DAC (its upper 7 bits) with the slices held at 64, exactly
        the search before FULL.
-     - The sweep bench prints sweep_single_mv beside sweep_error_mv: worst 4.46 / 4.55 / 4.26 mV
+     - The sweep bench prints sweep_single_mv beside sweep_error_mv: worst 4.46 / 4.55 / 4.15 mV
        over 8 samples in the clean-clone run (README), the single search's behaviour near the
        rails (F7), against 12.3 / 13.6 / 11.2 mV in the first build.
    * - H3
@@ -325,15 +328,20 @@ listed tt / ss_cold / ff_hot; the README's results table gives the clean-clone r
      - A replica stack recovered in microseconds. Serious.
      - 1.94 mV 2 us after a common-mode step at ss_cold.
      - Slices: no stack of their own; DTN and DTP move by tens of mV when a pair turns on.
-     - Row fullrange_step: 1.49 / 4.82 / 0.72 mV against the static row's 1.52 / 4.93 / 0.74 mV
+     - Row fullrange_step: 1.04 / 3.89 / 0.65 mV against the static row's 1.07 / 3.98 / 0.66 mV
        (clean-clone run, 8 samples): 2 us after each step the error is the static one, which is
        DM's leak (pending, P2).
    * - H7
      - CI outgrew every machine it may land on. Serious.
      - 361 CPU-minutes and 53 minutes on 8 cores.
      - Fewer devices (the slices, one kit inverter a phase on each code line: about half the
-       MOSFETs of the first build), the trim run ends 5 us after DONE.
-     - .ci/run's time line; doc/benches.rst's cost table.
+       MOSFETs of the first build), the trim run ends 5 us after DONE; the truncation tolerance
+       that ngspice cuts to 1 for the XSPICE logic set to 3 and a 200 ns step limit on the
+       whole-IP transients (D28); the DC decks skip the direct operating-point try that always
+       fails (D30); the model's own step 0.2 ns and its unity-gain search by regula falsi; the
+       logic bench's cheapest groups first, ending at a failed group.
+     - .ci/run's time line: 1586 s and 137.4 CPU-minutes on 8 cores in the clean-clone run of
+       bc5e194 (met); doc/benches.rst's cost table.
    * - H8
      - The README's table was assembled from several runs. Moderate.
      - Rows from runs at other sizes or with fewer samples.
@@ -346,8 +354,8 @@ listed tt / ss_cold / ff_hot; the README's results table gives the clean-clone r
        The unit is 23 nA at tt (11 reference units, MDAC W/L 12/12.5), not 21: at 19 nA the range
        at ss_cold was 16.9 mV (dac bench, schematic), under the 20 mV row; the slices grew with
        it. At 24 nA (MDAC L 12) the step at ss, 85 C, 1.7 V was 0.490 mV (D29).
-     - Rows dac_step (at most 0.48 mV) and dac_range (at least 20 mV): 0.404 / 0.382 / 0.442 and
-       26.0 / 22.7 / 30.4 mV; offset_trimmed 0.200 / 0.166 / 0.237 mV (clean-clone run).
+     - Rows dac_step (at most 0.48 mV) and dac_range (at least 20 mV): 0.388 / 0.367 / 0.424 and
+       25.0 / 21.8 / 29.2 mV; offset_trimmed 0.194 / 0.139 / 0.218 mV (clean-clone run).
    * - P2
      - The DM cancellation needs equal units in each part. Serious.
      - Unequal slice and ungated units leave d DM at the taps.
@@ -373,6 +381,6 @@ listed tt / ss_cold / ff_hot; the README's results table gives the clean-clone r
    * - P5
      - The CI budget cannot close on device count alone. Serious.
      - 1 to 1.3 s of CPU a simulated microsecond with about 560 MOSFETs.
-     - Fewer devices on the code lines and in the DACs, shorter trim transients; no row lost
-       samples, corners or cases.
+     - Fewer devices on the code lines and in the DACs, shorter trim transients, and the solver
+       and bench changes of H7; no row lost samples, corners or cases.
      - .ci/run's time line and doc/benches.rst (see H7).

@@ -63,7 +63,7 @@ moved to IB. That of the ungated DAC at code U is (2U - 255) u.
 ## Results
 
 Every figure below comes from one run, `bash .ci/run` (which runs `signoff run` on every
-configuration) on a clean clone of commit COMMIT on 2026-12-25, with **input_pairs, summing_stage
+configuration) on a clean clone of commit bc5e194 on 2026-12-25, with **input_pairs, summing_stage
 and floating_sources extracted** from their Magic layouts (wiring capacitance only) and
 output_stage, bias, trim_dac, trim_div_n, trim_div_p and trim_switches from their schematics.
 signoff prints these rows as "met on the schematic" because six blocks have no layout yet. The
@@ -76,37 +76,37 @@ printed beside the limits where the project keeps a tighter figure of its own. R
 
 | row | limit (project target) | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| DC gain (openloop) | >= 70 dB (75) | 76.7 | 73.7 | 70.7 | met (target pending at ss_cold and ff_hot) |
+| DC gain (openloop) | >= 70 dB (75) | 76.7 | 73.8 | 70.7 | met (target pending at ss_cold and ff_hot) |
 | unity-gain frequency (openloop) | >= 8 MHz (9 at ss_cold) | 12.4 | 8.97 | 16.2 | met (target pending at ss_cold) |
 | phase margin (openloop; pm_margin at 58) | >= 55 deg (58) | 68.7 | 76.0 | 58.1 | met |
-| follower error, 0.15 V to VDD-0.15 V, mid-scale codes (follower) | <= 5 mV (3) | 0.94 | 0.93 | 0.72 | met |
-| trimmed offset, FULL low, worst of 16 samples (trim) | <= 0.6 mV (0.45) | 0.200 | 0.166 | 0.237 | met |
-| untrimmed offset, worst of 16 samples (trim, stretch) | <= 25 mV | 5.70 | 6.05 | 5.37 | met |
-| untrimmed offset, larger of mean +/- 3 sigma over 16 samples (trim, F6) | <= 15 mV | 8.17 | 8.73 | 7.61 | met |
-| supply current, no signal (idle) | <= 250 uA (210) | 142.6 | | | met |
-| whole circuit: power-up, search, follower (system) | <= 5 mV | 0.227 | 0.272 | 0.566 | met |
+| follower error, 0.15 V to VDD-0.15 V, mid-scale codes (follower) | <= 5 mV (3) | 0.91 | 0.91 | 0.69 | met |
+| trimmed offset, FULL low, worst of 16 samples (trim) | <= 0.6 mV (0.45) | 0.194 | 0.139 | 0.218 | met |
+| untrimmed offset, worst of 16 samples (trim, stretch) | <= 25 mV | 5.69 | 6.04 | 5.35 | met |
+| untrimmed offset, larger of mean +/- 3 sigma over 16 samples (trim, F6) | <= 15 mV | 8.15 | 8.70 | 7.59 | met |
+| supply current, no signal (idle) | <= 250 uA (210) | 142.1 | | | met |
+| whole circuit: power-up, search, follower (system) | <= 5 mV | 0.220 | 0.263 | 0.561 | met |
 | search time, FULL low (system) | <= 100 us | 80.3 | 80.3 | 80.3 | met |
 | start-up, ramps of 1 us and 100 us (startup) | <= 20 us | 0.04, 0 | 0.19, 0 | 0, 0 | met |
-| PSRR at DC (psrr, stretch) | >= 60 dB | 116.3 | 106.0 | 93.9 | met |
+| PSRR at DC (psrr, stretch) | >= 60 dB | 115.8 | 101.1 | 94.0 | met |
 | decision: wrong of 32 cases at four phase skews, VDD/2 (decision, R3, F4) | 0 | 0 | 0 | 0 | met |
 | decision: wrong of 16 cases at the two taps (decision_taps) | 0 | 0 | 0 | 0 | met |
-| gain of 2 after DONE and after a reset in a preset (gain2, F5) | <= 2 mV | 0.963 | 1.053 | 0.506 | met |
-| FULL low trim step at the input (dac, R7, F3, P1) | <= 0.48 mV | 0.404 | 0.382 | 0.442 | met |
-| FULL low trim range, smaller end (dac, R7, P1) | >= 20 mV | 26.0 | 22.7 | 30.4 | met |
-| FULL high: error at 0.15 V, VDD/2, VDD-0.15 V, worst of 8 samples (fullrange, G1, G4) | <= 0.6 mV | 1.52 | 4.93 | 0.738 | pending |
-| FULL high: error 2 us after each step between them, worst of 8 (fullrange, G2, H6) | <= 0.6 mV | 1.49 | 4.82 | 0.722 | pending |
+| gain of 2 after DONE and after a reset in a preset (gain2, F5) | <= 2 mV | 0.938 | 1.020 | 0.478 | met |
+| FULL low trim step at the input (dac, R7, F3, P1) | <= 0.48 mV | 0.388 | 0.367 | 0.424 | met |
+| FULL low trim range, smaller end (dac, R7, P1) | >= 20 mV | 25.0 | 21.8 | 29.2 | met |
+| FULL high: error at 0.15 V, VDD/2, VDD-0.15 V, worst of 8 samples (fullrange, G1, G4) | <= 0.6 mV | 1.07 | 3.98 | 0.663 | pending |
+| FULL high: error 2 us after each step between them, worst of 8 (fullrange, G2, H6) | <= 0.6 mV | 1.04 | 3.89 | 0.648 | pending |
 | FULL high: search time (fullrange) | <= 250 us | 240.3 | 240.3 | 240.3 | met |
-| FULL high: worst error from 0.15 V to VDD-0.15 V, codes held, worst of 8 (sweep, G3) | <= 1.0 mV | 1.74 | 4.71 | 1.06 | pending |
-| DM's leak at the taps over its effect at VDD/2, no mismatch (dmleak, P2) | <= 0.02 | 0.332 | 0.917 | 0.132 | pending |
-| DM's leak at the taps, worst of 8 samples (dmleak, P2) | <= 0.02 | 0.399 | 1.016 | 0.190 | pending |
-| quiescent current over the input range, largest over smallest (float, F1, H5, schematic) | <= 1.25 | 1.165 | 1.119 | 1.244 | met |
-| smaller of M15 and M16 over their sum at VDD/2 (float, F1, schematic) | >= 0.25 | 0.478 | 0.434 | 0.480 | met |
+| FULL high: worst error from 0.15 V to VDD-0.15 V, codes held, worst of 8 (sweep, G3) | <= 1.0 mV | 1.43 | 4.05 | 0.916 | pending (met at ff_hot) |
+| DM's leak at the taps over its effect at VDD/2, no mismatch (dmleak, P2) | <= 0.02 | 0.236 | 0.766 | 0.052 | pending |
+| DM's leak at the taps, worst of 8 samples (dmleak, P2) | <= 0.02 | 0.299 | 0.857 | 0.106 | pending |
+| quiescent current over the input range, largest over smallest (float, F1, H5, schematic) | <= 1.25 | 1.164 | 1.119 | 1.243 | met |
+| smaller of M15 and M16 over their sum at VDD/2 (float, F1, schematic) | >= 0.25 | 0.477 | 0.435 | 0.479 | met |
 | NMOS slice's code step against its pair's conduction (gating, G3, H1, schematic) | <= 0.12 | 0.070 | 0.070 | 0.084 | met |
 | PMOS slice's code step against its pair's conduction (gating, G3, H1, schematic) | <= 0.12 | 0.300 | 0.383 | 0.331 | pending |
 | PMOS pair's share at the high tap (gating, P3, schematic) | <= 0.01 | 0.00006 | 0.0000 | 0.0044 | met |
-| trimmed offset drift, -40 to 85 C, code held, 16 samples (drift, stretch) | <= 1 mV | 0.920 | | | met |
+| trimmed offset drift, -40 to 85 C, code held, 16 samples (drift, stretch) | <= 1 mV | 0.945 | | | met |
 | model: 0.5 V follower step to 0.1% (model) | <= 600 ns | 141 | 313 | 87 | met |
-| model: unity-gain frequency against the transistors' (model) | <= 15% | 1.7 | 3.0 | 3.3 | met |
+| model: unity-gain frequency against the transistors' (model) | <= 15% | 1.9 | 2.9 | 3.7 | met |
 | logic: failed checks of the self-checking testbench (logic) | 0 | 0 | | | met |
 | logic: outputs unknown after reset, RTL and netlist (logic) | 0 | 0 | | | met |
 | logic: worst setup / hold slack, slow and fast corners, 5% derate (flow) | >= 0 ns | 194.4 / 0.257 | | | met |
@@ -126,7 +126,9 @@ datasheet's error budget of the full-range trim). The datasheet, doc/datasheet.r
 figures with the error budgets and the main curves. What is not met or not built is listed, with
 its reason, in `signoff/pending`. The crossing corners (sf, fs, the supply and temperature
 crossings, and the passives opposed) are run by `make crossings`, outside CI; their table
-(doc/crossings.md) is from the first build and has not been run on this one.
+(doc/crossings.md) is from commit e6a3f9c, before the ungated DAC's unit was trimmed (design-notes
+D29): there the open-loop gain at ff, 85 C, 1.7 V is 69.7 dB against 70 (signoff/pending,
+crossings) and the trim step at ss, 85 C, 1.7 V 0.490 mV, 0.471 mV since D29.
 
 ## Layout
 

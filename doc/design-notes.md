@@ -302,7 +302,8 @@ the bias cell), which is not kept in the project; the sign-off benches give the 
 - Cause: the ungated DAC's unit grew to 24 nA at tt (P1, the range at ss_cold), and its step at
   the input rises where gm falls: hot, slow and at the lowest supply.
 - Fix: MDAC at W/L 12/12.5 (the finger width kept, so the unit still follows the tails): 23.2 nA
-  at tt (gating bench). dac bench, schematic, `signoff sim`: step 0.388 / 0.367 / 0.424 mV and
+  at tt, 16.9 nA at ss_cold and 31.7 nA at ff_hot (MDAC's current over 11, gating bench in the
+  clean-clone run of bc5e194, schematic). dac bench, schematic, `signoff sim`: step 0.388 / 0.367 / 0.424 mV and
   range 25.0 / 21.8 / 29.2 mV at tt, ss_cold and ff_hot; 0.471 mV at ss, 85 C, 1.7 V and a range
   of 21.5 mV at ff, -40 C, 1.9 V (the crossing configuration's dac bench at those two corners).
 
@@ -320,8 +321,11 @@ the bias cell), which is not kept in the project; the sign-off benches give the 
   pair's drains feed GA and GB of the summing stage (the NMOS pair alone into FA and FB
   converges). The solutions themselves are smooth from point to point.
 - Done: `.option noopiter` in those decks, so that each solve goes to gmin stepping without the
-  failed direct try: one sweep run at tt took 54 s of CPU against 72 s with the same codes and
-  figures to 1e-8, one drift run 34 s against 40 s with the same figures. The failed first try of
+  failed direct try: the sweep deck at tt without mismatch (`signoff sim ... sweep --samples 0`,
+  its deck rerun both ways) took 54 s of CPU against 72 s with the same codes and figures to
+  1e-8, and drift's tt sample 2 34 s against 40 s with the same figures. On the same seeds, the
+  tt runs of sweep, drift, dmleak, follower, decision, decision_taps, gating and float gave the
+  same figures to 3e-8 with it as without (schematic). The failed first try of
   each DC-sweep point (100 iterations) stays, since ngspice has no option to skip it.
 
 ## Margins read from the operating points
