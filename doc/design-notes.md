@@ -250,6 +250,12 @@ the bias cell), which is not kept in the project; the sign-off benches give the 
 - Fix: units at W/L 1/32 (W 0.5, L 16), eight times the current density: DTP 0.19 V above GA at
   the low tap at ff_hot; 70.6 dB and 61.0 deg there. The price is the PMOS slice's own V_SD at
   the low end of the input range (D27).
+- Still short at the crossing corner ff, 85 C, 1.7 V: 69.76 dB (openloop of the crossing
+  configuration, schematic, commit bdaac10). Tried, not landed: the divider's gates 50 and 100 mV
+  above VSS (a source in the netlist, scratch runs): 70.13 and 70.33 dB there, but with 100 mV
+  gating_p went to 0.59 / 0.71 and dm_leak to 0.69 / 1.32 at tt / ss_cold (against 0.30 / 0.38
+  and 0.24 / 0.77), since DTP rises into the PMOS slice's V_SD. Listed in signoff/pending
+  (crossings).
 
 ## D26. The grown tails moved the output's quiescent current over the input range
 - Seen: iq_cm_ratio 1.294 at ff_hot (float bench, schematic) with the tails grown for the slices,
