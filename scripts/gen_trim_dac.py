@@ -28,7 +28,7 @@ LEAVES = {
         title="trim_dac: the ungated 8-bit DAC, sinking from IA (FB) or IB (FA) at every common mode",
         kind="dac",
         notes=[
-            "Unit u: nfet_01v8 W 1 L 20 a unit (bit k: 2^k fingers), 24.1 nA at tt (17.6 ss_cold, 32.9 ff_hot).",
+            "Unit u: nfet_01v8 W 1 L 20 a unit (bit k: 2^k fingers), 23.2 nA at tt (16.9 ss_cold, 31.6 ff_hot; model bench fit, clean-clone run of bc5e194).",
             "FULL low searches bits 7 to 1 (2u, 0.37 to 0.42 mV at the input); bit 0 is its half step.",
             "With FULL high it carries 192 - DM, so that DM taken off here cancels DM added on both slices",
             "wherever one pair alone conducts.",

@@ -287,7 +287,7 @@ def unity_crossing(gain_at, f_low, f_high, tolerance=2e-4, runs=24):
 
     Regula falsi on ln gain against ln f, with the Illinois halving so that neither end sticks:
     where the gain falls near 20 dB a decade the line through the bracket's ends lands close to
-    the crossing, so a few runs of gain_at do what fourteen halvings did. It stops when
+    the crossing, and a few runs of gain_at reach the tolerance. It stops when
     |ln gain| <= tolerance (the frequency then within about that fraction), and fails after
     `runs` evaluations without it."""
     g_low, g_high = gain_at(f_low), gain_at(f_high)

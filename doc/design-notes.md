@@ -297,7 +297,8 @@ the bias cell), which is not kept in the project; the sign-off benches give the 
   gain2). Against the earlier settings, on the same seeds: the 48 trim runs at tt, ss_cold and
   ff_hot end on the same codes (every figure within 0.2 uV), the 8 fullrange runs at tt within
   1.5 uV, decision and decision_taps 0 wrong at every corner. One trim run at ss_cold takes 25 s of
-  CPU against 34 s, one fullrange run at tt 71 s against 95 s (schematic netlists). A solver
+  CPU against 34 s, one fullrange run at tt 71 s against 95 s (the runs' own decks, drawn blocks
+  extracted). A solver
   change is proven on the trim and fullrange benches at every corner, not on the decision benches
   alone, which did not see this one.
 
@@ -309,9 +310,11 @@ the bias cell), which is not kept in the project; the sign-off benches give the 
   the input rises where gm falls: hot, slow and at the lowest supply.
 - Fix: MDAC at W/L 12/12.5 (the finger width kept, so the unit still follows the tails): 23.2 nA
   at tt, 16.9 nA at ss_cold and 31.7 nA at ff_hot (MDAC's current over 11, gating bench in the
-  clean-clone run of bc5e194, schematic). dac bench, schematic, `signoff sim`: step 0.388 / 0.367 / 0.424 mV and
+  clean-clone run of bc5e194, schematic). dac bench, drawn blocks extracted, `signoff sim` and the
+  clean-clone run alike: step 0.388 / 0.367 / 0.424 mV and
   range 25.0 / 21.8 / 29.2 mV at tt, ss_cold and ff_hot; 0.471 mV at ss, 85 C, 1.7 V and a range
-  of 21.5 mV at ff, -40 C, 1.9 V (the crossing configuration's dac bench at those two corners).
+  of 21.5 mV at ff, -40 C, 1.9 V (the crossing configuration's dac bench at those two corners,
+  schematic).
 
 ## D30. Every operating point of the whole IP takes gmin stepping
 - Seen: in every DC deck of the whole IP (sweep, gating, drift, dmleak, float, follower and the
@@ -331,7 +334,8 @@ the bias cell), which is not kept in the project; the sign-off benches give the 
   its deck rerun both ways) took 54 s of CPU against 72 s with the same codes and figures to
   1e-8, and drift's tt sample 2 34 s against 40 s with the same figures. On the same seeds, the
   tt runs of sweep, drift, dmleak, follower, decision, decision_taps, gating and float gave the
-  same figures to 3e-8 with it as without (schematic). The failed first try of
+  same figures to 3e-8 with it as without (drawn blocks extracted; gating and float on the
+  schematic). The failed first try of
   each DC-sweep point (100 iterations) stays, since ngspice has no option to skip it.
 
 ## Margins read from the operating points
