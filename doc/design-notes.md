@@ -338,6 +338,21 @@ the bias cell), which is not kept in the project; the sign-off benches give the 
   schematic). The failed first try of
   each DC-sweep point (100 iterations) stays, since ngspice has no option to skip it.
 
+## D31. The search after a power-up ended on wrong codes at ss_cold
+- Seen: the trim bench run after a power-up (VDD from 0 in 1 us, RST_N 20 us after VDD reaches
+  95% and 200 ns before a CLK fall, FULL low, rated load) ended 5 of 16 samples at ss_cold on
+  codes 31 and 96 with 5.22 to 8.35 mV left, SAT low; tt and ff_hot held at 0.194 and 0.218 mV
+  (`signoff sim signoff/kohl_rail.toml trim`, drawn blocks extracted, on the circuit of c9d6560).
+  The trim bench had started from the operating point with the supply on, and the system bench,
+  which powers up, has no mismatch, so neither saw it.
+- Cause: the ungated DAC's reference node NG carries the gates of its 255 units and of MR, about
+  5,300 um2 of gate or 25 pF, and only IREF (185 / 255 / 349 nA at ss_cold / tt / ff_hot) charges
+  it: 40 to 90 us. At the first compare (30 us after VDD reached 95%) NG was 114 to 163 mV
+  below its final level at ss_cold, 44 to 82 mV at tt and 10 to 24 mV at ff_hot (figure
+  ref_settle_mv of the same runs), so the second decision, the first that the DAC's scale moves,
+  saw a DAC of a fraction of its weight, and a successive-approximation search cannot undo a
+  wrong decision.
+
 ## Margins read from the operating points
 Each block's operating point was read at tt, ss_cold and ff_hot with a device-by-device dump of
 the follower at VDD/2 (a scratch deck, not kept). Every device of the signal path and the bias
