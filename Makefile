@@ -5,7 +5,7 @@ XSCHEMRC := xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(LEAVES))
 
-.PHONY: all netlists logic generated layout system unit test flow crossings datasheet clean
+.PHONY: all netlists logic generated layout system unit test flow crossings powerup datasheet clean
 all: netlists logic generated layout
 
 netlists: $(NETLISTS)
@@ -74,6 +74,23 @@ crossings: all
 	  echo "ff at 85 C, 1.9 V with res and cap high. Each value by corner is in doc/crossings.csv."; echo; \
 	  cat $(CROSSINGS)/spec/table.md; } > doc/crossings.md
 	cp $(CROSSINGS)/spec/values.csv doc/crossings.csv
+
+# The power-up trim at each supply ramp and clock phase, outside CI: VDD from 0 in 1, 10 and 100 us,
+# RST_N 20 us after VDD reaches 95% and either 200 ns before a CLK fall (the earliest decisions) or
+# 2 ns after a CLK rise (as flow/constraint.sdc launches it), 8 samples at each corner. A missed
+# row leaves signoff's status non-zero but still writes the table; a run that wrote no table fails.
+POWERUP := $(BUILD)/signoff/kohl_rail_powerup
+powerup: all
+	rm -f $(POWERUP)/spec/table.md
+	-signoff run signoff/powerup/kohl_rail_powerup.toml
+	test -s $(POWERUP)/spec/table.md
+	{ echo "# kohl_rail: the trim after a power-up, at each ramp and clock phase"; echo; \
+	  echo "Run: \`make powerup\` (signoff run signoff/powerup/kohl_rail_powerup.toml) on $$(date -u +%Y-%m-%d),"; \
+	  echo "commit $$(git rev-parse --short HEAD), input_pairs, summing_stage and floating_sources extracted,"; \
+	  echo "the other blocks from their schematics, 8 samples a corner. tramp is VDD's ramp from 0, lead the"; \
+	  echo "time from RST_N's rise to the next CLK fall. Each value by run is in doc/powerup.csv."; echo; \
+	  cat $(POWERUP)/spec/table.md; } > doc/powerup.md
+	cp $(POWERUP)/spec/values.csv doc/powerup.csv
 
 # The datasheet's curves, outside CI: fresh runs of the plotting decks (benches/datasheet/), the
 # drift bench, and the trim and sweep benches' mismatch samples, collected in build/datasheet/ and

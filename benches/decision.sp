@@ -12,7 +12,7 @@ Xsum vdd 0 vcp vcn fa fb ga gb na nb nc nd summing_stage
 Xfloat 0 na nb nc nd vpab vnab vpf vnf floating_sources
 Xout vdd 0 nc nd out output_stage
 * the ungated DAC's bit 0 is the compare's half step: it follows COMPARE, as in a FULL-low search
-Xdac vdd 0 fb fa idac compareb u1 u2 u3 u4 u5 u6 u7 compare ub1 ub2 ub3 ub4 ub5 ub6 ub7 trim_dac
+Xdac vdd 0 fb fa idac vbp compareb u1 u2 u3 u4 u5 u6 u7 compare ub1 ub2 ub3 ub4 ub5 ub6 ub7 trim_dac
 Xdivn vdd 0 fb fa dtn n0 n1 n2 n3 n4 n5 n6 nb0 nb1 nb2 nb3 nb4 nb5 nb6 hn hnb trim_div_n
 Xdivp vdd 0 ga gb dtp p0 p1 p2 p3 p4 p5 p6 pb0 pb1 pb2 pb3 pb4 pb5 pb6 hp hpb trim_div_p
 Xsw vdd 0 inp out out gp_sw gm trim trimb preset presetb compare compareb dec taph tapl trim_switches

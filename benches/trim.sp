@@ -5,7 +5,7 @@
 .param tramp = 1u
 .param lead = 200n
 .param trst = {0.95*tramp + 20u}
-.param te0 = {trst + lead}
+.param te0 = {lead + trst}
 .param tclk = {te0 - 10u*floor(te0/10u)}
 .param tend = {te0 + 85u}
 .csparam trst = {trst}

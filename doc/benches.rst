@@ -62,11 +62,15 @@ Whole-amplifier benches
      - ``error_mv`` (worst of the four levels), ``search_us``, ``code``, ``sat``.
    * - trim
      - The whole IP with its logic, one mismatch sample a run (the row draws the seeds), FULL
-       low: the search at VDD/2. The supply is on from the operating point at t = 0 and RST_N
-       rises at 4.75 us.
-     - ``offset_before_mv`` (signed, at code 64 just before the release), its magnitude
-       ``offset_untrimmed_mv``, and ``offset_mv`` at 90 us, 5 us after DONE, where the run ends. Both include the follower's
-       gain error at VDD/2, where the load carries no current.
+       low: the search at VDD/2 after a power-up. VDD rises from 0 in ``tramp`` (1 us) through
+       0.5 Ohm, and RST_N rises 20 us after VDD reaches 95% and ``lead`` (200 ns) before a CLK
+       fall, so the decisions come as early as the datasheet allows. ``make powerup`` runs it
+       at other ramps and clock phases.
+     - ``offset_before_mv`` (signed, at code 64 0.25 us before RST_N rises), its magnitude
+       ``offset_untrimmed_mv``, and ``offset_mv`` 4.5 us after DONE, 0.5 us before the run
+       ends. Both include the follower's gain error at VDD/2, where the load carries no current.
+       ``ref_settle_mv``: the ungated DAC's reference NG at the start of the first compare less
+       its level at the end, in mV.
    * - fullrange
      - The whole IP with its logic, one mismatch sample a run, FULL high and the rated load: the
        three searches (DN at the high tap, DP at the low tap, DM at VDD/2), then INP at VDD/2,

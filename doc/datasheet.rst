@@ -79,9 +79,18 @@ source, has the tails' finger width, so that DAC's unit follows them (design not
      - 20 nA at the low tap
    * - trim_dac (ungated)
      - 8 bits of nfet_01v8 units W 1 L 20 under nfet_01v8_lvt cascodes, one switch pair a bit,
-       sinking from FB (IA) or FA (IB); reference of 11 units fed from MDAC (pfet_01v8 W/L 12/12.5)
-       in the bias cell
+       sinking from FB (IA) or FA (IB); reference of 22 units fed from MDAC (pfet_01v8, two
+       fingers of W/L 12/12.5) in the bias cell, with a start-up circuit for its reference node
      - 23 nA
+
+The ungated DAC's reference node NG carries the gates of all its units, about 26 pF, which the
+reference current alone (0.37 to 0.70 uA over the corners) would take 20 to 45 us to charge. A
+start-up circuit in trim_dac compares MKR, one finger of MDAC, with MKS, 14 units on NG. While NG
+carries less than 11/14 of its final current, MKN passes about 1 uA from MKP into NG. Past that
+level MKN turns off, with its gate near 60 mV, and NG settles on its own diode MR of 22 units.
+Because the trip point is the ratio of two mirrors alike, it stays below the final current at
+every corner and with mismatch. In use the circuit draws half a reference current more (MKR
+through MKS).
 
 The differential current, IA side less IB side, of a slice at code c is (2c - 127 + 0.5) u while
 its half unit is on IA (HN or HP high) and (2c - 127 - 0.5) u once the half unit has moved to IB.

@@ -32,8 +32,14 @@ LEAVES = {
             "FULL low searches bits 7 to 1 (2u, 0.37 to 0.42 mV at the input); bit 0 is its half step.",
             "With FULL high it carries 192 - DM, so that DM taken off here cancels DM added on both slices",
             "wherever one pair alone conducts.",
-            "Reference: 11 units (MR, W 11 L 20) under the diode-connected cascode MCR, fed IREF from the",
-            "bias cell's MDAC (pfet_01v8 W 12 L 12.5, the tails' finger width, so u follows the tails over the corners).",
+            "Reference: 22 units (MR, W 22 L 20) under the diode-connected cascode MCR, fed IREF from the bias",
+            "cell's MDAC (pfet_01v8 2 fingers W 12 L 12.5, the tails' finger width, so u follows the tails over the",
+            "corners). NG carries the gates of 291 units, about 26 pF: 22 reference units, not 11, halve its",
+            "settling time constant (6 us at ss_cold with 11).",
+            "Reference start-up: MKR, one finger of MDAC, against MKS, 14 units on NG, holds KX high until NG",
+            "carries 11/14 of its final current; until then MKN passes MKP's 1 uA into NG. The trip stays",
+            "below the final current over mismatch and corners, since it is the ratio of two mirrors alike,",
+            "so MKN is off in use (KX about 60 mV) and MKR's 11 u flows through MKS.",
             "Cascodes: nfet_01v8_lvt L 0.5, 0.42 um of width a unit, so every unit's drain sits at the",
             "reference's V_DS whatever its bit (without them the switch drop differs from bit 0 to bit 7).",
             "Switches: nfet_01v8_lvt W/L 0.42/0.15 into IA (gate Dk) or IB (gate DBk), one size for every bit.",
@@ -77,7 +83,7 @@ CAP_PINS = dict(p=(0, -30), m=(0, 30))
 
 def ports(spec):
     if spec["kind"] == "dac":
-        return (["VDD", "VSS", "IA", "IB", "IREF"] + ["D%d" % k for k in range(NBITS_DAC)]
+        return (["VDD", "VSS", "IA", "IB", "IREF", "VBP"] + ["D%d" % k for k in range(NBITS_DAC)]
                 + ["DB%d" % k for k in range(NBITS_DAC)])
     slice_node = "DTN" if spec["kind"] == "div_n" else "DTP"
     return (["VDD", "VSS", "IA", "IB", slice_node] + ["D%d" % k for k in range(NBITS_DIV)]
@@ -134,9 +140,17 @@ def schematic(name, spec):
 def dac(sheet, y0):
     unit = dict(model="nfet_01v8", w=1, l=20)
     cascode = dict(model="nfet_01v8_lvt", w=0.42, l=0.5)
-    sheet.text("Reference: 11 units and their cascode, both diode-connected.", -400, y0 - 90)
-    sheet.fet("MR", unit, 11, -400, y0, "NG", "NG", "VSS", "VSS")
-    sheet.fet("MCR", cascode, 11, -250, y0, "IREF", "IREF", "NG", "VSS")
+    sheet.text("Reference: 22 units and their cascode, both diode-connected.", -400, y0 - 90)
+    sheet.fet("MR", unit, 22, -400, y0, "NG", "NG", "VSS", "VSS")
+    sheet.fet("MCR", cascode, 22, -250, y0, "IREF", "IREF", "NG", "VSS")
+    # charge NG from MKP until MKS outweighs MKR (the kit's pfet symbol has its source at the top pin)
+    sheet.text("Reference start-up: MKN passes MKP's current into NG while KX is high.", 200, y0 - 90)
+    sheet.fet("MKR", dict(model="pfet_01v8", w=12, l=12.5), 1, 200, y0, "VDD", "VBP", "KX", "VDD")
+    sheet.fet("MKS", unit, 14, 350, y0, "KX", "NG", "VSS", "VSS")
+    sheet.fet("MKP", dict(model="pfet_01v8", w=6, l=2), 1, 500, y0, "VDD", "VBP", "KS", "VDD")
+    sheet.fet("MKN", dict(model="nfet_01v8", w=0.42, l=0.5), 1, 650, y0, "KS", "KX", "NG", "VSS")
+    sheet.cap("Cw_KX", CW_BIT, 800, y0, "KX", "VSS")
+    sheet.cap("Cw_KS", CW_BIT, 900, y0, "KS", "VSS")
     for k in range(NBITS_DAC):
         y = y0 + 200 * (k + 1)
         sheet.text("Bit %d: %d unit%s." % (k, 2 ** k, "" if k == 0 else "s"), -400, y - 90)

@@ -33,7 +33,7 @@ Xsum VDD VSS VCP VCN FA FB GA GB NA NB NC ND summing_stage
 Xfloat VSS NA NB NC ND VPAB VNAB VPF VNF floating_sources
 Xout VDD VSS NC ND OUT output_stage
 * the corrections: the ungated DAC and DN sink from FB (IA) and FA, DP sources into GA (IA) and GB
-Xdac VDD VSS FB FA IDAC U0 U1 U2 U3 U4 U5 U6 U7 UB0 UB1 UB2 UB3 UB4 UB5 UB6 UB7 trim_dac
+Xdac VDD VSS FB FA IDAC VBP U0 U1 U2 U3 U4 U5 U6 U7 UB0 UB1 UB2 UB3 UB4 UB5 UB6 UB7 trim_dac
 Xdivn VDD VSS FB FA DTN N0 N1 N2 N3 N4 N5 N6 NB0 NB1 NB2 NB3 NB4 NB5 NB6 HN HNB trim_div_n
 Xdivp VDD VSS GA GB DTP P0 P1 P2 P3 P4 P5 P6 PB0 PB1 PB2 PB3 PB4 PB5 PB6 HP HPB trim_div_p
 Xsw VDD VSS INP INM OUT GP GM TRIM TRIMB PRESET PRESETB COMPARE COMPAREB DEC TAPH TAPL trim_switches

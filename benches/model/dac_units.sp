@@ -2,7 +2,7 @@
 Xpairs vdd 0 cm cm vbn vbp fa fb ga gb vcp dtn dtp input_pairs
 Xdivn vdd 0 fb fa dtn non non non non non non non noff noff noff noff noff noff noff vdd 0 trim_div_n
 Xdivp vdd 0 ga gb dtp pon pon pon pon pon pon pon poff poff poff poff poff poff poff vdd 0 trim_div_p
-Xdac vdd 0 fb fa idac uon uon uon uon uon uon uon uon uoff uoff uoff uoff uoff uoff uoff uoff trim_dac
+Xdac vdd 0 fb fa idac vbp uon uon uon uon uon uon uon uon uoff uoff uoff uoff uoff uoff uoff uoff trim_dac
 Vdd vdd 0 {vdd}
 
 * bias and folding nodes at the amplifier's operating point

@@ -23,7 +23,7 @@ Vgm gm 0 {op_gm}
 Xpairs vdd 0 gp gm vbn vbp fa fb ga gb vcp dtn dtp input_pairs
 Xdivn vdd 0 fb fa dtn 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd 0 vdd 0 trim_div_n
 Xdivp vdd 0 ga gb dtp 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd 0 vdd 0 trim_div_p
-Xdac vdd 0 fb fa idac vdd 0 0 0 0 0 0 vdd 0 vdd vdd vdd vdd vdd vdd 0 trim_dac
+Xdac vdd 0 fb fa idac vbp vdd 0 0 0 0 0 0 vdd 0 vdd vdd vdd vdd vdd vdd 0 trim_dac
 
 * feed the pairs' signal: what they give for 1 V between GP and GM (gm of each pair, half a side)
 .param ac_pairs=0 ac_node=1

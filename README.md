@@ -51,8 +51,11 @@ bit to FB (IA) or FA (IB). trim_div_p (DP) is made of common-gate pfet_01v8_lvt 
 their gates on VSS and their sources and bodies on DTP, units of W 0.5 L 16 and a half unit of two
 units in series, steered by nfet switches into GA (IA) or GB (IB). The ungated DAC trim_dac has 8
 bits of nfet_01v8 units (W 1 L 20) under lvt cascodes, one switch pair a bit, and sinks from FB
-(IA) or FA (IB) at every common mode. Its reference of 11 units is fed from MDAC in the bias cell,
-a pfet of W/L 12/12.5 with the tails' finger width, so its unit follows the tails.
+(IA) or FA (IB) at every common mode. Its reference of 22 units is fed from MDAC in the bias cell,
+a pfet of two W/L 12/12.5 fingers with the tails' finger width, so its unit follows the tails.
+The reference node carries about 26 pF of unit gates, so a start-up circuit beside it (MKR, MKS,
+MKP, MKN) charges it from 1 uA until it carries 11/14 of its final current, and the reference has
+settled by the search's first compare after a power-up.
 
 The unit u is about 23 nA for the ungated DAC, 22 nA for the NMOS slice at the high tap and
 20 nA for the PMOS slice at the low tap (tt, schematic, where the gating bench and the model
@@ -157,7 +160,8 @@ Two commands do everything, set-up included:
 `make` alone builds the leaf netlists (xschem), the search logic for ngspice's d_cosim (Icarus)
 and the drawn blocks (Magic). CI runs `bash .ci/run`, which installs what the build calls and
 runs `make test`. Outside CI, `make crossings` runs the crossing corners and writes
-doc/crossings.md, `make flow` takes the search logic through the stock OpenROAD flow into
+doc/crossings.md, `make powerup` runs the trim after a power-up at supply ramps of 1, 10 and
+100 us and two clock phases and writes doc/powerup.md, `make flow` takes the search logic through the stock OpenROAD flow into
 build/flow, and `make datasheet` rebuilds the datasheet's curves (doc/datasheet_*.png).
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with
@@ -288,3 +292,4 @@ current of 1.5 u where their pair conducts; the search at VDD/2 takes it out wit
 | doc/design_review.rst | the review table: R1 to R9, F1 to F11, G1 to G8, and H1 to H8 and P1 to P5 of the full-range trim, their fixes and what covers them |
 | doc/design-notes.md | design failures met, with cause and fix |
 | doc/crossings.md, .csv | the last crossing run's table |
+| doc/powerup.md, .csv | the last `make powerup` table: the trim after a power-up at each supply ramp and clock phase |

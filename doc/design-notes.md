@@ -352,6 +352,40 @@ the bias cell), which is not kept in the project; the sign-off benches give the 
   ref_settle_mv of the same runs), so the second decision, the first that the DAC's scale moves,
   saw a DAC of a fraction of its weight, and a successive-approximation search cannot undo a
   wrong decision.
+- Fix: a start-up circuit for NG in trim_dac, and a reference twice as strong. MKR, one finger of
+  MDAC, is compared with MKS, 14 units on NG: while NG carries less than 11/14 of its final
+  current, KX is high and MKN passes MKP's current (about 1 uA, from VBP) into NG. Past that
+  level MKS pulls KX to about 60 mV and MKN turns off. The trip is the ratio of two mirrors alike,
+  so it stays below the final current at every corner and with mismatch: 0.81 to 0.86 of it, KX
+  at 53 to 73 mV and MKN under 6 aA over 12 samples a corner (a scratch deck of the bias cell
+  and trim_dac alone, not kept). MR grew from 11 to 22 units and MDAC from one finger to two, so
+  NG's small-signal time constant, its capacitance over MR's gm, fell from about 6 us to 3 us at
+  ss_cold with the unit unchanged. Attempts, in that scratch deck (1 us ramp unless said), read
+  as the DAC's current error from 35 us after VDD reached 95% on:
+  1. A kick of about 4 uA (MKP W/L 24/2, MKN W/L 1/0.5) tripping at 0.79 of the final current
+     (MKR W 6 L 12.5 against 7 units): NG overshot by 84 / 137 / 311% of its current at ss_cold /
+     tt / ff_hot and was still 0.38% high at ss_cold. Not landed.
+  2. MKP at W/L 6/2 (about 1 uA), MKR a whole MDAC against 14 units, MKN at W/L 0.42/0.5:
+     overshoot under 9%, error at most 0.04% with a 1 us ramp and 0.08% with 100 us. On the
+     whole IP (`signoff sim signoff/kohl_rail.toml trim` with the ramps and clock phases of
+     `make powerup`, 8 samples a corner) every search held, but NG was still 0.07 to 0.13 mV
+     off at the first compare after a 100 us ramp at ss_cold: the bias's VBP lags the supply
+     during a slow ramp, and NG kept the lag with a 6 us time constant. Not landed.
+  3. Attempt 2 with the reference doubled: 0.012% at the first compare after a 100 us ramp at
+     ss_cold in the scratch deck. Landed.
+- Result: `make powerup` (signoff/powerup/kohl_rail_powerup.toml, doc/powerup.md: ramps of 1, 10
+  and 100 us, RST_N 200 ns before a CLK fall or 2 ns after a CLK rise, 8 samples a corner, drawn
+  blocks extracted) ends every sample on the same code at every ramp and phase, at most 0.227 mV,
+  with NG within 0.004 mV of its final level at the first compare.
+- The bench: with CLK driven through a kit clkbuf_2 ahead of the IP's own, 2 of 48 runs (tt
+  sample 9, ff_hot sample 16) lost the decision flip-flop's state at a CLK fall, the artifact of
+  D6 and D28, and ended on codes 8 and 0; they decided right with xtrtol 1 or without that
+  buffer, so the trim bench drives CLK through 1 kOhm as the other whole-IP benches do. In attempt
+  2's matrix at xtrtol 3, 4 of 144 runs (all with the 10 us ramp) lost the state in the same way
+  and decided right at xtrtol 1 (three of them rerun), so signoff/powerup runs at xtrtol 1. In
+  each case the flip-flop's D input, the decision inverter's output, sits near mid-rail through
+  the preset while the master latch opens at the CLK fall; CI keeps xtrtol 3 for its cost (D28),
+  with every trim run at its own ramp and phase deciding right.
 
 ## Margins read from the operating points
 Each block's operating point was read at tt, ss_cold and ff_hot with a device-by-device dump of
@@ -376,3 +410,12 @@ carry the same current (24 / 16 / 35 nA a unit, 3.1 / 2.3 / 4.2 uA for bit 7); t
 carry fA to 50 pA, as they should. MPSW carries 21 nA at VDD/2 at tt and 0.56 uA at ss_cold (the
 PMOS tail loses a few % there, D17). Two margins are thin: the PMOS slice's V_SD at the low tap
 (0.14 V, D27) and the PMOS divider's at ff_hot (0.19 V at the low tap, D25).
+
+The ungated DAC's reference and its start-up circuit were read at tt, ss_cold and ff_hot by an
+operating point of the follower at VDD/2 with the mid-scale codes (a scratch deck on the
+amplifier with the three drawn blocks extracted, not kept). MR carries 510 / 371 / 697 nA
+(23 / 17 / 32 nA a unit) and MKR 267 / 199 / 361 nA, all of which MKS sinks with KX at 62 / 56 /
+71 mV. MKN's gate sits 0.52 / 0.57 / 0.48 V below its source NG, so it carries under 3 aA, and
+MKP, whose drain KS then sits at VDD, carries about 2 pA: both are start-up devices and off in
+use, as designed. MR's gm over its current is 19 / 23 / 16 per volt, so 1 mV on NG moves the
+DAC's current by 1.9 / 2.3 / 1.6%.
