@@ -59,38 +59,39 @@ test: all unit
 flow:
 	flow/run_flow.sh route $(BUILD)/flow
 
-# The crossing corners, outside CI: the run's own table, failures too, goes to doc/crossings.md.
-# A missed row leaves signoff's status non-zero but still writes the table; a run that wrote
-# no table fails here.
-CROSSINGS := $(BUILD)/signoff/kohl_rail_crossings
-crossings: all
-	rm -f $(CROSSINGS)/spec/table.md
-	-signoff run signoff/crossings/kohl_rail_crossings.toml
-	test -s $(CROSSINGS)/spec/table.md
-	{ echo "# kohl_rail at the crossing corners"; echo; \
-	  echo "Run: \`make crossings\` (signoff run signoff/crossings/kohl_rail_crossings.toml) on $$(date -u +%Y-%m-%d),"; \
-	  echo "commit $$(git rev-parse --short HEAD), schematic netlists. Corners: sf and fs at 1.8 V, 27 C;"; \
-	  echo "ss at 85 C, 1.7 V; ff at -40 C, 1.9 V; ff at 85 C, 1.7 V; ss at -40 C, 1.7 V with res and cap low;"; \
-	  echo "ff at 85 C, 1.9 V with res and cap high. Each value by corner is in doc/crossings.csv."; echo; \
-	  cat $(CROSSINGS)/spec/table.md; } > doc/crossings.md
-	cp $(CROSSINGS)/spec/values.csv doc/crossings.csv
+# Run one configuration outside CI and keep its table, failures too, as doc/NAME.md and .csv: a
+# missed row ends signoff with status 1 and still writes the table; any other status, or a run
+# that wrote no table, fails here. $(1): the configuration, $(2): its run folder, $(3): NAME, $(4):
+# the heading's variable.
+define run_table
+	rm -f $(2)/spec/table.md
+	signoff run $(1) || [ $$? -eq 1 ]
+	test -s $(2)/spec/table.md
+	{ $($(4)) echo; cat $(2)/spec/table.md; } > doc/$(3).md
+	cp $(2)/spec/values.csv doc/$(3).csv
+endef
 
-# The power-up trim at each supply ramp and clock phase, outside CI: VDD from 0 in 1, 10 and 100 us,
-# RST_N 20 us after VDD reaches 95% and either 200 ns before a CLK fall (the earliest decisions) or
-# 2 ns after a CLK rise (as flow/constraint.sdc launches it), 8 samples at each corner. A missed
-# row leaves signoff's status non-zero but still writes the table; a run that wrote no table fails.
+# The crossing corners.
+CROSSINGS := $(BUILD)/signoff/kohl_rail_crossings
+CROSSINGS_HEADING = echo "\# kohl_rail at the crossing corners"; echo; \
+  echo "Run: \`make crossings\` (signoff run signoff/crossings/kohl_rail_crossings.toml) on $$(date -u +%Y-%m-%d),"; \
+  echo "commit $$(git rev-parse --short HEAD), schematic netlists. Corners: sf and fs at 1.8 V, 27 C;"; \
+  echo "ss at 85 C, 1.7 V; ff at -40 C, 1.9 V; ff at 85 C, 1.7 V; ss at -40 C, 1.7 V with res and cap low;"; \
+  echo "ff at 85 C, 1.9 V with res and cap high. Each value by corner is in doc/crossings.csv.";
+crossings: all
+	$(call run_table,signoff/crossings/kohl_rail_crossings.toml,$(CROSSINGS),crossings,CROSSINGS_HEADING)
+
+# The power-up trim at each supply ramp and clock phase: VDD from 0 in 1, 10 and 100 us, RST_N 20 us
+# after VDD reaches 95% and either 200 ns before a CLK fall (the earliest decisions) or 2 ns after a
+# CLK rise (as flow/constraint.sdc launches it), 8 samples at each corner.
 POWERUP := $(BUILD)/signoff/kohl_rail_powerup
+POWERUP_HEADING = echo "\# kohl_rail: the trim after a power-up, at each ramp and clock phase"; echo; \
+  echo "Run: \`make powerup\` (signoff run signoff/powerup/kohl_rail_powerup.toml) on $$(date -u +%Y-%m-%d),"; \
+  echo "commit $$(git rev-parse --short HEAD), input_pairs, summing_stage and floating_sources extracted,"; \
+  echo "the other blocks from their schematics, 8 samples a corner. tramp is VDD's ramp from 0, lead the"; \
+  echo "time from RST_N's rise to the next CLK fall. Each value by run is in doc/powerup.csv.";
 powerup: all
-	rm -f $(POWERUP)/spec/table.md
-	-signoff run signoff/powerup/kohl_rail_powerup.toml
-	test -s $(POWERUP)/spec/table.md
-	{ echo "# kohl_rail: the trim after a power-up, at each ramp and clock phase"; echo; \
-	  echo "Run: \`make powerup\` (signoff run signoff/powerup/kohl_rail_powerup.toml) on $$(date -u +%Y-%m-%d),"; \
-	  echo "commit $$(git rev-parse --short HEAD), input_pairs, summing_stage and floating_sources extracted,"; \
-	  echo "the other blocks from their schematics, 8 samples a corner. tramp is VDD's ramp from 0, lead the"; \
-	  echo "time from RST_N's rise to the next CLK fall. Each value by run is in doc/powerup.csv."; echo; \
-	  cat $(POWERUP)/spec/table.md; } > doc/powerup.md
-	cp $(POWERUP)/spec/values.csv doc/powerup.csv
+	$(call run_table,signoff/powerup/kohl_rail_powerup.toml,$(POWERUP),powerup,POWERUP_HEADING)
 
 # The datasheet's curves, outside CI: fresh runs of the plotting decks (benches/datasheet/), the
 # drift bench, and the trim and sweep benches' mismatch samples, collected in build/datasheet/ and

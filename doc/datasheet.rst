@@ -79,15 +79,15 @@ source, has the tails' finger width, so that DAC's unit follows them (design not
      - 20 nA at the low tap
    * - trim_dac (ungated)
      - 8 bits of nfet_01v8 units W 1 L 20 under nfet_01v8_lvt cascodes, one switch pair a bit,
-       sinking from FB (IA) or FA (IB); reference of 22 units fed from MDAC (pfet_01v8, two
-       fingers of W/L 12/12.5) in the bias cell, with a start-up circuit for its reference node
+       sinking from FB (IA) or FA (IB); reference of 22 units fed from MDAC and MDAC2 (pfet_01v8
+       W/L 12/12.5 each) in the bias cell, with a start-up circuit for its reference node
      - 23 nA
 
 The ungated DAC's reference node NG carries the gates of all its units, about 26 pF, which the
 reference current alone (0.37 to 0.70 uA over the corners) would take 20 to 45 us to charge. A
-start-up circuit in trim_dac compares MKR, one finger of MDAC, with MKS, 14 units on NG. While NG
+start-up circuit in trim_dac compares MKR, a copy of MDAC, with MKS, 14 units on NG. While NG
 carries less than 11/14 of its final current, MKN passes about 1 uA from MKP into NG. Past that
-level MKN turns off, with its gate near 60 mV, and NG settles on its own diode MR of 22 units.
+level MKN turns off, with its gate near 60 mV, and NG settles on its own diodes MR and MR2.
 Because the trip point is the ratio of two mirrors alike, it stays below the final current at
 every corner and with mismatch. In use the circuit draws half a reference current more (MKR
 through MKS).
@@ -170,7 +170,15 @@ Operating conditions
      - held low while VDD ramps; its rise must come at least 20 us after VDD reaches 95% of its
        final value
 
-RST_N's delay lets the bias settle before the first decision. If RST_N rises with the supply
+RST_N's delay lets the bias and the ungated DAC's reference settle before the first decision. The
+follower holds its input within 5 mV by STARTUP_US us after VDD reaches 95% (startup), and the
+reference node, charged by its start-up circuit, is within REF_CI_MV mV of its final level when
+the first compare starts, 30 us after VDD reaches 95% (row dac_reference); 1 mV on that node is
+1.6 to 2.3% of the DAC's current. The search after a power-up was also run with VDD ramps of 1, 10
+and 100 us and RST_N rising 20 us after VDD reaches 95%, either 200 ns before a CLK fall, which
+gives the earliest decisions, or 2 ns after a CLK rise (``make powerup``, 8 samples a corner,
+doc/powerup.md). Every sample ended on the same code at every ramp and phase, with at most 0.227
+mV left, and the reference was within 0.004 mV at the first compare. If RST_N rises with the supply
 (tied to VDD, for example), the search runs on an unsettled bias and can end on a wrong code with
 SAT low. A 1 ms ramp with RST_N tied to VDD ended at code 96 and an offset of 14.5 mV in the
 design review's run (doc/design_review.rst, F8). Nothing in the IP detects this, so the system
@@ -456,7 +464,7 @@ Error budget of the trimmed offset
 ----------------------------------
 
 The trimmed offset at VDD/2, with the search run at the temperature of use, is at most the sum of
-the first four terms below. The last two are what it gains when the temperature or the common
+the first five terms below. The last two are what it gains when the temperature or the common
 mode moves after the search. Each term is a worst case over the three corners unless it says
 otherwise, and each names its source.
 
@@ -492,9 +500,17 @@ otherwise, and each names its source.
      - the decision bench decides residuals of +/-0.05 mV rightly with the phase edges 2 and
        10 ns apart and overlapping by 2 and 10 ns, at every corner (0 wrong of 32), so the
        switches' charge moves a decision by less than that
+   * - the ungated DAC's reference at the first compare after a power-up
+     - below 0.01 mV
+     - NG is within REF_CI_MV mV of its final level when the first compare starts (row
+       dac_reference, worst of 16 samples a corner, and 0.004 mV over ramps of 1 to 100 us and
+       both clock phases in ``make powerup``). 1 mV on NG is 1.6 to 2.3% of the DAC's current
+       (MR's gm over its current at the three corners), so the DAC's scale is within 0.01% at
+       every decision, which moves a decision by that share of the offset being trimmed: under
+       0.003 mV at the end of the range (21.8 mV at ss_cold)
    * - sum at VDD/2, searched at the temperature of use
      - 0.42 mV
-     - against the limit of 0.6 mV; the worst sample of the trim bench is 0.218 mV at ff_hot
+     - against the limit of 0.6 mV; the worst sample of the trim bench, after a power-up, is TRIM_WORST
    * - drift over temperature, code held
      - 0.94 mV
      - largest change from its 27 C value between -40 and 85 C, trimmed at 27 C, tt, 16 samples

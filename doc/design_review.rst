@@ -351,7 +351,7 @@ listed tt / ss_cold / ff_hot; the README's results table gives the clean-clone r
      - A slice unit two bits under FULL low's step makes that step too large. Serious.
      - An ungated DAC with two bits below the slice unit: 7-bit step of 0.8 to 1 mV.
      - One bit below: the ungated DAC has 8 bits of the slices' unit, FULL low uses its upper 7.
-       The unit is 23 nA at tt (11 reference units for each MDAC finger of W/L 12/12.5), not 21: at 19 nA the range
+       The unit is 23 nA at tt (11 reference units for each of MDAC and MDAC2, W/L 12/12.5), not 21: at 19 nA the range
        at ss_cold was 16.9 mV (dac bench, schematic), under the 20 mV row; the slices grew with
        it. At 24 nA (MDAC L 12) the step at ss, 85 C, 1.7 V was 0.490 mV (D29).
      - Rows dac_step (at most 0.48 mV) and dac_range (at least 20 mV): 0.388 / 0.367 / 0.424 and

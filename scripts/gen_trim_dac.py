@@ -32,11 +32,11 @@ LEAVES = {
             "FULL low searches bits 7 to 1 (2u, 0.37 to 0.42 mV at the input); bit 0 is its half step.",
             "With FULL high it carries 192 - DM, so that DM taken off here cancels DM added on both slices",
             "wherever one pair alone conducts.",
-            "Reference: 22 units (MR, W 22 L 20) under the diode-connected cascode MCR, fed IREF from the bias",
-            "cell's MDAC (pfet_01v8 2 fingers W 12 L 12.5, the tails' finger width, so u follows the tails over the",
-            "corners). NG carries the gates of 291 units, about 26 pF: 22 reference units, not 11, halve its",
-            "settling time constant (6 us at ss_cold with 11).",
-            "Reference start-up: MKR, one finger of MDAC, against MKS, 14 units on NG, holds KX high until NG",
+            "Reference: 22 units (MR and MR2, W 11 L 20 each) under the diode-connected cascodes MCR and MCR2,",
+            "fed IREF from the bias cell's MDAC and MDAC2 (pfet_01v8 W 12 L 12.5 each, the tails' finger width,",
+            "so u follows the tails over the corners). NG carries the gates of 291 units, about 26 pF: 22",
+            "reference units, not 11, halve its settling time constant (6 us at ss_cold with 11).",
+            "Reference start-up: MKR, a copy of MDAC, against MKS, 14 units on NG, holds KX high until NG",
             "carries 11/14 of its final current; until then MKN passes MKP's 1 uA into NG. The trip stays",
             "below the final current over mismatch and corners, since it is the ratio of two mirrors alike,",
             "so MKN is off in use (KX about 60 mV) and MKR's 11 u flows through MKS.",
@@ -140,11 +140,16 @@ def schematic(name, spec):
 def dac(sheet, y0):
     unit = dict(model="nfet_01v8", w=1, l=20)
     cascode = dict(model="nfet_01v8_lvt", w=0.42, l=0.5)
-    sheet.text("Reference: 22 units and their cascode, both diode-connected.", -400, y0 - 90)
-    sheet.fet("MR", unit, 22, -400, y0, "NG", "NG", "VSS", "VSS")
-    sheet.fet("MCR", cascode, 22, -250, y0, "IREF", "IREF", "NG", "VSS")
+    sheet.text("Reference: 2 x 11 units and their cascodes, all diode-connected.", -400, y0 - 90)
+    sheet.fet("MR", unit, 11, -400, y0, "NG", "NG", "VSS", "VSS")
+    sheet.fet("MCR", cascode, 11, -250, y0, "IREF", "IREF", "NG", "VSS")
+    sheet.fet("MR2", unit, 11, -100, y0, "NG", "NG", "VSS", "VSS")
+    sheet.fet("MCR2", cascode, 11, 50, y0, "IREF", "IREF", "NG", "VSS")
     # charge NG from MKP until MKS outweighs MKR (the kit's pfet symbol has its source at the top pin)
-    sheet.text("Reference start-up: MKN passes MKP's current into NG while KX is high.", 200, y0 - 90)
+    sheet.text("Reference start-up: MKN passes MKP's current into NG while KX is high.", 200, y0 - 150)
+    sheet.text("MKR: a copy of MDAC, 11 u. MKS: 14 units, so KX falls once NG carries 11/14 of its final current.",
+               200, y0 - 120)
+    sheet.text("MKP: W/L 6/2, half the bias diode MB3, about 1 uA. MKN: L 0.5, under 3 aA in use.", 200, y0 - 90)
     sheet.fet("MKR", dict(model="pfet_01v8", w=12, l=12.5), 1, 200, y0, "VDD", "VBP", "KX", "VDD")
     sheet.fet("MKS", unit, 14, 350, y0, "KX", "NG", "VSS", "VSS")
     sheet.fet("MKP", dict(model="pfet_01v8", w=6, l=2), 1, 500, y0, "VDD", "VBP", "KS", "VDD")

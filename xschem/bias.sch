@@ -177,14 +177,19 @@ C {opin.sym} 1300 80 0 0 {name=p7 lab=VNAB}
 C {opin.sym} 1300 110 0 0 {name=p8 lab=VPAB}
 C {opin.sym} 1300 140 0 0 {name=p9 lab=VPF}
 C {opin.sym} 1300 170 0 0 {name=p10 lab=VNF}
-T {MDAC: the ungated DAC's reference, 0.51 uA at tt into its IREF (22 units: 23 nA a unit).
-pfet_01v8 fingers of W 12: the bias diode's and the tails' finger width, so the unit follows the tail
+T {MDAC, MDAC2: the ungated DAC's reference, 0.51 uA at tt into its IREF (22 units: 23 nA a unit).
+pfet_01v8 W 12 each: the bias diode's and the tails' finger width, so the unit follows the tail
 currents over the corners (0.74 and 1.36 of tt at ss_cold and ff_hot; a narrow W/L 0.9/2 gave
 0.86 and 1.23). L 12.5, not 12: the trim step at ss, 85 C, 1.7 V was 0.490 mV (limit 0.48).
-Two fingers, not one: the reference node's 26 pF settles twice as fast after a power-up (D31).} -40 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1450 0 0 {name=MDAC W=24 L=12.5 nf=2}
+Two devices, not one: the reference node's 26 pF settles twice as fast after a power-up (D31).} -40 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1450 0 0 {name=MDAC W=12 L=12.5 nf=1}
 C {lab_pin.sym} 20 1420 0 0 {name=l300 lab=VDD}
 C {lab_pin.sym} -20 1450 0 0 {name=l301 lab=VBP}
 C {lab_pin.sym} 20 1480 0 0 {name=l302 lab=IDAC}
 C {lab_pin.sym} 20 1450 0 0 {name=l303 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1450 0 0 {name=MDAC2 W=12 L=12.5 nf=1}
+C {lab_pin.sym} 220 1420 0 0 {name=l304 lab=VDD}
+C {lab_pin.sym} 180 1450 0 0 {name=l305 lab=VBP}
+C {lab_pin.sym} 220 1480 0 0 {name=l306 lab=IDAC}
+C {lab_pin.sym} 220 1450 0 0 {name=l307 lab=VDD}
 C {opin.sym} 1300 200 0 0 {name=p11 lab=IDAC}

@@ -51,8 +51,8 @@ bit to FB (IA) or FA (IB). trim_div_p (DP) is made of common-gate pfet_01v8_lvt 
 their gates on VSS and their sources and bodies on DTP, units of W 0.5 L 16 and a half unit of two
 units in series, steered by nfet switches into GA (IA) or GB (IB). The ungated DAC trim_dac has 8
 bits of nfet_01v8 units (W 1 L 20) under lvt cascodes, one switch pair a bit, and sinks from FB
-(IA) or FA (IB) at every common mode. Its reference of 22 units is fed from MDAC in the bias cell,
-a pfet of two W/L 12/12.5 fingers with the tails' finger width, so its unit follows the tails.
+(IA) or FA (IB) at every common mode. Its reference of 22 units is fed from the bias cell's MDAC
+and MDAC2, two pfets of W/L 12/12.5 with the tails' finger width, so its unit follows the tails.
 The reference node carries about 26 pF of unit gates, so a start-up circuit beside it (MKR, MKS,
 MKP, MKN) charges it from 1 uA until it carries 11/14 of its final current, and the reference has
 settled by the search's first compare after a power-up.

@@ -352,15 +352,19 @@ the bias cell), which is not kept in the project; the sign-off benches give the 
   ref_settle_mv of the same runs), so the second decision, the first that the DAC's scale moves,
   saw a DAC of a fraction of its weight, and a successive-approximation search cannot undo a
   wrong decision.
-- Fix: a start-up circuit for NG in trim_dac, and a reference twice as strong. MKR, one finger of
+- Fix: a start-up circuit for NG in trim_dac, and a reference twice as strong. MKR, a copy of
   MDAC, is compared with MKS, 14 units on NG: while NG carries less than 11/14 of its final
   current, KX is high and MKN passes MKP's current (about 1 uA, from VBP) into NG. Past that
   level MKS pulls KX to about 60 mV and MKN turns off. The trip is the ratio of two mirrors alike,
   so it stays below the final current at every corner and with mismatch: 0.81 to 0.86 of it, KX
   at 53 to 73 mV and MKN under 6 aA over 12 samples a corner (a scratch deck of the bias cell
-  and trim_dac alone, not kept). MR grew from 11 to 22 units and MDAC from one finger to two, so
-  NG's small-signal time constant, its capacitance over MR's gm, fell from about 6 us to 3 us at
-  ss_cold with the unit unchanged. Attempts, in that scratch deck (1 us ramp unless said), read
+  and trim_dac alone, not kept). A second reference of 11 units (MR2, with its cascode MCR2) fed
+  by a second MDAC (MDAC2) doubles the reference current, so NG's small-signal time constant, its
+  capacitance over the reference's gm, fell from about 6 us to 3 us at ss_cold with the unit
+  unchanged. Repeated devices, not MDAC and MR with twice the fingers: the kit's model gives a
+  finger of a 2-finger pfet 0.12% less current and one of a 22-finger nfet 0.27% less than alone,
+  which moved the unit by about 0.15% and DM's leak at ff_hot from 0.052 to 0.056 (the clean-clone
+  run of d795593). Attempts, in that scratch deck (1 us ramp unless said), read
   as the DAC's current error from 35 us after VDD reached 95% on:
   1. A kick of about 4 uA (MKP W/L 24/2, MKN W/L 1/0.5) tripping at 0.79 of the final current
      (MKR W 6 L 12.5 against 7 units): NG overshot by 84 / 137 / 311% of its current at ss_cold /
